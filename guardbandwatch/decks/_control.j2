@@ -1,0 +1,81 @@
+{#- Control-block building blocks shared by the transient decks. ngspice has no
+    functions, so these are Jinja macros; each expands to plain ngspice control code. -#}
+
+{% macro thresholds(pct) -%}
+{# Threshold voltages from the kit header's percentages, as shell variables. #}
+{% for edge in ('rise', 'fall') %}
+  let v_in_{{ edge }} = vdd*{{ pct['input_threshold_pct_' + edge] / 100 }}
+  let v_out_{{ edge }} = vdd*{{ pct['output_threshold_pct_' + edge] / 100 }}
+  let v_lo_{{ edge }} = vdd*{{ pct['slew_lower_threshold_pct_' + edge] / 100 }}
+  let v_hi_{{ edge }} = vdd*{{ pct['slew_upper_threshold_pct_' + edge] / 100 }}
+  set v_in_{{ edge }} = "$&v_in_{{ edge }}"
+  set v_out_{{ edge }} = "$&v_out_{{ edge }}"
+  set v_lo_{{ edge }} = "$&v_lo_{{ edge }}"
+  set v_hi_{{ edge }} = "$&v_hi_{{ edge }}"
+{% endfor %}
+{%- endmacro %}
+
+{% macro settled_tran(source, outputs, settle_frac, max_tries, steps_per_run, unmeasured) -%}
+{#  One input pulse: ramp up at td, hold pw, ramp down, hold pw. The transient is rerun
+    with pw x4 until every output in `outputs` [(node, 'low'|'high' after the input rise)]
+    sits within settle_frac of its rail at the end of both plateaus, at most max_tries runs.
+    Needs vectors vdd trf tff pw (resplot); leaves settled, tries, $tranplot, $td, $t_in_fall, $tstop. #}
+  let settled = 0
+  let tries = 0
+  while settled = 0
+    if tries >= {{ max_tries }}
+      break
+    end
+    let td = trf
+    let t_in_fall = td + trf + pw
+    let tstop = t_in_fall + tff + pw
+    let tmax = tstop/{{ steps_per_run }}
+    set td = "$&td"
+    set pw = "$&pw"
+    set t_in_fall = "$&t_in_fall"
+    set tstop = "$&tstop"
+    let t_end = tstop - tmax
+    set tmax = "$&tmax"
+    set t_end = "$&t_end"
+    alter @{{ source }}[pulse] = [ 0 $vdd $td $trf $tff $pw 1 ]
+    tran $tmax $tstop 0 $tmax
+    set tranplot = $curplot
+{% for node, _ in outputs %}
+    meas tran y{{ loop.index0 }}_after_rise FIND v({{ node }}) AT=$t_in_fall
+    meas tran y{{ loop.index0 }}_after_fall FIND v({{ node }}) AT=$t_end
+{% endfor %}
+    setplot $resplot
+    let tries = tries + 1
+    let ok = 1
+{% for node, level in outputs %}
+    let y1 = {{ unmeasured }}
+    let y2 = {{ unmeasured }}
+    let y1 = {$tranplot}.y{{ loop.index0 }}_after_rise
+    let y2 = {$tranplot}.y{{ loop.index0 }}_after_fall
+    if (y1 >= {{ unmeasured }}) or (y2 >= {{ unmeasured }})
+      let ok = 0
+    end
+{% if level == 'low' %}
+    if (y1 > {{ settle_frac }}*vdd) or (y2 < (1-{{ settle_frac }})*vdd)
+{% else %}
+    if (y1 < (1-{{ settle_frac }})*vdd) or (y2 > {{ settle_frac }}*vdd)
+{% endif %}
+      let ok = 0
+    end
+{% endfor %}
+    if ok = 1
+      let settled = 1
+    else
+      destroy $tranplot
+      let pw = pw*4
+    end
+  end
+{%- endmacro %}
+
+{% macro point_scalars(names) -%}
+{# Copy row k of the point columns into scalars (vectors and shell variables). #}
+{% for n in names %}
+  let {{ n }} = {{ n }}_col[k]
+  set {{ n }} = "$&{{ n }}"
+{% endfor %}
+{%- endmacro %}

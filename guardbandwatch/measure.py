@@ -1,0 +1,169 @@
+"""Measurements: run the NLDM deck over a cell's arcs and points, check every point, build tables.
+
+A point whose measurement failed is an error naming cell, arc and point: it is never
+filled in, and the other points of the run are kept (in the run folder and in the error).
+"""
+from __future__ import annotations
+
+import itertools
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from .cells import POWER, Cell
+from .kit import CellTiming, Kit, LibertyHeader, Table, TABLE_NAMES
+from .runs import UNMEASURED, is_unmeasured, read_wrdata, run_ngspice
+
+QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+              "qin_rise", "qin_fall", "settle_tries")
+
+# Settling and resolution of the transient (limits by count, never by seconds).
+SETTLE_FRAC = 0.01        # output within 1 % of its rail before the input turns
+MAX_SETTLE_TRIES = 10     # plateau grown x4 per try: 4^9 = 262144 x the first guess
+STEPS_PER_RUN = 4000      # maximum time step = run length / this
+
+
+class MeasurementError(RuntimeError):
+    """One or more points were not measured; names cell, arc and point of each."""
+
+    def __init__(self, message: str, measured: pd.DataFrame | None = None):
+        super().__init__(message)
+        self.measured = measured
+
+
+@dataclass(frozen=True)
+class Arc:
+    related_pin: str
+    pin: str
+    timing_sense: str
+    side_inputs: tuple = ()   # ((pin, 0|1), ...) that make `pin` follow `related_pin`
+
+    @property
+    def name(self) -> str:
+        return f"{self.related_pin}->{self.pin}"
+
+
+@dataclass
+class Condition:
+    """One (process corner, supply, temperature) and the table indexes to measure at."""
+
+    corner: str
+    vdd_v: float
+    temp_c: float
+    index_1_s: np.ndarray          # input_net_transition (Liberty slew), s
+    index_2_f: np.ndarray          # total_output_net_capacitance, F
+    label: str = ""
+    extra: dict = field(default_factory=dict)
+
+
+def arcs_of(cell: Cell) -> list[Arc]:
+    """Every combinational arc, with side inputs at the first values that sensitise it."""
+    arcs = []
+    for out in cell.outputs:
+        tt = cell.truth_table(out)
+        for i, rel in enumerate(cell.inputs):
+            for vals in itertools.product((0, 1), repeat=len(cell.inputs)):
+                if vals[i] == 0 and tt[vals] != tt[vals[:i] + (1,) + vals[i + 1:]]:
+                    side = tuple((p, v) for j, (p, v) in enumerate(zip(cell.inputs, vals)) if j != i)
+                    arcs.append(Arc(rel, out, cell.timing_sense(rel, out), side))
+                    break
+    return arcs
+
+
+def arc_nets(cell: Cell, arc: Arc, a: int) -> dict:
+    """Deck net of each cell port for arc number a."""
+    side = dict(arc.side_inputs)
+    nets = {}
+    for p in cell.ports:
+        if p in POWER:
+            nets[p] = "vpwr" if p in ("VPWR", "VPB") else "vgnd"
+        elif p == arc.related_pin:
+            nets[p] = f"in{a}"
+        elif p == arc.pin:
+            nets[p] = f"out{a}"
+        elif p in side:
+            nets[p] = "vpwr" if side[p] else "vgnd"
+        else:
+            nets[p] = f"nc{a}_{p}"
+    return nets
+
+
+def points_of(conditions: list[Condition], hdr: LibertyHeader) -> list[dict]:
+    """Flat point list (condition x slew x load) with the input ramps Liberty's slew implies."""
+    pts = []
+    for c_i, c in enumerate(conditions):
+        for s in c.index_1_s:
+            for ld in c.index_2_f:
+                pts.append(dict(cond=c_i, vdd_v=c.vdd_v, temp_c=c.temp_c, slew_s=float(s),
+                                load_f=float(ld),
+                                trise_full_s=hdr.full_swing_s(float(s), "rise"),
+                                tfall_full_s=hdr.full_swing_s(float(s), "fall")))
+    return pts
+
+
+def run_nldm(cell: Cell, conditions: list[Condition], kit: Kit, hdr: LibertyHeader,
+             run_dir: Path, corner: str, options: dict | None = None,
+             points: list[dict] | None = None) -> pd.DataFrame:
+    """One ngspice process over every arc and point; returns the checked measurements (SI)."""
+    arcs = arcs_of(cell)
+    points = points if points is not None else points_of(conditions, hdr)
+    params = dict(
+        kit=kit, corner=corner, cell=cell, arcs=arcs, options=options or {},
+        nets=[arc_nets(cell, arc, a) for a, arc in enumerate(arcs)],
+        points=points, quantities=QUANTITIES, unmeasured=UNMEASURED,
+        pct={k: hdr.pct(k) for k in hdr.attrs if k.endswith("_pct_rise") or k.endswith("_pct_fall")},
+        derate=hdr.slew_derate, settle_frac=SETTLE_FRAC,
+        max_settle_tries=MAX_SETTLE_TRIES, steps_per_run=STEPS_PER_RUN,
+    )
+    out = run_ngspice("nldm.sp.j2", params, run_dir, what=f"cell {cell.name} NLDM", results="nldm.txt")
+    df = read_wrdata(out)
+    rows = []
+    failed = []
+    for a, arc in enumerate(arcs):
+        for _, r in df.iterrows():
+            where = (f"point {int(r['point'])} (vdd {r['vdd_v']:g} V, {r['temp_c']:g} C, "
+                     f"slew {r['slew_s'] * 1e12:.4g} ps, load {r['load_f'] * 1e15:.4g} fF)")
+            rec = dict(arc=arc.name, related_pin=arc.related_pin, pin=arc.pin,
+                       timing_sense=arc.timing_sense,
+                       **{k: r[k] for k in ("point", "cond", "vdd_v", "temp_c", "slew_s", "load_f")})
+            tries = r[f"a{a}_settle_tries"]
+            for q in QUANTITIES:
+                v = r[f"a{a}_{q}"]
+                if q != "settle_tries" and is_unmeasured(v):
+                    why = (f"output did not settle within {SETTLE_FRAC:.0%} of its rail in "
+                           f"{MAX_SETTLE_TRIES} runs" if tries >= MAX_SETTLE_TRIES else "meas failed")
+                    failed.append(f"cell {cell.name}, arc {arc.name}, {q} at {where}: {why}")
+                    v = np.nan
+                rec[q] = v
+            rows.append(rec)
+    measured = pd.DataFrame(rows)
+    measured.to_csv(Path(run_dir) / "measured.csv", index=False)
+    if failed:
+        raise MeasurementError(
+            f"{len(failed)} measurement(s) failed (kept: {Path(run_dir) / 'measured.csv'}):\n  "
+            + "\n  ".join(failed), measured)
+    return measured
+
+
+def cell_timing(cell: Cell, measured: pd.DataFrame, cond_index: int, cond: Condition) -> CellTiming:
+    """Tables (SI) and pin capacitances of one condition from checked measurements.
+
+    Pin capacitance = |input charge over an edge| / vdd, median over the condition's grid.
+    """
+    m = measured[measured["cond"] == cond_index]
+    ct = CellTiming(name=cell.name)
+    for arc in arcs_of(cell):
+        ma = m[m["arc"] == arc.name]
+        ct.timing_sense[(arc.related_pin, arc.pin)] = arc.timing_sense
+        for t in TABLE_NAMES:
+            v = ma.pivot_table(index="slew_s", columns="load_f", values=t, aggfunc="first")
+            ct.tables[(arc.related_pin, arc.pin, t)] = Table(
+                index_1=np.array(v.index, float), index_2=np.array(v.columns, float), values=v.to_numpy())
+    for pin in cell.inputs:
+        mp = m[m["related_pin"] == pin]
+        for edge in ("rise", "fall"):
+            ct.pin_cap_f[(pin, edge)] = float(np.median(np.abs(mp[f"qin_{edge}"]) / mp["vdd_v"]))
+        ct.pin_cap_f[(pin, "")] = 0.5 * (ct.pin_cap_f[(pin, "rise")] + ct.pin_cap_f[(pin, "fall")])
+    return ct

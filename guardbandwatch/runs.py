@@ -1,0 +1,80 @@
+"""Runs: render a deck template into its own run folder and run one ngspice process on it.
+
+Every run keeps its folder: the rendered deck, the resolved parameters (params.json)
+and the simulator log. One thread per ngspice process.
+"""
+from __future__ import annotations
+
+import json
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import jinja2
+import numpy as np
+import pandas as pd
+
+DECKS = Path(__file__).parent / "decks"
+
+# Marker for "no successful meas wrote here"; never a value, always an error in Python.
+UNMEASURED = 1e99
+
+_ENV = jinja2.Environment(
+    loader=jinja2.FileSystemLoader(str(DECKS)),
+    undefined=jinja2.StrictUndefined,
+    trim_blocks=True,
+    lstrip_blocks=True,
+    keep_trailing_newline=True,
+)
+
+# Log lines by which ngspice says the circuit itself is broken (as opposed to one meas failing).
+_FATAL = re.compile(
+    r"(could not find a valid modelname|unknown subckt|no circuit loaded|"
+    r"Error on line|Error: .*not found|can't find|fatal|Too many iterations|"
+    r"timestep too small|singular matrix)",
+    re.I,
+)
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed as a whole on a deck (broken deck, missing model, no convergence)."""
+
+
+def render(template: str, params: dict) -> str:
+    return _ENV.get_template(template).render(**params)
+
+
+def run_ngspice(template: str, params: dict, run_dir: Path, what: str, results: str) -> Path:
+    """Render `template` with `params` into run_dir/deck.sp, run ngspice, return the results file.
+
+    `what` names the cell and job for error messages; `results` is the file the deck writes.
+    """
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=False)
+    deck = run_dir / "deck.sp"
+    log = run_dir / "ngspice.log"
+    deck.write_text(render(template, {**params, "results_file": results}))
+    (run_dir / "params.json").write_text(json.dumps(params, indent=1, default=str))
+    env = {**os.environ, "OMP_NUM_THREADS": "1"}
+    proc = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=run_dir,
+                          stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, env=env)
+    (run_dir / "ngspice.stdout.log").write_bytes(proc.stdout)
+    text = (log.read_text(errors="replace") if log.exists() else "") + proc.stdout.decode(errors="replace")
+    fatal = [ln.strip() for ln in text.splitlines() if _FATAL.search(ln)]
+    out = run_dir / results
+    if proc.returncode != 0 or fatal or not out.exists():
+        why = "; ".join(fatal[:3]) or f"exit code {proc.returncode}" + ("" if out.exists() else f", no {results}")
+        raise SimulationError(f"{what}: ngspice failed: {why} (deck {deck}, log {log})")
+    return out
+
+
+def read_wrdata(path: Path) -> pd.DataFrame:
+    """Read a wrdata table (wr_vecnames, wr_singlescale) into a DataFrame."""
+    df = pd.read_csv(path, sep=r"\s+")
+    return df.loc[:, ~df.columns.duplicated()]
+
+
+def is_unmeasured(x) -> np.ndarray:
+    return np.asarray(x, dtype=float) >= UNMEASURED / 10
