@@ -95,8 +95,14 @@ def _group_text(text: str, start: int) -> str:
     raise ValueError("unbalanced braces")
 
 
-@lru_cache(maxsize=8)
 def _liberty_text(path: Path) -> str:
+    """File text, cached while the file is unchanged (the kit Liberty is 13 MB)."""
+    st = Path(path).stat()
+    return _cached_text(Path(path), st.st_mtime_ns, st.st_size)
+
+
+@lru_cache(maxsize=8)
+def _cached_text(path: Path, mtime_ns: int, size: int) -> str:
     return path.read_text()
 
 

@@ -21,7 +21,7 @@ QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
 
 # Settling and resolution of the transient (limits by count, never by seconds).
 SETTLE_FRAC = 0.01        # output within 1 % of its rail before the input turns
-MAX_SETTLE_TRIES = 10     # plateau grown x4 per try: 4^9 = 262144 x the first guess
+MAX_SETTLE_TRIES = 16     # plateau grown x4 per try: 4^15 ~ 1e9 x the first guess
 STEPS_PER_RUN = 4000      # maximum time step = run length / this
 
 
@@ -118,7 +118,7 @@ def run_nldm(cell: Cell, conditions: list[Condition], kit: Kit, hdr: LibertyHead
         max_settle_tries=MAX_SETTLE_TRIES, steps_per_run=STEPS_PER_RUN,
     )
     out = run_ngspice("nldm.sp.j2", params, run_dir, what=f"cell {cell.name} NLDM", results="nldm.txt")
-    df = read_wrdata(out)
+    df = read_wrdata(out, len(points))
     rows = []
     failed = []
     for a, arc in enumerate(arcs):
@@ -167,3 +167,80 @@ def cell_timing(cell: Cell, measured: pd.DataFrame, cond_index: int, cond: Condi
             ct.pin_cap_f[(pin, edge)] = float(np.median(np.abs(mp[f"qin_{edge}"]) / mp["vdd_v"]))
         ct.pin_cap_f[(pin, "")] = 0.5 * (ct.pin_cap_f[(pin, "rise")] + ct.pin_cap_f[(pin, "fall")])
     return ct
+
+
+@dataclass(frozen=True)
+class Chain:
+    """`stages` copies of a cell in series on one arc, each stage with `fanout` loads."""
+
+    name: str
+    stages: int
+    fanout: int
+    load_f: float = 0.0
+
+
+def run_chains(cell: Cell, chains: list[Chain], points: list[dict], kit: Kit, hdr: LibertyHeader,
+               run_dir: Path, corner: str, options: dict | None = None) -> pd.DataFrame:
+    """One ngspice process: every chain at every point (cond, vdd_v, temp_c, trise/tfall_full_s).
+
+    Returns one row per (point, chain, stage, input edge) with delay_s (from the chain input),
+    transition_s (stage output) and the input charge of the chain, all checked.
+    """
+    arc = arcs_of(cell)[0]
+    side = dict(arc.side_inputs)
+
+    def net(p, a, y, prefix):
+        if p in POWER:
+            return "vpwr" if p in ("VPWR", "VPB") else "vgnd"
+        if p == arc.related_pin:
+            return a
+        if p == arc.pin:
+            return y
+        if p in side:
+            return "vpwr" if side[p] else "vgnd"
+        return f"{prefix}_{p}"
+
+    inverting = arc.timing_sense == "negative_unate"
+    out_edge, settle_nodes, quantities = {}, [], []
+    for c, ch in enumerate(chains):
+        quantities += [f"c{c}_qin_rise", f"c{c}_qin_fall"]
+        for s in range(1, ch.stages + 1):
+            flips = inverting and s % 2 == 1
+            out_edge[(ch.name, s, "rise")] = "fall" if flips else "rise"
+            out_edge[(ch.name, s, "fall")] = "rise" if flips else "fall"
+            for e in ("rise", "fall"):
+                quantities += [f"c{c}_s{s}_delay_in_{e}", f"c{c}_s{s}_transition_in_{e}"]
+        settle_nodes.append((f"n{c}_{ch.stages}",
+                             "low" if out_edge[(ch.name, ch.stages, "rise")] == "fall" else "high"))
+    params = dict(
+        kit=kit, corner=corner, cell=cell, arc=arc, chains=chains, net=net, options=options or {},
+        points=points, quantities=quantities, out_edge=out_edge, settle_nodes=settle_nodes,
+        unmeasured=UNMEASURED,
+        pct={k: hdr.pct(k) for k in hdr.attrs if k.endswith("_pct_rise") or k.endswith("_pct_fall")},
+        derate=hdr.slew_derate, settle_frac=SETTLE_FRAC,
+        max_settle_tries=MAX_SETTLE_TRIES, steps_per_run=STEPS_PER_RUN,
+    )
+    out = run_ngspice("chain.sp.j2", params, run_dir, what=f"cell {cell.name} chains", results="chains.txt")
+    df = read_wrdata(out, len(points))
+    rows, failed = [], []
+    for _, r in df.iterrows():
+        where = f"point {int(r['point'])} (vdd {r['vdd_v']:g} V, {r['temp_c']:g} C)"
+        for c, ch in enumerate(chains):
+            for s in range(1, ch.stages + 1):
+                for e in ("rise", "fall"):
+                    rec = dict(point=int(r["point"]), cond=r["cond"], vdd_v=r["vdd_v"], temp_c=r["temp_c"],
+                               chain=ch.name, stage=s, in_edge=e, out_edge=out_edge[(ch.name, s, e)],
+                               delay_s=r[f"c{c}_s{s}_delay_in_{e}"],
+                               transition_s=r[f"c{c}_s{s}_transition_in_{e}"],
+                               qin_c=r[f"c{c}_qin_{e}"])
+                    for q in ("delay_s", "transition_s", "qin_c"):
+                        if is_unmeasured(rec[q]):
+                            failed.append(f"cell {cell.name}, chain {ch.name} stage {s} input {e}, {q} at {where}")
+                            rec[q] = np.nan
+                    rows.append(rec)
+    measured = pd.DataFrame(rows)
+    measured.to_csv(Path(run_dir) / "measured.csv", index=False)
+    if failed:
+        raise MeasurementError(f"{len(failed)} chain measurement(s) failed (kept: "
+                               f"{Path(run_dir) / 'measured.csv'}):\n  " + "\n  ".join(failed), measured)
+    return measured

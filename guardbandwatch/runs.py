@@ -5,6 +5,7 @@ and the simulator log. One thread per ngspice process.
 """
 from __future__ import annotations
 
+import dataclasses
 import json
 import os
 import re
@@ -55,7 +56,7 @@ def run_ngspice(template: str, params: dict, run_dir: Path, what: str, results: 
     deck = run_dir / "deck.sp"
     log = run_dir / "ngspice.log"
     deck.write_text(render(template, {**params, "results_file": results}))
-    (run_dir / "params.json").write_text(json.dumps(params, indent=1, default=str))
+    (run_dir / "params.json").write_text(json.dumps(_jsonable(params), indent=1))
     env = {**os.environ, "OMP_NUM_THREADS": "1"}
     proc = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=run_dir,
                           stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
@@ -70,10 +71,29 @@ def run_ngspice(template: str, params: dict, run_dir: Path, what: str, results: 
     return out
 
 
-def read_wrdata(path: Path) -> pd.DataFrame:
-    """Read a wrdata table (wr_vecnames, wr_singlescale) into a DataFrame."""
+def _jsonable(x):
+    """The resolved parameters as JSON: dataclasses, tuple keys, arrays and callables made plain."""
+    if dataclasses.is_dataclass(x) and not isinstance(x, type):
+        return {f.name: _jsonable(getattr(x, f.name)) for f in dataclasses.fields(x)}
+    if isinstance(x, dict):
+        return {(k if isinstance(k, str) else "|".join(map(str, k)) if isinstance(k, tuple) else str(k)):
+                _jsonable(v) for k, v in x.items()}
+    if isinstance(x, (list, tuple, np.ndarray)):
+        return [_jsonable(v) for v in x]
+    if isinstance(x, (np.floating, np.integer)):
+        return x.item()
+    if isinstance(x, (str, int, float, bool)) or x is None:
+        return x
+    return str(x)
+
+
+def read_wrdata(path: Path, npoints: int) -> pd.DataFrame:
+    """Read a wrdata table (wr_vecnames, wr_singlescale); drop the decks' padding row."""
     df = pd.read_csv(path, sep=r"\s+")
-    return df.loc[:, ~df.columns.duplicated()]
+    df = df.loc[:, ~df.columns.duplicated()]
+    if len(df) != npoints + 1:
+        raise ValueError(f"{path}: {len(df)} rows, expected {npoints} points + 1 padding row")
+    return df[df["point"] < npoints].reset_index(drop=True)
 
 
 def is_unmeasured(x) -> np.ndarray:

@@ -35,10 +35,11 @@ set wr_singlescale
 setplot new
 set resplot = $curplot
 * the point list, one row per point, SI units
-compose point values {% for p in points %}{{ loop.index0 }} {% endfor %}
+* each column has one unused padding row at the end: ngspice cannot index a length-1 vector
+compose point values {% for p in points %}{{ loop.index0 }} {% endfor %}{{ points | length }}
 
 {% for col in ('cond', 'vdd_v', 'temp_c', 'slew_s', 'load_f', 'trise_full_s', 'tfall_full_s') %}
-compose {{ col }} values {% for p in points %}{{ '%.9g' % p[col] }} {% endfor %}
+compose {{ col }} values {% for p in points %}{{ '%.9g' % p[col] }} {% endfor %}0
 
 {% endfor %}
 {% for arc in arcs %}
@@ -48,7 +49,7 @@ compose {{ col }} values {% for p in points %}{{ '%.9g' % p[col] }} {% endfor %}
 * ---- arc {{ a }}: results start as the unmeasured marker {{ unmeasured }} and are only
 * overwritten by a successful meas; Python refuses any point still marked.
 {% for q in quantities %}
-let a{{ a }}_{{ q }} = unitvec({{ points | length }}) * {{ unmeasured }}
+let a{{ a }}_{{ q }} = unitvec({{ points | length + 1 }}) * {{ unmeasured }}
 {% endfor %}
 let k = 0
 let pw = 0

@@ -1,0 +1,176 @@
+"""The main job: cells -> decks -> runs -> measurements -> tables -> Liberty, baseline, report.
+
+    python -m guardbandwatch run [--out DIR] [--config FILE]
+
+The kit is checked before anything is created: with no kit, nothing is written.
+Simulations run in parallel, one ngspice thread each, never more runs than cores.
+"""
+from __future__ import annotations
+
+import os
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import layout
+from .cells import Cell, read_cell as read_netlist
+from .kit import Kit, LibertyHeader, find_kit, lef_area_um2, read_cell, read_header
+from .liberty import LibCell, library_name, write_liberty
+from .measure import Chain, Condition, cell_timing, run_chains, run_nldm
+
+PACKAGE = Path(__file__).parent
+DEFAULT_CONFIG = PACKAGE / "default_run.toml"
+RANGING_STAGES = 3
+
+
+@dataclass
+class Library:
+    """One Liberty to write: a (corner, supply, temperature, view) and its table indexes."""
+
+    spec: dict
+    vdd_v: float
+    temp_c: float
+    view: str
+    name: str
+    path: Path
+    conditions: dict = field(default_factory=dict)   # cell name -> Condition
+
+
+@dataclass
+class JobResult:
+    out_dir: Path
+    libraries: list
+    ngspice_runs: int
+    wall_s: float
+    lvs: dict
+
+
+def load_config(path: Path | None = None) -> dict:
+    with open(path or DEFAULT_CONFIG, "rb") as f:
+        return tomllib.load(f)
+
+
+def cores() -> int:
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+def geometric_index(lo: float, hi: float, n: int = 7) -> np.ndarray:
+    """n points from lo to hi, equal ratios: the shape of the kit's own indexes."""
+    return np.geomspace(lo, hi, n)
+
+
+def fanout_index(cell: Cell, kit: Kit, hdr: LibertyHeader, corner: str, vdd_v: float,
+                 temp_c: float, fanout: list[int], run_dir: Path, options: dict):
+    """Indexes that cover the cell driving fanout[0]..fanout[-1] copies of itself.
+
+    Chains of RANGING_STAGES stages at the lowest and highest fanout give the input
+    capacitance (charge / vdd) and the range of transitions; the index spans half the
+    smallest to twice the largest, and half the smallest to twice the largest load.
+    """
+    lo, hi = min(fanout), max(fanout)
+    ramp_s = hdr.full_swing_s(1e-9, "rise")
+    pts = [dict(cond=0, vdd_v=vdd_v, temp_c=temp_c, trise_full_s=ramp_s, tfall_full_s=ramp_s)]
+    m = run_chains(cell, [Chain(f"fo{lo}", RANGING_STAGES, lo), Chain(f"fo{hi}", RANGING_STAGES, hi)],
+                   pts, kit, hdr, run_dir, corner, options)
+    cin_f = float(np.mean(np.abs(m["qin_c"]))) / vdd_v
+    tr = m["transition_s"].to_numpy()
+    return (geometric_index(tr.min() / 2, tr.max() * 2),
+            geometric_index(cin_f * lo / 2, cin_f * hi * 2), cin_f)
+
+
+def run_job(out_dir: Path, config: dict | None = None, pdk_root: str | None = None) -> JobResult:
+    t0 = time.monotonic()
+    config = config or load_config()
+    kit = find_kit(pdk_root)                      # raises KitMissing before anything is written
+    hdr = read_header(kit.header_liberty)
+    corner, prefix = config["corner"], config["library_prefix"]
+    options = config["simulator"]["options"]
+    ref_lib = kit.liberty(config["reference_corner"], 25, 1.8)
+    cells = [(read_netlist(PACKAGE / c["netlist"]), c["kit_cell"]) for c in config["cells"]]
+
+    out_dir = Path(out_dir)
+    runs = out_dir / "runs"
+    runs.mkdir(parents=True, exist_ok=False)
+    n_runs = 0
+
+    # Views: the plain netlist, and the kit layout extracted (after LVS against our netlist).
+    views = sorted({lib.get("view", "netlist") for lib in config["libraries"]})
+    view_cells: dict[str, list] = {"netlist": [c for c, _ in cells]}
+    lvs = {}
+    if "extracted" in views:
+        view_cells["extracted"] = []
+        for cell, kit_cell in cells:
+            d = runs / "layout" / cell.name
+            spice = layout.extract_cell(kit_cell, kit.root.parent, d)
+            res = layout.lvs(spice, kit_cell, cell.netlist, cell.name, kit.root.parent, d)
+            lvs[cell.name] = res
+            if not res.match:
+                raise layout.LayoutError(cell.name, "LVS", res.report, res.summary)
+            view_cells["extracted"].append(read_netlist(spice, kit_cell))
+
+    # Table indexes per library and cell.
+    libraries = []
+    for spec in config["libraries"]:
+        view = spec.get("view", "netlist")
+        suffix = "" if view == "netlist" else f"_{view}"
+        name = library_name(prefix, corner, spec["temp_c"], spec["vdd_v"], suffix)
+        libraries.append(Library(spec, spec["vdd_v"], spec["temp_c"], view, name,
+                                 out_dir / "liberty" / f"{name}.lib"))
+    ranging = []
+    for lib in libraries:
+        for (cell, kit_cell), vcell in zip(cells, view_cells[lib.view]):
+            if lib.spec["index"] == "kit":
+                t = read_cell(ref_lib, kit_cell).tables
+                tab = next(v for k, v in t.items() if k[2] == "cell_rise")
+                lib.conditions[cell.name] = Condition(corner, lib.vdd_v, lib.temp_c, tab.index_1, tab.index_2,
+                                                      label=f"{kit_cell} index")
+            else:
+                ranging.append((lib, cell, vcell))
+    with ThreadPoolExecutor(max_workers=cores()) as pool:
+        futs = {pool.submit(fanout_index, vcell, kit, hdr, corner, lib.vdd_v, lib.temp_c,
+                            lib.spec["fanout"], runs / f"ranging_{lib.name}_{cell.name}", options):
+                (lib, cell) for lib, cell, vcell in ranging}
+        for f, (lib, cell) in futs.items():
+            i1, i2, cin = f.result()
+            n_runs += 1
+            lib.conditions[cell.name] = Condition(corner, lib.vdd_v, lib.temp_c, i1, i2,
+                                                  label=f"fanout {lib.spec['fanout']}, Cin {cin * 1e15:.3f} fF")
+
+    # NLDM: one deck per (view, cell), looping over every supply and temperature of that view.
+    jobs = []
+    for view in views:
+        for (cell, kit_cell), vcell in zip(cells, view_cells[view]):
+            libs = [lb for lb in libraries if lb.view == view]
+            conds = [lb.conditions[cell.name] for lb in libs]
+            jobs.append((view, cell, kit_cell, vcell, libs, conds))
+    timings = {}
+    with ThreadPoolExecutor(max_workers=cores()) as pool:
+        futs = {pool.submit(run_nldm, vcell, conds, kit, hdr, runs / f"nldm_{view}_{cell.name}",
+                            corner, options): (view, cell, kit_cell, vcell, libs, conds)
+                for view, cell, kit_cell, vcell, libs, conds in jobs}
+        for f, (view, cell, kit_cell, vcell, libs, conds) in futs.items():
+            measured = f.result()
+            n_runs += 1
+            for i, (lb, cond) in enumerate(zip(libs, conds)):
+                tm = cell_timing(vcell, measured, i, cond)
+                tm.name = cell.name
+                timings[(lb.name, cell.name)] = (tm, kit_cell)
+
+    for lb in libraries:
+        lcs = []
+        for cell, kit_cell in cells:
+            tm, _ = timings[(lb.name, cell.name)]
+            lcs.append(LibCell(cell, tm, lef_area_um2(kit.sc_lef, kit_cell)))
+        comment = ("extracted: kit layout, Magic C parasitics, LVS-matched to our netlist"
+                   if lb.view == "extracted" else "transistor netlist, no parasitics")
+        write_liberty(lb.path, name=lb.name, hdr=hdr, corner=corner, vdd_v=lb.vdd_v, temp_c=lb.temp_c,
+                      cells=lcs, comment=comment,
+                      provenance=[f"models: {kit.models_lib} {corner}",
+                                  f"header attributes: {kit.header_liberty.name}",
+                                  f"simulator options: {options or 'ngspice defaults'}",
+                                  *[f"{c.name}: {lb.conditions[c.name].label}" for c, _ in cells]])
+    return JobResult(out_dir, libraries, n_runs, time.monotonic() - t0, lvs)

@@ -1,0 +1,97 @@
+"""Liberty: one file per (process corner, supply, temperature), from our own measurements.
+
+Units, thresholds and slew derate are the kit header's (read at run time); values are
+converted from SI into those units here and nowhere else.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+import numpy as np
+
+from .cells import POWER, Cell
+from .kit import TABLE_NAMES, CellTiming, LibertyHeader, corner_name
+
+_ENV = jinja2.Environment(
+    loader=jinja2.FileSystemLoader(str(Path(__file__).parent / "templates")),
+    undefined=jinja2.StrictUndefined, trim_blocks=True, lstrip_blocks=True,
+    keep_trailing_newline=True,
+)
+
+THRESHOLD_ATTRS = tuple(
+    f"{kind}_{edge}" for kind in ("input_threshold_pct", "output_threshold_pct",
+                                  "slew_lower_threshold_pct", "slew_upper_threshold_pct")
+    for edge in ("rise", "fall")) + ("slew_derate_from_library",)
+
+
+@dataclass
+class LibCell:
+    """A cell as it goes into a Liberty: its netlist, its measured timing, its area (um2)."""
+
+    cell: Cell
+    timing: CellTiming
+    area_um2: float | None
+
+
+def _fmt(x: float) -> str:
+    return f"{x:.7g}"
+
+
+def _row(xs) -> str:
+    return ", ".join(_fmt(x) for x in xs)
+
+
+def library_name(prefix: str, corner: str, temp_c: float, vdd_v: float, suffix: str = "") -> str:
+    return f"{prefix}__{corner_name(corner, temp_c, vdd_v)}{suffix}"
+
+
+def render_liberty(name: str, hdr: LibertyHeader, corner: str, vdd_v: float, temp_c: float,
+                   cells: list[LibCell], comment: str, provenance: list[str]) -> str:
+    t_unit, c_unit = hdr.time_s, hdr.cap_f
+    templates: dict[tuple, str] = {}
+    cell_ctx = []
+    for lc in cells:
+        c, tm = lc.cell, lc.timing
+        inputs = [dict(name=p,
+                       capacitance=_fmt(tm.pin_cap_f[(p, "")] / c_unit),
+                       rise_capacitance=_fmt(tm.pin_cap_f[(p, "rise")] / c_unit),
+                       fall_capacitance=_fmt(tm.pin_cap_f[(p, "fall")] / c_unit))
+                  for p in c.inputs]
+        outputs = []
+        for out in c.outputs:
+            timings = []
+            for (rel, pin), sense in tm.timing_sense.items():
+                if pin != out:
+                    continue
+                tabs = []
+                for tname in TABLE_NAMES:
+                    t = tm.tables[(rel, pin, tname)]
+                    i1, i2 = _row(t.index_1 / t_unit), _row(t.index_2 / c_unit)
+                    key = (i1, i2)
+                    if key not in templates:
+                        templates[key] = f"gbw_del_{len(templates) + 1}_{len(t.index_1)}x{len(t.index_2)}"
+                    tabs.append(dict(name=tname, template=templates[key], index_1=i1, index_2=i2,
+                                     rows=[_row(r) for r in np.asarray(t.values) / t_unit]))
+                timings.append(dict(related_pin=rel, timing_sense=sense, tables=tabs))
+            outputs.append(dict(name=out, function=c.function(out), timings=timings))
+        cell_ctx.append(dict(name=c.name, area=None if lc.area_um2 is None else _fmt(lc.area_um2),
+                             pg_pins=[(p, POWER[p]) for p in c.ports if p in POWER],
+                             inputs=inputs, outputs=outputs))
+    return _ENV.get_template("library.lib.j2").render(
+        name=name, hdr=hdr, comment=comment, provenance=provenance,
+        q=lambda s: f'"{str(s).strip(chr(34))}"',
+        threshold_attrs=THRESHOLD_ATTRS,
+        temp_c=_fmt(temp_c), vdd_v=_fmt(vdd_v),
+        opcond=corner_name(corner, temp_c, vdd_v),
+        templates=[dict(name=v, index_1=k[0], index_2=k[1]) for k, v in templates.items()],
+        cells=cell_ctx,
+    )
+
+
+def write_liberty(path: Path, **kw) -> Path:
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(render_liberty(**kw))
+    return path
