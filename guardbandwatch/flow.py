@@ -16,11 +16,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import layout
+from . import baseline, layout
 from .cells import Cell, read_cell as read_netlist
 from .kit import Kit, LibertyHeader, find_kit, lef_area_um2, read_cell, read_header
 from .liberty import LibCell, library_name, write_liberty
 from .measure import Chain, Condition, cell_timing, run_chains, run_nldm
+from .report import write_kit_comparison
 
 PACKAGE = Path(__file__).parent
 DEFAULT_CONFIG = PACKAGE / "default_run.toml"
@@ -47,6 +48,9 @@ class JobResult:
     ngspice_runs: int
     wall_s: float
     lvs: dict
+    view_cells: dict      # view -> [Cell] as simulated (netlist, extracted)
+    kit: Kit
+    hdr: LibertyHeader
 
 
 def load_config(path: Path | None = None) -> dict:
@@ -58,18 +62,25 @@ def cores() -> int:
     return max(1, len(os.sched_getaffinity(0)))
 
 
-def geometric_index(lo: float, hi: float, n: int = 7) -> np.ndarray:
-    """n points from lo to hi, equal ratios: the shape of the kit's own indexes."""
+def geometric_index(lo: float, hi: float, like: np.ndarray) -> np.ndarray:
+    """Equal-ratio points from lo to hi, no sparser than the kit index `like`.
+
+    As many points as `like` has, or more where the span needs them to keep the step
+    ratio at or below `like`'s largest: NLDM interpolation error grows with the step.
+    """
+    ratio = float(np.max(like[1:] / like[:-1]))
+    n = max(len(like), int(np.ceil(np.log(hi / lo) / np.log(ratio))) + 1)
     return np.geomspace(lo, hi, n)
 
 
 def fanout_index(cell: Cell, kit: Kit, hdr: LibertyHeader, corner: str, vdd_v: float,
-                 temp_c: float, fanout: list[int], run_dir: Path, options: dict):
+                 temp_c: float, fanout: list[int], like: tuple, run_dir: Path, options: dict):
     """Indexes that cover the cell driving fanout[0]..fanout[-1] copies of itself.
 
     Chains of RANGING_STAGES stages at the lowest and highest fanout give the input
     capacitance (charge / vdd) and the range of transitions; the index spans half the
-    smallest to twice the largest, and half the smallest to twice the largest load.
+    smallest to twice the largest, and half the smallest to twice the largest load;
+    `like` = (index_1, index_2) of the kit cell sets the density.
     """
     lo, hi = min(fanout), max(fanout)
     ramp_s = hdr.full_swing_s(1e-9, "rise")
@@ -78,8 +89,8 @@ def fanout_index(cell: Cell, kit: Kit, hdr: LibertyHeader, corner: str, vdd_v: f
                    pts, kit, hdr, run_dir, corner, options)
     cin_f = float(np.mean(np.abs(m["qin_c"]))) / vdd_v
     tr = m["transition_s"].to_numpy()
-    return (geometric_index(tr.min() / 2, tr.max() * 2),
-            geometric_index(cin_f * lo / 2, cin_f * hi * 2), cin_f)
+    return (geometric_index(tr.min() / 2, tr.max() * 2, like[0]),
+            geometric_index(cin_f * lo / 2, cin_f * hi * 2, like[1]), cin_f)
 
 
 def run_job(out_dir: Path, config: dict | None = None, pdk_root: str | None = None) -> JobResult:
@@ -123,17 +134,17 @@ def run_job(out_dir: Path, config: dict | None = None, pdk_root: str | None = No
     ranging = []
     for lib in libraries:
         for (cell, kit_cell), vcell in zip(cells, view_cells[lib.view]):
+            t = read_cell(ref_lib, kit_cell).tables
+            tab = next(v for k, v in t.items() if k[2] == "cell_rise")
             if lib.spec["index"] == "kit":
-                t = read_cell(ref_lib, kit_cell).tables
-                tab = next(v for k, v in t.items() if k[2] == "cell_rise")
                 lib.conditions[cell.name] = Condition(corner, lib.vdd_v, lib.temp_c, tab.index_1, tab.index_2,
                                                       label=f"{kit_cell} index")
             else:
-                ranging.append((lib, cell, vcell))
+                ranging.append((lib, cell, vcell, (tab.index_1, tab.index_2)))
     with ThreadPoolExecutor(max_workers=cores()) as pool:
         futs = {pool.submit(fanout_index, vcell, kit, hdr, corner, lib.vdd_v, lib.temp_c,
-                            lib.spec["fanout"], runs / f"ranging_{lib.name}_{cell.name}", options):
-                (lib, cell) for lib, cell, vcell in ranging}
+                            lib.spec["fanout"], like, runs / f"ranging_{lib.name}_{cell.name}", options):
+                (lib, cell) for lib, cell, vcell, like in ranging}
         for f, (lib, cell) in futs.items():
             i1, i2, cin = f.result()
             n_runs += 1
@@ -173,4 +184,25 @@ def run_job(out_dir: Path, config: dict | None = None, pdk_root: str | None = No
                                   f"header attributes: {kit.header_liberty.name}",
                                   f"simulator options: {options or 'ngspice defaults'}",
                                   *[f"{c.name}: {lb.conditions[c.name].label}" for c, _ in cells]])
-    return JobResult(out_dir, libraries, n_runs, time.monotonic() - t0, lvs)
+    res = JobResult(out_dir, libraries, n_runs, time.monotonic() - t0, lvs, view_cells, kit, hdr)
+    write_reports(res, config, ref_lib, cells)
+    return res
+
+
+def write_reports(res: JobResult, config: dict, ref_lib: Path, cells: list) -> None:
+    """baseline.tsv (per-arc summaries), kit comparison (text + PNG), report/summary.txt."""
+    out = res.out_dir
+    res.rows = [r for lib in res.libraries for r in baseline.summarise(lib.path)]
+    baseline.write_baseline(res.rows, out / "baseline.tsv")
+    items = [(f"{lib.view} {lib.vdd_v:.2f} V", lib.path, cell.name, ref_lib, kit_cell)
+             for lib in res.libraries if lib.spec["index"] == "kit" for cell, kit_cell in cells]
+    medians = write_kit_comparison(items, out / "report")
+    lines = [f"guardbandwatch run: {len(res.libraries)} Liberty files, {res.ngspice_runs} ngspice processes, "
+             f"wall {res.wall_s:.1f} s"]
+    lines += [f"  {lib.path.relative_to(out)}" for lib in res.libraries]
+    lines += [f"  LVS {cell}: {'match' if r.match else 'MISMATCH'} ({r.summary.splitlines()[0]})"
+              for cell, r in res.lvs.items()]
+    lines += [f"  vs kit, {label}: " + ", ".join(f"{k} {100 * v:.1f} %" for k, v in m.items())
+              for label, m in medians.items()]
+    res.summary = lines
+    (out / "report" / "summary.txt").write_text("\n".join(lines) + "\n")

@@ -1,0 +1,79 @@
+"""Checks: what OpenSTA computes from our Liberty against fresh ngspice runs of the netlist.
+
+playback: off-grid (slew, load) points, NLDM interpolation vs a direct transistor-level run.
+path:     a chain of cells timed by OpenSTA vs the same chain in ngspice.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from .cells import Cell
+from .kit import TABLE_NAMES, Kit, LibertyHeader, read_cell
+from .measure import Chain, Condition, arcs_of, run_chains, run_nldm
+from .signoff import sta_arc, sta_chain
+
+PLAYBACK_SEED = 20261216
+
+
+def off_grid_points(index_1: np.ndarray, index_2: np.ndarray, n: int, seed: int = PLAYBACK_SEED):
+    """n (slew, load) points drawn log-uniformly inside the grid, none on a grid line."""
+    rng = np.random.default_rng(seed)
+    pts = []
+    while len(pts) < n:
+        s = float(np.exp(rng.uniform(np.log(index_1[0]), np.log(index_1[-1]))))
+        c = float(np.exp(rng.uniform(np.log(index_2[0]), np.log(index_2[-1]))))
+        if np.min(np.abs(index_1 / s - 1)) > 0.02 and np.min(np.abs(index_2 / c - 1)) > 0.02:
+            pts.append((s, c))
+    return pts
+
+
+def playback(lib: Path, lib_cell: str, netlist_cell: Cell, vdd_v: float, temp_c: float, corner: str,
+             kit: Kit, hdr: LibertyHeader, run_dir: Path, n: int = 8, options: dict | None = None) -> pd.DataFrame:
+    """Per point and table: OpenSTA's value from the Liberty and ngspice's, and the error."""
+    ours = read_cell(lib, lib_cell)
+    rows = []
+    run_dir = Path(run_dir)
+    for a, arc in enumerate(arcs_of(netlist_cell)):
+        t = ours.tables[(arc.related_pin, arc.pin, "cell_rise")]
+        pts = off_grid_points(t.index_1, t.index_2, n)
+        sta = sta_arc(lib, lib_cell, arc.related_pin, arc.pin, pts, run_dir / f"sta_{a}",
+                      side_inputs=dict(arc.side_inputs) or None)
+        points = [dict(cond=0, vdd_v=vdd_v, temp_c=temp_c, slew_s=s, load_f=c,
+                       trise_full_s=hdr.full_swing_s(s, "rise"), tfall_full_s=hdr.full_swing_s(s, "fall"))
+                  for s, c in pts]
+        cond = Condition(corner, vdd_v, temp_c, np.array([]), np.array([]))
+        spice = run_nldm(netlist_cell, [cond], kit, hdr, run_dir / f"spice_{a}", corner, options, points=points)
+        spice = spice[spice["arc"] == arc.name].sort_values("point")
+        for (s, c), st, (_, sp) in zip(pts, sta, spice.iterrows()):
+            for name in TABLE_NAMES:
+                rows.append(dict(arc=arc.name, table=name, slew_s=s, load_f=c,
+                                 sta_s=st[name], spice_s=sp[name],
+                                 err_s=st[name] - sp[name], rel_err=(st[name] - sp[name]) / sp[name]))
+    return pd.DataFrame(rows)
+
+
+def path_check(lib: Path, lib_cell: str, netlist_cell: Cell, stages: int, slew_s: float, load_f: float,
+               vdd_v: float, temp_c: float, corner: str, kit: Kit, hdr: LibertyHeader, run_dir: Path,
+               options: dict | None = None) -> dict:
+    """A chain of `stages` cells: OpenSTA arrival vs ngspice delay, for a rising and a falling input.
+
+    The ngspice chain's last stage drives one copy of the cell and load_f; OpenSTA gets
+    the same load as load_f plus that copy's Liberty pin capacitance.
+    """
+    arc = arcs_of(netlist_cell)[0]
+    cin_f = read_cell(lib, lib_cell).pin_cap_f[(arc.related_pin, "")]
+    sta = sta_chain(lib, lib_cell, arc.related_pin, arc.pin, stages, slew_s, load_f + cin_f,
+                    Path(run_dir) / "sta", side_inputs=dict(arc.side_inputs) or None)
+    pts = [dict(cond=0, vdd_v=vdd_v, temp_c=temp_c,
+                trise_full_s=hdr.full_swing_s(slew_s, "rise"), tfall_full_s=hdr.full_swing_s(slew_s, "fall"))]
+    m = run_chains(netlist_cell, [Chain("path", stages, 1, load_f)], pts, kit, hdr,
+                   Path(run_dir) / "spice", corner, options)
+    last = m[m["stage"] == stages].set_index("in_edge")
+    out = {}
+    for edge in ("rise", "fall"):
+        sp = float(last.loc[edge, "delay_s"])
+        out[edge] = dict(sta_s=sta[f"in_{edge}"], spice_s=sp, rel_err=(sta[f"in_{edge}"] - sp) / sp)
+    return out
