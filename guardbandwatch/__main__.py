@@ -11,7 +11,7 @@ import time
 from pathlib import Path
 
 from . import baseline
-from .flow import load_config, run_job
+from .flow import JobError, load_config, run_job
 from .kit import KitMissing
 
 COMMITTED_BASELINE = Path(__file__).resolve().parent.parent / "samples" / "baseline.tsv"
@@ -28,6 +28,10 @@ def cmd_run(args) -> int:
     except KitMissing as e:
         print(f"guardbandwatch: {e}", file=sys.stderr)
         return 2
+    except JobError as e:
+        print("\n".join(e.result.summary), file=sys.stderr)
+        print(f"guardbandwatch: {e}", file=sys.stderr)
+        return 3
     lines = list(res.summary)
     ref = Path(args.baseline) if args.baseline else COMMITTED_BASELINE
     if ref.exists():

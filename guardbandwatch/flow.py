@@ -112,16 +112,21 @@ def run_job(out_dir: Path, config: dict | None = None, pdk_root: str | None = No
     views = sorted({lib.get("view", "netlist") for lib in config["libraries"]})
     view_cells: dict[str, list] = {"netlist": [c for c, _ in cells]}
     lvs = {}
+    errors: list[str] = []            # every failure, reported together after the rest is written
     if "extracted" in views:
         view_cells["extracted"] = []
         for cell, kit_cell in cells:
             d = runs / "layout" / cell.name
-            spice = layout.extract_cell(kit_cell, kit.root.parent, d)
-            res = layout.lvs(spice, kit_cell, cell.netlist, cell.name, kit.root.parent, d)
-            lvs[cell.name] = res
-            if not res.match:
-                raise layout.LayoutError(cell.name, "LVS", res.report, res.summary)
-            view_cells["extracted"].append(read_netlist(spice, kit_cell))
+            try:
+                spice = layout.extract_cell(kit_cell, kit.root.parent, d)
+                res = layout.lvs(spice, kit_cell, cell.netlist, cell.name, kit.root.parent, d)
+                lvs[cell.name] = res
+                if not res.match:
+                    raise layout.LayoutError(cell.name, "LVS", res.report, res.summary)
+                view_cells["extracted"].append(read_netlist(spice, kit_cell))
+            except Exception as e:  # noqa: BLE001 - reported with the rest below
+                errors.append(str(e))
+                view_cells["extracted"].append(None)
 
     # Table indexes per library and cell.
     libraries = []
@@ -139,15 +144,19 @@ def run_job(out_dir: Path, config: dict | None = None, pdk_root: str | None = No
             if lib.spec["index"] == "kit":
                 lib.conditions[cell.name] = Condition(corner, lib.vdd_v, lib.temp_c, tab.index_1, tab.index_2,
                                                       label=f"{kit_cell} index")
-            else:
+            elif vcell is not None:
                 ranging.append((lib, cell, vcell, (tab.index_1, tab.index_2)))
     with ThreadPoolExecutor(max_workers=cores()) as pool:
         futs = {pool.submit(fanout_index, vcell, kit, hdr, corner, lib.vdd_v, lib.temp_c,
                             lib.spec["fanout"], like, runs / f"ranging_{lib.name}_{cell.name}", options):
                 (lib, cell) for lib, cell, vcell, like in ranging}
         for f, (lib, cell) in futs.items():
-            i1, i2, cin = f.result()
             n_runs += 1
+            try:
+                i1, i2, cin = f.result()
+            except Exception as e:  # noqa: BLE001
+                errors.append(str(e))
+                continue
             lib.conditions[cell.name] = Condition(corner, lib.vdd_v, lib.temp_c, i1, i2,
                                                   label=f"fanout {lib.spec['fanout']}, Cin {cin * 1e15:.3f} fF")
 
@@ -155,23 +164,33 @@ def run_job(out_dir: Path, config: dict | None = None, pdk_root: str | None = No
     jobs = []
     for view in views:
         for (cell, kit_cell), vcell in zip(cells, view_cells[view]):
-            libs = [lb for lb in libraries if lb.view == view]
+            libs = [lb for lb in libraries if lb.view == view and cell.name in lb.conditions]
             conds = [lb.conditions[cell.name] for lb in libs]
-            jobs.append((view, cell, kit_cell, vcell, libs, conds))
+            if vcell is not None and libs:
+                jobs.append((view, cell, kit_cell, vcell, libs, conds))
     timings = {}
     with ThreadPoolExecutor(max_workers=cores()) as pool:
         futs = {pool.submit(run_nldm, vcell, conds, kit, hdr, runs / f"nldm_{view}_{cell.name}",
                             corner, options): (view, cell, kit_cell, vcell, libs, conds)
                 for view, cell, kit_cell, vcell, libs, conds in jobs}
         for f, (view, cell, kit_cell, vcell, libs, conds) in futs.items():
-            measured = f.result()
             n_runs += 1
+            try:
+                measured = f.result()
+            except Exception as e:  # noqa: BLE001
+                errors.append(str(e))
+                continue
             for i, (lb, cond) in enumerate(zip(libs, conds)):
                 tm = cell_timing(vcell, measured, i, cond)
                 tm.name = cell.name
                 timings[(lb.name, cell.name)] = (tm, kit_cell)
 
+    written = []
     for lb in libraries:
+        if any((lb.name, cell.name) not in timings for cell, _ in cells):
+            errors.append(f"{lb.name}: not written, a cell of it failed above")
+            continue
+        written.append(lb)
         lcs = []
         for cell, kit_cell in cells:
             tm, _ = timings[(lb.name, cell.name)]
@@ -184,9 +203,21 @@ def run_job(out_dir: Path, config: dict | None = None, pdk_root: str | None = No
                                   f"header attributes: {kit.header_liberty.name}",
                                   f"simulator options: {options or 'ngspice defaults'}",
                                   *[f"{c.name}: {lb.conditions[c.name].label}" for c, _ in cells]])
-    res = JobResult(out_dir, libraries, n_runs, time.monotonic() - t0, lvs, view_cells, kit, hdr)
+    res = JobResult(out_dir, written, n_runs, time.monotonic() - t0, lvs, view_cells, kit, hdr)
     write_reports(res, config, ref_lib, cells)
+    if errors:
+        raise JobError(res, errors)
     return res
+
+
+class JobError(RuntimeError):
+    """Some runs failed; everything that did not depend on them was written (result.libraries)."""
+
+    def __init__(self, result: JobResult, errors: list[str]):
+        super().__init__(f"{len(errors)} failure(s); written: "
+                         f"{[str(lb.path) for lb in result.libraries]}\n" + "\n".join(errors))
+        self.result = result
+        self.errors = errors
 
 
 def write_reports(res: JobResult, config: dict, ref_lib: Path, cells: list) -> None:
@@ -196,7 +227,8 @@ def write_reports(res: JobResult, config: dict, ref_lib: Path, cells: list) -> N
     baseline.write_baseline(res.rows, out / "baseline.tsv")
     items = [(f"{lib.view} {lib.vdd_v:.2f} V", lib.path, cell.name, ref_lib, kit_cell)
              for lib in res.libraries if lib.spec["index"] == "kit" for cell, kit_cell in cells]
-    medians = write_kit_comparison(items, out / "report")
+    medians = write_kit_comparison(items, out / "report") if items else {}
+    (out / "report").mkdir(parents=True, exist_ok=True)
     lines = [f"guardbandwatch run: {len(res.libraries)} Liberty files, {res.ngspice_runs} ngspice processes, "
              f"wall {res.wall_s:.1f} s"]
     lines += [f"  {lib.path.relative_to(out)}" for lib in res.libraries]

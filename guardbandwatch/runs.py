@@ -36,6 +36,8 @@ _FATAL = re.compile(
     r"timestep too small|singular matrix)",
     re.I,
 )
+_ERROR = re.compile(r"^\s*error\b", re.I)
+_MEAS_NOISE = re.compile(r"(measure .* out of interval|Error: RHS .* invalid|no such vector)", re.I)
 
 
 class SimulationError(RuntimeError):
@@ -66,7 +68,11 @@ def run_ngspice(template: str, params: dict, run_dir: Path, what: str, results: 
     fatal = [ln.strip() for ln in text.splitlines() if _FATAL.search(ln)]
     out = run_dir / results
     if proc.returncode != 0 or fatal or not out.exists():
-        why = "; ".join(fatal[:3]) or f"exit code {proc.returncode}" + ("" if out.exists() else f", no {results}")
+        # the log's own reasons first; a failed meas prints errors that are not the cause
+        errors = [ln.strip() for ln in text.splitlines()
+                  if _ERROR.match(ln) and not _MEAS_NOISE.search(ln) and ln.strip() not in fatal]
+        why = "; ".join((errors + fatal)[:3]) or f"exit code {proc.returncode}"
+        why += "" if out.exists() else f", no {results}"
         raise SimulationError(f"{what}: ngspice failed: {why} (deck {deck}, log {log})")
     return out
 

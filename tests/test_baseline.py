@@ -10,7 +10,7 @@ from guardbandwatch.baseline import (by_arc, compare, load_tolerances, main, rea
                                      summarise, write_baseline)
 from guardbandwatch.kit import TABLE_NAMES, read_cell
 
-SAMPLE = Path(__file__).resolve().parent / "cases/gbw_inv_sample.lib"
+SAMPLE = Path(__file__).resolve().parent.parent / "samples" / "liberty" / "gbw__tt_025C_1v80.lib"
 CELL, ARC = "gbw_inv_1", "A->Y"
 DELAYS = ("cell_rise", "cell_fall")
 

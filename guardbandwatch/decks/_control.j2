@@ -35,9 +35,11 @@
     set t_in_fall = "$&t_in_fall"
     set tstop = "$&tstop"
     let t_end = tstop - tmax
+    let tper = 2*tstop
+    set tper = "$&tper"
     set tmax = "$&tmax"
     set t_end = "$&t_end"
-    alter @{{ source }}[pulse] = [ 0 $vdd $td $trf $tff $pw 1 ]
+    alter @{{ source }}[pulse] = [ 0 $vdd $td $trf $tff $pw $tper ]
     tran $tmax $tstop 0 $tmax
     set tranplot = $curplot
 {% for node, _ in outputs %}

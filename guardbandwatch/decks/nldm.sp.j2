@@ -80,6 +80,10 @@ while k < {{ points | length }}
   option temp = $tc
 {{ ctl.settled_tran('vin%d' % a, [('out%d' % a, 'low' if out_after_rise == 'fall' else 'high')], settle_frac, max_settle_tries, steps_per_run, unmeasured) }}
   let a{{ a }}_settle_tries[k] = tries
+  * only a settled point carries its plateau to the next
+  if settled = 0
+    let pw = 0
+  end
   if settled = 1
     setplot $tranplot
     * input rises at td: the output {{ out_after_rise }}s

@@ -1,6 +1,4 @@
-* inv_broken_syntax: an inverter whose .subckt is never closed (no .ends) and whose
-* NMOS line is malformed (missing nodes).
+* inv_broken_syntax: an inverter whose .subckt is never closed (no .ends).
 .subckt inv_broken_syntax A VGND VNB VPB VPWR Y
 XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
-XMBAD Y sky130_fd_pr__nfet_01v8 w=== l=

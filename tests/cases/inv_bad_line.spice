@@ -1,0 +1,6 @@
+* inv_bad_line: an inverter with a malformed device line (too few nodes, bad parameters).
+.subckt inv_bad_line A VGND VNB VPB VPWR Y
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XMBAD Y sky130_fd_pr__nfet_01v8 w=== l=
+.ends inv_bad_line

@@ -1,0 +1,223 @@
+"""Bad input gets a clear error naming cell, arc and point, and loses nothing already computed.
+
+Cases (our own broken netlists) are in tests/cases. Every simulation here runs one point
+(one slew, one load) so the file stays fast; the kit must be at $PDK_ROOT except for the
+`nokit` test, which runs the command line without it.
+"""
+from __future__ import annotations
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+import pytest
+
+from guardbandwatch import measure
+from guardbandwatch.cells import read_cell
+from guardbandwatch.kit import find_kit, read_header
+from guardbandwatch.measure import QUANTITIES, Condition, MeasurementError, arcs_of, run_nldm
+from guardbandwatch.runs import UNMEASURED, SimulationError
+
+REPO = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+INV = REPO / "guardbandwatch" / "cells" / "gbw_inv_1.spice"
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+SLEW_S = 50e-12
+LOAD_F = 5e-15
+
+
+@pytest.fixture(scope="module")
+def kit():
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set: these tests need the sky130A kit")
+    return find_kit()
+
+
+@pytest.fixture(scope="module")
+def hdr(kit):
+    return read_header(kit.header_liberty)
+
+
+def one_point() -> list[Condition]:
+    return [Condition("tt", 1.8, 25.0, np.array([SLEW_S]), np.array([LOAD_F]), label="test")]
+
+
+def test_point_failure_names_cell_arc_point(kit, hdr, tmp_path):
+    cell = read_cell(CASES / "inv_stuck.spice")
+    # The fault is invisible at switch level: A is an input, Y and Z inverting outputs.
+    assert cell.inputs == ("A",)
+    assert cell.outputs == ("Y", "Z")
+    assert cell.function("Y") == "(!A)" and cell.function("Z") == "(!A)"
+    assert [a.name for a in arcs_of(cell)] == ["A->Y", "A->Z"]
+
+    run = tmp_path / "run"
+    with pytest.raises(MeasurementError) as ei:
+        run_nldm(cell, one_point(), kit, hdr, run, "tt")
+    msg = str(ei.value)
+    lines = [ln.strip() for ln in msg.splitlines()[1:]]
+    # Every quantity of arc A->Y failed, each on its own line naming cell, arc, table and point.
+    assert len(lines) == len(QUANTITIES) - 1, msg
+    fall = [ln for ln in lines if " cell_fall " in ln]
+    assert len(fall) == 1, msg
+    assert "cell inv_stuck" in fall[0]
+    assert "arc A->Y" in fall[0]
+    assert "point 0" in fall[0]
+    assert "slew 50 ps" in fall[0] and "load 5 fF" in fall[0], fall[0]
+    assert "vdd 1.8 V" in fall[0] and "25 C" in fall[0]
+    assert "did not settle" in fall[0]
+    assert all("arc A->Y" in ln for ln in lines), msg
+    assert "A->Z" not in msg
+
+    # What was measured is kept: in the run folder and in the exception, the good arc as numbers.
+    csv = run / "measured.csv"
+    assert csv.is_file() and str(csv) in msg
+    for m in (ei.value.measured, pd.read_csv(csv)):
+        assert m is not None and len(m) == 2
+        good = m[m["arc"] == "A->Z"].iloc[0]
+        bad = m[m["arc"] == "A->Y"].iloc[0]
+        for q in TABLES + ("qin_rise", "qin_fall"):
+            assert np.isfinite(good[q]), q
+            assert np.isnan(bad[q]), q          # never a default, never the marker
+        assert 1e-12 < good["cell_fall"] < 1e-9
+        assert 1e-12 < good["cell_rise"] < 1e-9
+        assert good["settle_tries"] == 1
+        assert bad["settle_tries"] == measure.MAX_SETTLE_TRIES
+
+
+def test_missing_model_is_simulation_error(kit, hdr, tmp_path):
+    cell = read_cell(CASES / "inv_nosuch_model.spice")
+    run = tmp_path / "run"
+    with pytest.raises(SimulationError) as ei:
+        run_nldm(cell, one_point(), kit, hdr, run, "tt")
+    msg = str(ei.value)
+    assert "cell inv_nosuch_model" in msg
+    assert str(run / "deck.sp") in msg and str(run / "ngspice.log") in msg
+    assert "sky130_fd_pr__nfet_01v8_nosuch" in msg          # the cause, not just "it failed"
+    assert (run / "deck.sp").is_file() and (run / "ngspice.log").is_file()
+    assert not (run / "nldm.txt").exists()
+    assert not (run / "measured.csv").exists()
+
+
+@pytest.mark.parametrize("case", ["inv_broken_syntax", "inv_bad_line"])
+def test_broken_deck_syntax(kit, hdr, tmp_path, case):
+    """inv_broken_syntax: .subckt without .ends; inv_bad_line: a device line with too few nodes."""
+    cell = read_cell(CASES / f"{case}.spice")
+    run = tmp_path / "run"
+    with pytest.raises(SimulationError) as ei:
+        run_nldm(cell, one_point(), kit, hdr, run, "tt")
+    msg = str(ei.value)
+    assert f"cell {case}" in msg
+    assert str(run / "ngspice.log") in msg
+    assert not (run / "measured.csv").exists()
+
+
+def _run_cli(out: Path, pdk_root: str | None) -> subprocess.CompletedProcess:
+    env = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
+    env["PYTHONPATH"] = str(REPO)
+    if pdk_root is not None:
+        env["PDK_ROOT"] = pdk_root
+    return subprocess.run([sys.executable, "-m", "guardbandwatch", "run", "--out", str(out)],
+                          cwd=REPO, env=env, capture_output=True, text=True, timeout=120)
+
+
+@pytest.mark.parametrize("unset", [False, True], ids=["empty_pdk_root", "pdk_root_unset"])
+def test_nokit_writes_nothing(tmp_path, unset):
+    empty = tmp_path / "pdk"
+    empty.mkdir()
+    out = tmp_path / "out"
+    before = sorted(p.name for p in tmp_path.iterdir())
+    p = _run_cli(out, None if unset else str(empty))
+    assert p.returncode != 0, p.stdout
+    assert "PDK_ROOT" in p.stderr, p.stderr
+    assert "sky130A" in p.stderr, p.stderr
+    assert "Traceback" not in p.stderr, p.stderr
+    if not unset:
+        assert str(empty) in p.stderr
+    assert not out.exists()
+    assert sorted(p.name for p in tmp_path.iterdir()) == before
+    assert list(empty.iterdir()) == []
+
+
+def _fake_ngspice(rows_of):
+    """A stand-in for runs.run_ngspice that writes a wrdata table (no simulator)."""
+    def fake(template, params, run_dir, what, results):
+        run_dir = Path(run_dir)
+        run_dir.mkdir(parents=True, exist_ok=False)
+        pts = params["points"]
+        names = ["point", "cond", "vdd_v", "temp_c", "slew_s", "load_f"]
+        names += [f"a{a}_{q}" for a in range(len(params["arcs"])) for q in params["quantities"]]
+        lines = [" ".join(names)]
+        for k, p in enumerate(pts + [None]):       # + the decks' padding row
+            if p is None:
+                base = [len(pts), 0, 0, 0, 0, 0]
+                vals = {n: 0.0 for n in names[6:]}
+            else:
+                base = [k, p["cond"], p["vdd_v"], p["temp_c"], p["slew_s"], p["load_f"]]
+                vals = rows_of(k)
+            lines.append(" ".join(f"{v:e}" for v in base + [vals[n] for n in names[6:]]))
+        out = run_dir / results
+        out.write_text("\n".join(lines) + "\n")
+        return out
+    return fake
+
+
+GOOD = {"a0_cell_rise": 30e-12, "a0_cell_fall": 20e-12, "a0_rise_transition": 40e-12,
+        "a0_fall_transition": 25e-12, "a0_qin_rise": -3e-15, "a0_qin_fall": 3e-15,
+        "a0_settle_tries": 1.0}
+
+
+def test_unmeasured_marker_never_reaches_tables(kit, hdr, tmp_path, monkeypatch):
+    """The Python check on the deck's output alone: a marked value is an error, never a number."""
+    cell = read_cell(INV)
+    conds = [Condition("tt", 1.8, 25.0, np.array([SLEW_S]), np.array([LOAD_F, 2 * LOAD_F]))]
+
+    # Control: an all-good table passes through unchanged.
+    monkeypatch.setattr(measure, "run_ngspice", _fake_ngspice(lambda k: dict(GOOD)))
+    ok = run_nldm(cell, conds, kit, hdr, tmp_path / "good", "tt")
+    assert len(ok) == 2 and ok["cell_fall"].tolist() == [20e-12, 20e-12]
+
+    # Point 1's cell_fall still carries the marker (as wrdata prints it, rounded).
+    def rows(k):
+        r = dict(GOOD)
+        if k == 1:
+            r["a0_cell_fall"] = float(f"{UNMEASURED:e}")
+        return r
+    monkeypatch.setattr(measure, "run_ngspice", _fake_ngspice(rows))
+    run = tmp_path / "bad"
+    with pytest.raises(MeasurementError) as ei:
+        run_nldm(cell, conds, kit, hdr, run, "tt")
+    msg = str(ei.value)
+    assert msg.startswith("1 measurement(s) failed"), msg
+    assert "cell gbw_inv_1, arc A->Y, cell_fall at point 1" in msg
+    assert "load 10 fF" in msg and "slew 50 ps" in msg
+    m = ei.value.measured
+    assert np.isnan(m.loc[1, "cell_fall"])
+    assert m.loc[0, "cell_fall"] == 20e-12
+    assert m.loc[1, "cell_rise"] == 30e-12
+    num = m.select_dtypes("number").to_numpy()
+    assert not (num[np.isfinite(num)] >= UNMEASURED / 10).any()
+    saved = pd.read_csv(run / "measured.csv")
+    assert np.isnan(saved.loc[1, "cell_fall"]) and saved.loc[0, "cell_fall"] == 20e-12
+
+
+def test_failed_view_keeps_what_was_computed(tmp_path):
+    """A cell whose layout fails LVS fails its extracted Liberty only; the rest is written."""
+    from guardbandwatch.flow import JobError, load_config, run_job
+
+    config = load_config()
+    wide = Path(__file__).resolve().parent / "cases" / "gbw_inv_1_wide.spice"
+    config["cells"] = [dict(config["cells"][0], netlist=str(wide))]
+    config["libraries"] = [dict(vdd_v=1.8, temp_c=25, index="fanout", fanout=[1, 2]),
+                           dict(vdd_v=1.8, temp_c=25, index="fanout", fanout=[1, 2], view="extracted")]
+    with pytest.raises(JobError) as exc:
+        run_job(tmp_path / "out", config)
+    res, msg = exc.value.result, str(exc.value)
+    assert "gbw_inv_1_wide: LVS failed" in msg and "gbw__tt_025C_1v80_extracted: not written" in msg
+    assert [lb.name for lb in res.libraries] == ["gbw__tt_025C_1v80"]
+    assert res.libraries[0].path.is_file()
+    assert not (tmp_path / "out" / "liberty" / "gbw__tt_025C_1v80_extracted.lib").exists()
+    assert (tmp_path / "out" / "baseline.tsv").read_text().count("gbw__tt_025C_1v80\t") > 0
