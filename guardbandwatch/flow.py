@@ -118,8 +118,8 @@ def run_job(out_dir: Path, config: dict | None = None, pdk_root: str | None = No
         for cell, kit_cell in cells:
             d = runs / "layout" / cell.name
             try:
-                spice = layout.extract_cell(kit_cell, kit.root.parent, d)
-                res = layout.lvs(spice, kit_cell, cell.netlist, cell.name, kit.root.parent, d)
+                spice = layout.extract_cell(kit_cell, kit, d)
+                res = layout.lvs(spice, kit_cell, cell.netlist, cell.name, kit, d)
                 lvs[cell.name] = res
                 if not res.match:
                     raise layout.LayoutError(cell.name, "LVS", res.report, res.summary)

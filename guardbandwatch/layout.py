@@ -9,24 +9,15 @@ from __future__ import annotations
 
 import os
 import re
-import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
+from .kit import Kit
+from .tools import ToolError, prepare_run_dir, render, require, run_tool
 
-_TEMPLATES = Path(__file__).parent / "templates"
 
-
-class LayoutError(RuntimeError):
+class LayoutError(ToolError):
     """A layout tool failed or did not produce its output."""
-
-    def __init__(self, cell: str, step: str, log: Path, detail: str) -> None:
-        super().__init__(f"{cell}: {step} failed: {detail} (log: {log})")
-        self.cell = cell
-        self.step = step
-        self.log = log
 
 
 @dataclass
@@ -38,57 +29,16 @@ class LvsResult:
     report: Path
 
 
-def _tcl(value: object) -> str:
-    """Brace-quote a value for Tcl; reject what braces cannot carry."""
-    text = str(value)
-    if any(ch in text for ch in "{}\\\n\r"):
-        raise ValueError(f"cannot quote for Tcl: {text!r}")
-    return "{" + text + "}"
-
-
-def _render(template: str, dest: Path, **values: object) -> Path:
-    env = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(str(_TEMPLATES)),
-        undefined=jinja2.StrictUndefined,
-        keep_trailing_newline=True,
-        autoescape=False,
-    )
-    env.filters["tcl"] = _tcl
-    dest.write_text(env.get_template(template).render(**values))
-    return dest
-
-
-def _prepare_run_dir(run_dir: Path) -> Path:
-    run_dir = run_dir.resolve()
-    run_dir.mkdir(parents=True, exist_ok=True)
-    return run_dir
-
-
-def _require(path: Path, what: str) -> Path:
-    if not path.is_file():
-        raise FileNotFoundError(f"{what} not found: {path}")
-    return path
-
-
-def _run(cmd: list[str], cwd: Path, log: Path, pdk_root: Path, cell: str, step: str,
-         sentinel: str) -> None:
-    exe = shutil.which(cmd[0])
-    if exe is None:
-        raise LayoutError(cell, step, log, f"{cmd[0]} not found on PATH")
-    env = dict(os.environ, PDK_ROOT=str(pdk_root))  # the magicrc reads $PDK_ROOT
-    with log.open("w") as fh:
-        fh.write("$ " + " ".join(cmd) + "\n")
-        fh.flush()
-        proc = subprocess.run([exe, *cmd[1:]], cwd=cwd, env=env, stdin=subprocess.DEVNULL,
-                              stdout=fh, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if proc.returncode != 0:
-        raise LayoutError(cell, step, log, f"{cmd[0]} exited with {proc.returncode}")
+def _run(cmd: list[str], cwd: Path, log: Path, kit: Kit, cell: str, step: str, sentinel: str) -> None:
+    env = dict(os.environ, PDK_ROOT=str(kit.root.parent))  # the magicrc reads $PDK_ROOT
+    rc, text = run_tool(cmd, cwd, log, cell, step, LayoutError, env)
+    if rc != 0:
+        raise LayoutError(cell, step, log, f"{cmd[0]} exited with {rc}")
     if sentinel not in text:
         raise LayoutError(cell, step, log, f"{cmd[0]} stopped before the end of its script")
 
 
-def extract_cell(cell: str, pdk_root: Path, run_dir: Path) -> Path:
+def extract_cell(cell: str, kit: Kit, run_dir: Path) -> Path:
     """Extract a kit cell from GDS with Magic; return its SPICE netlist.
 
     The subckt is named ``cell``; its pins are in Magic's order (for inv_1:
@@ -96,18 +46,17 @@ def extract_cell(cell: str, pdk_root: Path, run_dir: Path) -> Path:
     W/L/AS/AD/PS/PD are in microns, as the kit models expect (scale=1u).
     """
     step = "magic extraction"
-    kit = pdk_root / "sky130A"
-    gds = _require(kit / "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds", "kit GDS")
-    rc = _require(kit / "libs.tech/magic/sky130A.magicrc", "Magic rc file")
-    run_dir = _prepare_run_dir(run_dir)
+    gds = require(kit.sc_gds, "kit GDS")
+    rc = require(kit.magicrc, "Magic rc file")
+    run_dir = prepare_run_dir(run_dir)
     out = run_dir / f"{cell}.spice"
     log = run_dir / f"extract_{cell}.log"
     if out.exists():
         out.unlink()
-    script = _render("magic_extract.tcl.j2", run_dir / f"extract_{cell}.tcl",
+    script = render("magic_extract.tcl.j2", run_dir / f"extract_{cell}.tcl",
                      cell=cell, gds=gds, spice_out=out)
     _run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
-         run_dir, log, pdk_root, cell, step, "GBW_MAGIC_DONE")
+         run_dir, log, kit, cell, step, "GBW_MAGIC_DONE")
     if not out.is_file():
         raise LayoutError(cell, step, log, f"netlist {out} was not written")
     text = out.read_text()
@@ -127,7 +76,7 @@ def _final_block(report_text: str) -> str | None:
 
 
 def lvs(layout_spice: Path, layout_cell: str, schematic_spice: Path, schematic_cell: str,
-        pdk_root: Path, run_dir: Path) -> LvsResult:
+        kit: Kit, run_dir: Path) -> LvsResult:
     """Compare an extracted netlist with a schematic netlist using netgen.
 
     Pins are matched by name, so subckt names and pin order may differ.
@@ -135,21 +84,21 @@ def lvs(layout_spice: Path, layout_cell: str, schematic_spice: Path, schematic_c
     True only for "Circuits match" with no property, pin or subcell errors.
     """
     step = f"netgen LVS against {schematic_cell}"
-    setup = _require(pdk_root / "sky130A/libs.tech/netgen/sky130A_setup.tcl", "netgen setup")
-    _require(layout_spice, "layout netlist")
-    _require(schematic_spice, "schematic netlist")
-    run_dir = _prepare_run_dir(run_dir)
+    setup = require(kit.netgen_setup, "netgen setup")
+    require(layout_spice, "layout netlist")
+    require(schematic_spice, "schematic netlist")
+    run_dir = prepare_run_dir(run_dir)
     stem = f"lvs_{layout_cell}_vs_{schematic_cell}"
     report = run_dir / f"{stem}.report"
     log = run_dir / f"{stem}.log"
     if report.exists():
         report.unlink()
-    script = _render("netgen_lvs.tcl.j2", run_dir / f"{stem}.tcl",
+    script = render("netgen_lvs.tcl.j2", run_dir / f"{stem}.tcl",
                      layout_spice=layout_spice.resolve(), layout_cell=layout_cell,
                      schematic_spice=schematic_spice.resolve(), schematic_cell=schematic_cell,
                      setup=setup, report=report)
     _run(["netgen", "-batch", "source", str(script)],
-         run_dir, log, pdk_root, layout_cell, step, "GBW_NETGEN_DONE")
+         run_dir, log, kit, layout_cell, step, "GBW_NETGEN_DONE")
     if not report.is_file():
         raise LayoutError(layout_cell, step, log, f"report {report} was not written")
     summary = _final_block(report.read_text(errors="replace"))

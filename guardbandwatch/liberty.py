@@ -8,17 +8,12 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
 import numpy as np
 
 from .cells import POWER, Cell
 from .kit import TABLE_NAMES, CellTiming, LibertyHeader, corner_name
+from .tools import ENV
 
-_ENV = jinja2.Environment(
-    loader=jinja2.FileSystemLoader(str(Path(__file__).parent / "templates")),
-    undefined=jinja2.StrictUndefined, trim_blocks=True, lstrip_blocks=True,
-    keep_trailing_newline=True,
-)
 
 THRESHOLD_ATTRS = tuple(
     f"{kind}_{edge}" for kind in ("input_threshold_pct", "output_threshold_pct",
@@ -79,7 +74,7 @@ def render_liberty(name: str, hdr: LibertyHeader, corner: str, vdd_v: float, tem
         cell_ctx.append(dict(name=c.name, area=None if lc.area_um2 is None else _fmt(lc.area_um2),
                              pg_pins=[(p, POWER[p]) for p in c.ports if p in POWER],
                              inputs=inputs, outputs=outputs))
-    return _ENV.get_template("library.lib.j2").render(
+    return ENV.get_template("library.lib.j2").render(
         name=name, hdr=hdr, comment=comment, provenance=provenance,
         q=lambda s: f'"{str(s).strip(chr(34))}"',
         threshold_attrs=THRESHOLD_ATTRS,

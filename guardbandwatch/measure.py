@@ -90,6 +90,14 @@ def arc_nets(cell: Cell, arc: Arc, a: int) -> dict:
     return nets
 
 
+def _transient_params(hdr: LibertyHeader) -> dict:
+    """What every transient deck needs: the kit header's thresholds and derate, settling limits."""
+    return dict(
+        pct={k: hdr.pct(k) for k in hdr.attrs if k.endswith("_pct_rise") or k.endswith("_pct_fall")},
+        derate=hdr.slew_derate, unmeasured=UNMEASURED, settle_frac=SETTLE_FRAC,
+        max_settle_tries=MAX_SETTLE_TRIES, steps_per_run=STEPS_PER_RUN)
+
+
 def points_of(conditions: list[Condition], hdr: LibertyHeader) -> list[dict]:
     """Flat point list (condition x slew x load) with the input ramps Liberty's slew implies."""
     pts = []
@@ -112,10 +120,7 @@ def run_nldm(cell: Cell, conditions: list[Condition], kit: Kit, hdr: LibertyHead
     params = dict(
         kit=kit, corner=corner, cell=cell, arcs=arcs, options=options or {},
         nets=[arc_nets(cell, arc, a) for a, arc in enumerate(arcs)],
-        points=points, quantities=QUANTITIES, unmeasured=UNMEASURED,
-        pct={k: hdr.pct(k) for k in hdr.attrs if k.endswith("_pct_rise") or k.endswith("_pct_fall")},
-        derate=hdr.slew_derate, settle_frac=SETTLE_FRAC,
-        max_settle_tries=MAX_SETTLE_TRIES, steps_per_run=STEPS_PER_RUN,
+        points=points, quantities=QUANTITIES, **_transient_params(hdr),
     )
     out = run_ngspice("nldm.sp.j2", params, run_dir, what=f"cell {cell.name} NLDM", results="nldm.txt")
     df = read_wrdata(out, len(points))
@@ -215,10 +220,7 @@ def run_chains(cell: Cell, chains: list[Chain], points: list[dict], kit: Kit, hd
     params = dict(
         kit=kit, corner=corner, cell=cell, arc=arc, chains=chains, net=net, options=options or {},
         points=points, quantities=quantities, out_edge=out_edge, settle_nodes=settle_nodes,
-        unmeasured=UNMEASURED,
-        pct={k: hdr.pct(k) for k in hdr.attrs if k.endswith("_pct_rise") or k.endswith("_pct_fall")},
-        derate=hdr.slew_derate, settle_frac=SETTLE_FRAC,
-        max_settle_tries=MAX_SETTLE_TRIES, steps_per_run=STEPS_PER_RUN,
+        **_transient_params(hdr),
     )
     out = run_ngspice("chain.sp.j2", params, run_dir, what=f"cell {cell.name} chains", results="chains.txt")
     df = read_wrdata(out, len(points))

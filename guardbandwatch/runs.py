@@ -12,22 +12,14 @@ import re
 import subprocess
 from pathlib import Path
 
-import jinja2
 import numpy as np
 import pandas as pd
 
-DECKS = Path(__file__).parent / "decks"
+from .tools import ENV
 
 # Marker for "no successful meas wrote here"; never a value, always an error in Python.
 UNMEASURED = 1e99
 
-_ENV = jinja2.Environment(
-    loader=jinja2.FileSystemLoader(str(DECKS)),
-    undefined=jinja2.StrictUndefined,
-    trim_blocks=True,
-    lstrip_blocks=True,
-    keep_trailing_newline=True,
-)
 
 # Log lines by which ngspice says the circuit itself is broken (as opposed to one meas failing).
 _FATAL = re.compile(
@@ -45,7 +37,7 @@ class SimulationError(RuntimeError):
 
 
 def render(template: str, params: dict) -> str:
-    return _ENV.get_template(template).render(**params)
+    return ENV.get_template(template).render(**params)
 
 
 def run_ngspice(template: str, params: dict, run_dir: Path, what: str, results: str) -> Path:

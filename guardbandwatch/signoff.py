@@ -16,15 +16,12 @@ import json
 import math
 import os
 import re
-import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
 from liberty.parser import parse_liberty
 
-_TEMPLATES = Path(__file__).parent / "templates"
+from .tools import ToolError, prepare_run_dir, render, require, run_tool
 
 STA_CMD = ["sta", "-no_init", "-no_splash", "-exit"]
 STA_TIME_UNIT_S = 1e-15     # set_cmd_units -time fs
@@ -43,25 +40,11 @@ _FLOAT = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
-class SignoffError(RuntimeError):
+class SignoffError(ToolError):
     """A sign-off tool failed or did not give the values asked of it."""
-
-    def __init__(self, cell: str, step: str, log: Path, detail: str) -> None:
-        super().__init__(f"{cell}: {step} failed: {detail} (log: {log})")
-        self.cell = cell
-        self.step = step
-        self.log = log
 
 
 # ---------------------------------------------------------------- rendering, running
-
-def _tcl(value: object) -> str:
-    """Brace-quote a value for Tcl; reject what braces cannot carry."""
-    text = str(value)
-    if any(ch in text for ch in "{}\\\n\r"):
-        raise ValueError(f"cannot quote for Tcl: {text!r}")
-    return "{" + text + "}"
-
 
 def _plain_path(path: Path) -> str:
     """A path a Yosys script can carry unquoted."""
@@ -85,47 +68,9 @@ def _ident(name: str, what: str) -> str:
     return name
 
 
-_ENV = jinja2.Environment(
-    loader=jinja2.FileSystemLoader(str(_TEMPLATES)),
-    undefined=jinja2.StrictUndefined,
-    trim_blocks=True,
-    lstrip_blocks=True,
-    keep_trailing_newline=True,
-    autoescape=False,
-)
-_ENV.filters["tcl"] = _tcl
-
-
-def _render(template: str, dest: Path, **values: object) -> Path:
-    dest.write_text(_ENV.get_template(template).render(**values))
-    return dest
-
-
-def _prepare_run_dir(run_dir: Path) -> Path:
-    run_dir = Path(run_dir).resolve()
-    run_dir.mkdir(parents=True, exist_ok=True)
-    return run_dir
-
-
-def _require(path: Path, what: str) -> Path:
-    path = Path(path).resolve()
-    if not path.is_file():
-        raise FileNotFoundError(f"{what} not found: {path}")
-    return path
-
-
 def _run(cmd: list[str], cwd: Path, log: Path, cell: str, step: str,
          env: dict | None = None) -> tuple[int, str]:
-    """Run one tool process, stdout+stderr into log; return (exit code, log text)."""
-    exe = shutil.which(cmd[0])
-    if exe is None:
-        raise SignoffError(cell, step, log, f"{cmd[0]} not found on PATH")
-    with log.open("w") as fh:
-        fh.write("$ " + " ".join(cmd) + "\n")
-        fh.flush()
-        proc = subprocess.run([exe, *cmd[1:]], cwd=cwd, env=env, stdin=subprocess.DEVNULL,
-                              stdout=fh, stderr=subprocess.STDOUT)
-    return proc.returncode, log.read_text(errors="replace")
+    return run_tool(cmd, cwd, log, cell, step, SignoffError, env)
 
 
 def _run_sta(script: Path, run_dir: Path, log: Path, cell: str, step: str,
@@ -286,10 +231,10 @@ def _check_side_inputs(lib: Path, cell: str, related_pin: str, pin: str,
 
 def sta_read_liberty(lib: Path, run_dir: Path) -> list[str]:
     """OpenSTA reads the Liberty; return every Warning/Error line it prints ([] = clean)."""
-    lib = _require(lib, "Liberty")
-    run_dir = _prepare_run_dir(run_dir)
+    lib = require(lib, "Liberty")
+    run_dir = prepare_run_dir(run_dir)
     log = run_dir / "sta_read_liberty.log"
-    script = _render("sta_read_liberty.tcl.j2", run_dir / "sta_read_liberty.tcl", lib=lib)
+    script = render("sta_read_liberty.tcl.j2", run_dir / "sta_read_liberty.tcl", lib=lib)
     rc, text = _run([*STA_CMD, script.name], run_dir, log, lib.name, "OpenSTA read_liberty")
     lines = text.splitlines()
     diags = [ln.strip() for ln in lines if _STA_DIAG.match(ln) or ln.startswith("GBW_STA_ERROR")]
@@ -312,18 +257,18 @@ def sta_arc(lib: Path, cell: str, related_pin: str, pin: str,
     (cell_rise = delay to the rising output edge, from the path arrival at the output,
     cross-checked against the timing edge's delay property).
     """
-    lib = _require(lib, "Liberty")
+    lib = require(lib, "Liberty")
     side = _check_side_inputs(lib, cell, related_pin, pin, side_inputs)
     if not points:
         raise ValueError("sta_arc: no points")
     step = f"OpenSTA arc {related_pin}->{pin}"
-    run_dir = _prepare_run_dir(run_dir)
+    run_dir = prepare_run_dir(run_dir)
     log = run_dir / "sta_arc.log"
-    netlist = _render("sta_netlist.v.j2", run_dir / "sta_arc.v", cell=cell, in_pin=related_pin,
+    netlist = render("sta_netlist.v.j2", run_dir / "sta_arc.v", cell=cell, in_pin=related_pin,
                       out_pin=pin, stages=1, side_pins=[p for p, _ in side])
     pts = [dict(slew_fs=_num(s / STA_TIME_UNIT_S, "slew"), load_ff=_num(c / STA_CAP_UNIT_F, "load"))
            for s, c in points]
-    script = _render("sta_arc.tcl.j2", run_dir / "sta_arc.tcl", lib=lib, netlist=netlist, cell=cell,
+    script = render("sta_arc.tcl.j2", run_dir / "sta_arc.tcl", lib=lib, netlist=netlist, cell=cell,
                      related_pin=related_pin, pin=pin, side_inputs=side, points=pts)
     text = _run_sta(script, run_dir, log, cell, step)
     t_s, _ = _sta_units(text, cell, step, log)
@@ -362,14 +307,14 @@ def sta_chain(lib: Path, cell: str, in_pin: str, out_pin: str, stages: int,
     """
     if stages < 1:
         raise ValueError(f"stages must be >= 1, got {stages}")
-    lib = _require(lib, "Liberty")
+    lib = require(lib, "Liberty")
     side = _check_side_inputs(lib, cell, in_pin, out_pin, side_inputs)
     step = f"OpenSTA {stages}-stage chain {in_pin}->{out_pin}"
-    run_dir = _prepare_run_dir(run_dir)
+    run_dir = prepare_run_dir(run_dir)
     log = run_dir / "sta_chain.log"
-    netlist = _render("sta_netlist.v.j2", run_dir / "sta_chain.v", cell=cell, in_pin=in_pin,
+    netlist = render("sta_netlist.v.j2", run_dir / "sta_chain.v", cell=cell, in_pin=in_pin,
                       out_pin=out_pin, stages=stages, side_pins=[p for p, _ in side])
-    script = _render("sta_chain.tcl.j2", run_dir / "sta_chain.tcl", lib=lib, netlist=netlist,
+    script = render("sta_chain.tcl.j2", run_dir / "sta_chain.tcl", lib=lib, netlist=netlist,
                      cell=cell, in_pin=in_pin, out_pin=out_pin, stages=stages, side_inputs=side,
                      slew_fs=_num(input_slew_s / STA_TIME_UNIT_S, "input slew"),
                      load_ff=_num(load_f / STA_CAP_UNIT_F, "load"))
@@ -421,19 +366,19 @@ def yosys_map(lib: Path, cell: str, n: int, run_dir: Path) -> dict:
     """
     if n < 1:
         raise ValueError(f"n must be >= 1, got {n}")
-    lib = _require(lib, "Liberty")
+    lib = require(lib, "Liberty")
     _ident(cell, "cell")
     a, y, fn = inverter_pins(lib, cell)
     step = f"Yosys techmap of {n} inverters"
-    run_dir = _prepare_run_dir(run_dir)
+    run_dir = prepare_run_dir(run_dir)
     log = run_dir / "yosys_map.log"
-    techmap = _render("yosys_not_techmap.v.j2", run_dir / "not_techmap.v", cell=cell,
+    techmap = render("yosys_not_techmap.v.j2", run_dir / "not_techmap.v", cell=cell,
                       in_pin=_ident(a, "pin"), out_pin=_ident(y, "pin"), function=fn)
-    design = _render("yosys_inv_design.v.j2", run_dir / "design.v", n=n)
+    design = render("yosys_inv_design.v.j2", run_dir / "design.v", n=n)
     stat_json, mapped = run_dir / "stat.json", run_dir / "mapped.v"
     for f in (stat_json, mapped):
         f.unlink(missing_ok=True)
-    script = _render("yosys_map.ys.j2", run_dir / "yosys_map.ys", n=n, cell=cell,
+    script = render("yosys_map.ys.j2", run_dir / "yosys_map.ys", n=n, cell=cell,
                      lib=_plain_path(lib), design=design.name, techmap=techmap.name,
                      stat_json=stat_json.name, mapped=mapped.name)
     rc, text = _run(["yosys", "-q", "-l", log.name, "-s", script.name], run_dir,
@@ -453,15 +398,15 @@ def yosys_map(lib: Path, cell: str, n: int, run_dir: Path) -> dict:
 def yosys_abc_map(lib: Path, run_dir: Path) -> tuple[bool, str]:
     """Try `abc -liberty lib` on NOT + NAND logic. (True, cell counts) if it maps;
     (False, ABC's message) if ABC refuses the library; SignoffError on any other failure."""
-    lib = _require(lib, "Liberty")
+    lib = require(lib, "Liberty")
     step = "Yosys abc -liberty"
-    run_dir = _prepare_run_dir(run_dir)
+    run_dir = prepare_run_dir(run_dir)
     log = run_dir / "yosys_abc.log"
-    design = _render("yosys_abc_design.v.j2", run_dir / "design.v")
+    design = render("yosys_abc_design.v.j2", run_dir / "design.v")
     stat_json, mapped = run_dir / "stat.json", run_dir / "mapped.v"
     for f in (stat_json, mapped):
         f.unlink(missing_ok=True)
-    script = _render("yosys_abc_map.ys.j2", run_dir / "yosys_abc.ys", lib=_plain_path(lib),
+    script = render("yosys_abc_map.ys.j2", run_dir / "yosys_abc.ys", lib=_plain_path(lib),
                      design=design.name, stat_json=stat_json.name, mapped=mapped.name)
     rc, out = _run(["yosys", "-q", "-l", log.name, "-s", script.name], run_dir,
                    run_dir / "yosys_abc.stdout.log", lib.name, step, env=_yosys_env())

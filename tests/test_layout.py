@@ -1,11 +1,11 @@
 """Magic extraction and netgen LVS of sky130_fd_sc_hd__inv_1 (needs magic, netgen, the kit)."""
 
-import os
 import re
 from pathlib import Path
 
 import pytest
 
+from guardbandwatch.kit import find_kit
 from guardbandwatch.layout import LayoutError, extract_cell, lvs
 
 CELL = "sky130_fd_sc_hd__inv_1"
@@ -13,15 +13,13 @@ SCHEMATIC = Path(__file__).resolve().parent.parent / "guardbandwatch/cells/gbw_i
 
 
 @pytest.fixture(scope="module")
-def pdk_root() -> Path:
-    if "PDK_ROOT" not in os.environ:
-        pytest.fail("PDK_ROOT is not set")
-    return Path(os.environ["PDK_ROOT"])
+def kit():
+    return find_kit()
 
 
 @pytest.fixture(scope="module")
-def extracted(pdk_root, tmp_path_factory) -> Path:
-    return extract_cell(CELL, pdk_root, tmp_path_factory.mktemp("extract"))
+def extracted(kit, tmp_path_factory) -> Path:
+    return extract_cell(CELL, kit, tmp_path_factory.mktemp("extract"))
 
 
 def _params(line: str) -> dict[str, float]:
@@ -45,27 +43,27 @@ def test_extract_inv_1(extracted):
     assert any(ln[:1].upper() == "C" for ln in lines)
 
 
-def test_lvs_matches_gbw_inv_1(extracted, pdk_root, tmp_path):
-    result = lvs(extracted, CELL, SCHEMATIC, "gbw_inv_1", pdk_root, tmp_path)
+def test_lvs_matches_gbw_inv_1(extracted, kit, tmp_path):
+    result = lvs(extracted, CELL, SCHEMATIC, "gbw_inv_1", kit, tmp_path)
     assert result.match, result.summary
     assert "Circuits match uniquely" in result.summary
     assert result.report.is_file() and result.report.parent == tmp_path
 
 
-def test_lvs_detects_nmos_width_change(extracted, pdk_root, tmp_path):
+def test_lvs_detects_nmos_width_change(extracted, kit, tmp_path):
     text = SCHEMATIC.read_text()
     changed = re.sub(r"(sky130_fd_pr__nfet_01v8\s+w=)0\.65\b", r"\g<1>0.70", text)
     assert changed != text
     wrong = tmp_path / "gbw_inv_1_wide_n.spice"
     wrong.write_text(changed)
-    result = lvs(extracted, CELL, wrong, "gbw_inv_1", pdk_root, tmp_path)
+    result = lvs(extracted, CELL, wrong, "gbw_inv_1", kit, tmp_path)
     assert not result.match
     assert "Property errors" in result.summary
 
 
-def test_extract_unknown_cell_raises(pdk_root, tmp_path):
+def test_extract_unknown_cell_raises(kit, tmp_path):
     with pytest.raises(LayoutError) as err:
-        extract_cell("sky130_fd_sc_hd__no_such_cell", pdk_root, tmp_path)
+        extract_cell("sky130_fd_sc_hd__no_such_cell", kit, tmp_path)
     msg = str(err.value)
     assert "sky130_fd_sc_hd__no_such_cell" in msg and "magic extraction" in msg
     assert str(tmp_path) in msg
