@@ -51,6 +51,8 @@ class JobResult:
     view_cells: dict      # view -> [Cell] as simulated (netlist, extracted)
     kit: Kit
     hdr: LibertyHeader
+    rows: list = field(default_factory=list)      # baseline rows of the written libraries
+    summary: list = field(default_factory=list)   # report/summary.txt lines
 
 
 def load_config(path: Path | None = None) -> dict:
@@ -94,25 +96,45 @@ def fanout_index(cell: Cell, kit: Kit, hdr: LibertyHeader, corner: str, vdd_v: f
 
 
 def run_job(out_dir: Path, config: dict | None = None, pdk_root: str | None = None) -> JobResult:
+    """Views -> table indexes -> NLDM runs -> Liberty -> baseline and reports.
+
+    A failure is collected, not raised at once: whatever does not depend on it is written
+    first, then JobError names every failure.
+    """
     t0 = time.monotonic()
     config = config or load_config()
     kit = find_kit(pdk_root)                      # raises KitMissing before anything is written
     hdr = read_header(kit.header_liberty)
-    corner, prefix = config["corner"], config["library_prefix"]
-    options = config["simulator"]["options"]
+    ctx = dict(kit=kit, hdr=hdr, corner=config["corner"], options=config["simulator"]["options"])
     ref_lib = kit.liberty(config["reference_corner"], 25, 1.8)
     cells = [(read_netlist(PACKAGE / c["netlist"]), c["kit_cell"]) for c in config["cells"]]
-
     out_dir = Path(out_dir)
     runs = out_dir / "runs"
     runs.mkdir(parents=True, exist_ok=False)
-    n_runs = 0
 
-    # Views: the plain netlist, and the kit layout extracted (after LVS against our netlist).
-    views = sorted({lib.get("view", "netlist") for lib in config["libraries"]})
+    errors: list[str] = []
+    libraries = []
+    for spec in config["libraries"]:
+        view = spec.get("view", "netlist")
+        name = library_name(config["library_prefix"], ctx["corner"], spec["temp_c"], spec["vdd_v"],
+                            "" if view == "netlist" else f"_{view}")
+        libraries.append(Library(spec, spec["vdd_v"], spec["temp_c"], view, name,
+                                 out_dir / "liberty" / f"{name}.lib"))
+    view_cells, lvs = _views(cells, sorted({lb.view for lb in libraries}), kit, runs, errors)
+    n_runs = _plan_indexes(libraries, cells, view_cells, ref_lib, ctx, runs, errors)
+    timings, n = _characterise(libraries, cells, view_cells, ctx, runs, errors)
+    written = _write_libraries(libraries, cells, timings, ctx, errors)
+    res = JobResult(out_dir, written, n_runs + n, time.monotonic() - t0, lvs, view_cells, kit, hdr)
+    write_reports(res, config, ref_lib, cells)
+    if errors:
+        raise JobError(res, errors)
+    return res
+
+
+def _views(cells, views, kit: Kit, runs: Path, errors: list) -> tuple[dict, dict]:
+    """Cells as simulated per view: the netlist, and the kit layout extracted after LVS passes."""
     view_cells: dict[str, list] = {"netlist": [c for c, _ in cells]}
     lvs = {}
-    errors: list[str] = []            # every failure, reported together after the rest is written
     if "extracted" in views:
         view_cells["extracted"] = []
         for cell, kit_cell in cells:
@@ -124,90 +146,83 @@ def run_job(out_dir: Path, config: dict | None = None, pdk_root: str | None = No
                 if not res.match:
                     raise layout.LayoutError(cell.name, "LVS", res.report, res.summary)
                 view_cells["extracted"].append(read_netlist(spice, kit_cell))
-            except Exception as e:  # noqa: BLE001 - reported with the rest below
+            except Exception as e:  # noqa: BLE001 - reported with the rest
                 errors.append(str(e))
                 view_cells["extracted"].append(None)
+    return view_cells, lvs
 
-    # Table indexes per library and cell.
-    libraries = []
-    for spec in config["libraries"]:
-        view = spec.get("view", "netlist")
-        suffix = "" if view == "netlist" else f"_{view}"
-        name = library_name(prefix, corner, spec["temp_c"], spec["vdd_v"], suffix)
-        libraries.append(Library(spec, spec["vdd_v"], spec["temp_c"], view, name,
-                                 out_dir / "liberty" / f"{name}.lib"))
+
+def _plan_indexes(libraries, cells, view_cells, ref_lib: Path, ctx: dict, runs: Path, errors: list) -> int:
+    """Set each library's Condition per cell: the kit cell's index, or a fanout-ranged one."""
     ranging = []
     for lib in libraries:
         for (cell, kit_cell), vcell in zip(cells, view_cells[lib.view]):
-            t = read_cell(ref_lib, kit_cell).tables
-            tab = next(v for k, v in t.items() if k[2] == "cell_rise")
+            tab = next(v for k, v in read_cell(ref_lib, kit_cell).tables.items() if k[2] == "cell_rise")
             if lib.spec["index"] == "kit":
-                lib.conditions[cell.name] = Condition(corner, lib.vdd_v, lib.temp_c, tab.index_1, tab.index_2,
-                                                      label=f"{kit_cell} index")
+                lib.conditions[cell.name] = Condition(ctx["corner"], lib.vdd_v, lib.temp_c, tab.index_1,
+                                                      tab.index_2, label=f"{kit_cell} index")
             elif vcell is not None:
                 ranging.append((lib, cell, vcell, (tab.index_1, tab.index_2)))
     with ThreadPoolExecutor(max_workers=cores()) as pool:
-        futs = {pool.submit(fanout_index, vcell, kit, hdr, corner, lib.vdd_v, lib.temp_c,
-                            lib.spec["fanout"], like, runs / f"ranging_{lib.name}_{cell.name}", options):
+        futs = {pool.submit(fanout_index, vcell, ctx["kit"], ctx["hdr"], ctx["corner"], lib.vdd_v, lib.temp_c,
+                            lib.spec["fanout"], like, runs / f"ranging_{lib.name}_{cell.name}", ctx["options"]):
                 (lib, cell) for lib, cell, vcell, like in ranging}
         for f, (lib, cell) in futs.items():
-            n_runs += 1
             try:
                 i1, i2, cin = f.result()
             except Exception as e:  # noqa: BLE001
                 errors.append(str(e))
                 continue
-            lib.conditions[cell.name] = Condition(corner, lib.vdd_v, lib.temp_c, i1, i2,
+            lib.conditions[cell.name] = Condition(ctx["corner"], lib.vdd_v, lib.temp_c, i1, i2,
                                                   label=f"fanout {lib.spec['fanout']}, Cin {cin * 1e15:.3f} fF")
+    return len(ranging)
 
-    # NLDM: one deck per (view, cell), looping over every supply and temperature of that view.
+
+def _characterise(libraries, cells, view_cells, ctx: dict, runs: Path, errors: list) -> tuple[dict, int]:
+    """One NLDM deck per (view, cell), looping over every supply and temperature of that view."""
     jobs = []
-    for view in views:
-        for (cell, kit_cell), vcell in zip(cells, view_cells[view]):
+    for view in view_cells:
+        for (cell, _), vcell in zip(cells, view_cells[view]):
             libs = [lb for lb in libraries if lb.view == view and cell.name in lb.conditions]
-            conds = [lb.conditions[cell.name] for lb in libs]
             if vcell is not None and libs:
-                jobs.append((view, cell, kit_cell, vcell, libs, conds))
+                jobs.append((view, cell, vcell, libs))
     timings = {}
     with ThreadPoolExecutor(max_workers=cores()) as pool:
-        futs = {pool.submit(run_nldm, vcell, conds, kit, hdr, runs / f"nldm_{view}_{cell.name}",
-                            corner, options): (view, cell, kit_cell, vcell, libs, conds)
-                for view, cell, kit_cell, vcell, libs, conds in jobs}
-        for f, (view, cell, kit_cell, vcell, libs, conds) in futs.items():
-            n_runs += 1
+        futs = {pool.submit(run_nldm, vcell, [lb.conditions[cell.name] for lb in libs], ctx["kit"], ctx["hdr"],
+                            runs / f"nldm_{view}_{cell.name}", ctx["corner"], ctx["options"]):
+                (cell, vcell, libs) for view, cell, vcell, libs in jobs}
+        for f, (cell, vcell, libs) in futs.items():
             try:
                 measured = f.result()
             except Exception as e:  # noqa: BLE001
                 errors.append(str(e))
                 continue
-            for i, (lb, cond) in enumerate(zip(libs, conds)):
-                tm = cell_timing(vcell, measured, i, cond)
-                tm.name = cell.name
-                timings[(lb.name, cell.name)] = (tm, kit_cell)
+            for i, lb in enumerate(libs):
+                tm = cell_timing(vcell, measured, i, lb.conditions[cell.name])
+                tm.name = cell.name          # the extracted view keeps our cell's name
+                timings[(lb.name, cell.name)] = tm
+    return timings, len(jobs)
 
-    written = []
+
+def _write_libraries(libraries, cells, timings: dict, ctx: dict, errors: list) -> list:
+    """One Liberty per library whose every cell was measured; returns those written."""
+    kit, written = ctx["kit"], []
     for lb in libraries:
         if any((lb.name, cell.name) not in timings for cell, _ in cells):
             errors.append(f"{lb.name}: not written, a cell of it failed above")
             continue
         written.append(lb)
-        lcs = []
-        for cell, kit_cell in cells:
-            tm, _ = timings[(lb.name, cell.name)]
-            lcs.append(LibCell(cell, tm, lef_area_um2(kit.sc_lef, kit_cell)))
         comment = ("extracted: kit layout, Magic C parasitics, LVS-matched to our netlist"
                    if lb.view == "extracted" else "transistor netlist, no parasitics")
-        write_liberty(lb.path, name=lb.name, hdr=hdr, corner=corner, vdd_v=lb.vdd_v, temp_c=lb.temp_c,
-                      cells=lcs, comment=comment,
-                      provenance=[f"models: {kit.models_lib} {corner}",
+        write_liberty(lb.path, name=lb.name, hdr=ctx["hdr"], corner=ctx["corner"], vdd_v=lb.vdd_v,
+                      temp_c=lb.temp_c, comment=comment,
+                      cells=[LibCell(cell, timings[(lb.name, cell.name)], lef_area_um2(kit.sc_lef, kit_cell))
+                             for cell, kit_cell in cells],
+                      provenance=[f"models: {kit.models_lib} {ctx['corner']}",
                                   f"header attributes: {kit.header_liberty.name}",
-                                  f"simulator options: {options or 'ngspice defaults'}",
+                                  f"simulator options: {ctx['options'] or 'ngspice defaults'}",
                                   *[f"{c.name}: {lb.conditions[c.name].label}" for c, _ in cells]])
-    res = JobResult(out_dir, written, n_runs, time.monotonic() - t0, lvs, view_cells, kit, hdr)
-    write_reports(res, config, ref_lib, cells)
-    if errors:
-        raise JobError(res, errors)
-    return res
+    return written
 
 
 class JobError(RuntimeError):
