@@ -10,7 +10,6 @@ absolute difference exceed its class's figures, and a row present on one side on
 from __future__ import annotations
 
 import math
-import re
 import sys
 import tomllib
 from collections import defaultdict
@@ -19,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .kit import TABLE_NAMES, _liberty_text, read_cell
+from .kit import TABLE_NAMES, cell_names, library_name, read_cell
 
 DEFAULT_TOLERANCES = Path(__file__).parent / "tolerances.toml"
 
@@ -91,17 +90,6 @@ def _fmt(x: float | None) -> str:
 
 
 # ---------------------------------------------------------------- summary
-
-def library_name(liberty_path: Path) -> str:
-    m = re.search(r'^\s*library\s*\(\s*"?([^")\s]+)"?\s*\)', _liberty_text(Path(liberty_path)), re.M)
-    if not m:
-        raise ValueError(f"{liberty_path}: no library group")
-    return m.group(1)
-
-
-def cell_names(liberty_path: Path) -> list[str]:
-    return re.findall(r'^\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)', _liberty_text(Path(liberty_path)), re.M)
-
 
 def _table_stats(values: np.ndarray) -> dict[str, float]:
     v = np.asarray(values, dtype=float)

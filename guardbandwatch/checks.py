@@ -12,7 +12,7 @@ import pandas as pd
 
 from .cells import Cell
 from .kit import TABLE_NAMES, Kit, LibertyHeader, read_cell
-from .measure import Chain, Condition, arcs_of, run_chains, run_nldm
+from .measure import Chain, arcs_of, ramp_point, run_chains, run_nldm
 from .signoff import sta_arc, sta_chain
 
 PLAYBACK_SEED = 20261216
@@ -41,11 +41,8 @@ def playback(lib: Path, lib_cell: str, netlist_cell: Cell, vdd_v: float, temp_c:
         pts = off_grid_points(t.index_1, t.index_2, n)
         sta = sta_arc(lib, lib_cell, arc.related_pin, arc.pin, pts, run_dir / f"sta_{a}",
                       side_inputs=dict(arc.side_inputs) or None)
-        points = [dict(cond=0, vdd_v=vdd_v, temp_c=temp_c, slew_s=s, load_f=c,
-                       trise_full_s=hdr.full_swing_s(s, "rise"), tfall_full_s=hdr.full_swing_s(s, "fall"))
-                  for s, c in pts]
-        cond = Condition(corner, vdd_v, temp_c, np.array([]), np.array([]))
-        spice = run_nldm(netlist_cell, [cond], kit, hdr, run_dir / f"spice_{a}", corner, options, points=points)
+        points = [ramp_point(hdr, 0, vdd_v, temp_c, s, c) for s, c in pts]
+        spice = run_nldm(netlist_cell, points, kit, hdr, run_dir / f"spice_{a}", corner, options)
         spice = spice[spice["arc"] == arc.name].sort_values("point")
         for (s, c), st, (_, sp) in zip(pts, sta, spice.iterrows()):
             for name in TABLE_NAMES:
@@ -67,9 +64,7 @@ def path_check(lib: Path, lib_cell: str, netlist_cell: Cell, stages: int, slew_s
     cin_f = read_cell(lib, lib_cell).pin_cap_f[(arc.related_pin, "")]
     sta = sta_chain(lib, lib_cell, arc.related_pin, arc.pin, stages, slew_s, load_f + cin_f,
                     Path(run_dir) / "sta", side_inputs=dict(arc.side_inputs) or None)
-    pts = [dict(cond=0, vdd_v=vdd_v, temp_c=temp_c,
-                trise_full_s=hdr.full_swing_s(slew_s, "rise"), tfall_full_s=hdr.full_swing_s(slew_s, "fall"))]
-    m = run_chains(netlist_cell, [Chain("path", stages, 1, load_f)], pts, kit, hdr,
+    m = run_chains(netlist_cell, [Chain("path", stages, 1, load_f)], [ramp_point(hdr, 0, vdd_v, temp_c, slew_s)], kit, hdr,
                    Path(run_dir) / "spice", corner, options)
     last = m[m["stage"] == stages].set_index("in_edge")
     out = {}

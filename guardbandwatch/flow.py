@@ -20,7 +20,7 @@ from . import baseline, layout
 from .cells import Cell, read_cell as read_netlist
 from .kit import Kit, LibertyHeader, find_kit, lef_area_um2, read_cell, read_header
 from .liberty import LibCell, library_name, write_liberty
-from .measure import Chain, Condition, cell_timing, run_chains, run_nldm
+from .measure import Chain, Condition, cell_timing, points_of, ramp_point, run_chains, run_nldm
 from .report import write_kit_comparison
 
 PACKAGE = Path(__file__).parent
@@ -85,8 +85,7 @@ def fanout_index(cell: Cell, kit: Kit, hdr: LibertyHeader, corner: str, vdd_v: f
     `like` = (index_1, index_2) of the kit cell sets the density.
     """
     lo, hi = min(fanout), max(fanout)
-    ramp_s = hdr.full_swing_s(1e-9, "rise")
-    pts = [dict(cond=0, vdd_v=vdd_v, temp_c=temp_c, trise_full_s=ramp_s, tfall_full_s=ramp_s)]
+    pts = [ramp_point(hdr, 0, vdd_v, temp_c, 1e-9)]   # a sharp edge; stage 1 shapes it
     m = run_chains(cell, [Chain(f"fo{lo}", RANGING_STAGES, lo), Chain(f"fo{hi}", RANGING_STAGES, hi)],
                    pts, kit, hdr, run_dir, corner, options)
     cin_f = float(np.mean(np.abs(m["qin_c"]))) / vdd_v
@@ -188,7 +187,8 @@ def _characterise(libraries, cells, view_cells, ctx: dict, runs: Path, errors: l
                 jobs.append((view, cell, vcell, libs))
     timings = {}
     with ThreadPoolExecutor(max_workers=cores()) as pool:
-        futs = {pool.submit(run_nldm, vcell, [lb.conditions[cell.name] for lb in libs], ctx["kit"], ctx["hdr"],
+        futs = {pool.submit(run_nldm, vcell, points_of([lb.conditions[cell.name] for lb in libs], ctx["hdr"]),
+                            ctx["kit"], ctx["hdr"],
                             runs / f"nldm_{view}_{cell.name}", ctx["corner"], ctx["options"]):
                 (cell, vcell, libs) for view, cell, vcell, libs in jobs}
         for f, (cell, vcell, libs) in futs.items():
@@ -198,9 +198,8 @@ def _characterise(libraries, cells, view_cells, ctx: dict, runs: Path, errors: l
                 errors.append(str(e))
                 continue
             for i, lb in enumerate(libs):
-                tm = cell_timing(vcell, measured, i, lb.conditions[cell.name])
-                tm.name = cell.name          # the extracted view keeps our cell's name
-                timings[(lb.name, cell.name)] = tm
+                # the extracted view keeps our cell's name
+                timings[(lb.name, cell.name)] = cell_timing(vcell, measured, i, cell.name)
     return timings, len(jobs)
 
 

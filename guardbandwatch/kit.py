@@ -95,15 +95,34 @@ def _group_text(text: str, start: int) -> str:
     raise ValueError("unbalanced braces")
 
 
-def _liberty_text(path: Path) -> str:
-    """File text, cached while the file is unchanged (the kit Liberty is 13 MB)."""
+def _version(path: Path) -> tuple:
+    """(path, mtime, size): a cache key that changes when the file does."""
     st = Path(path).stat()
-    return _cached_text(Path(path), st.st_mtime_ns, st.st_size)
+    return Path(path).resolve(), st.st_mtime_ns, st.st_size
+
+
+def _liberty_text(path: Path) -> str:
+    """File text, read once per file version (the kit Liberty is 13 MB)."""
+    return _cached_text(*_version(path))
 
 
 @lru_cache(maxsize=8)
 def _cached_text(path: Path, mtime_ns: int, size: int) -> str:
     return path.read_text()
+
+
+_NAME = r'\s*\(\s*"?([^")\s]+)"?\s*\)'
+
+
+def library_name(liberty_path: Path) -> str:
+    m = re.search(rf"^\s*library{_NAME}", _liberty_text(liberty_path), re.M)
+    if not m:
+        raise ValueError(f"{liberty_path}: no library group")
+    return m.group(1)
+
+
+def cell_names(liberty_path: Path) -> list[str]:
+    return re.findall(rf"^\s*cell{_NAME}", _liberty_text(liberty_path), re.M)
 
 
 # Header attributes carried into our Liberty, by name, as the kit writes them.
@@ -164,8 +183,13 @@ class LibertyHeader:
 
 
 def read_header(liberty_path: Path) -> LibertyHeader:
-    """Parse the library-level attributes (everything before the first cell group)."""
-    text = _liberty_text(Path(liberty_path))
+    """The library-level attributes (everything before the first cell group), parsed once per file version."""
+    return _read_header(*_version(liberty_path))
+
+
+@lru_cache(maxsize=16)
+def _read_header(liberty_path: Path, mtime_ns: int, size: int) -> LibertyHeader:
+    text = _liberty_text(liberty_path)
     first_cell = re.search(r"^\s*cell\s*\(", text, re.M)
     head = text[:first_cell.start()] + "}\n" if first_cell else text
     lib = parse_liberty(head)
@@ -193,6 +217,9 @@ class CellTiming:
     """What a Liberty says of one cell's timing: pin caps (F) and arc tables (SI)."""
 
     name: str
+    inputs: tuple = ()                                  # signal pins, in Liberty order
+    outputs: tuple = ()
+    functions: dict = field(default_factory=dict)      # output pin -> Liberty function
     pin_cap_f: dict = field(default_factory=dict)      # (pin, 'rise'|'fall'|'') -> F
     tables: dict = field(default_factory=dict)         # (related_pin, pin, table_name) -> Table
     timing_sense: dict = field(default_factory=dict)   # (related_pin, pin) -> str
@@ -206,8 +233,16 @@ def _floats(s) -> np.ndarray:
 
 
 def read_cell(liberty_path: Path, cell: str) -> CellTiming:
-    """Read one cell's timing tables and pin capacitances from a Liberty file, in SI units."""
-    text = _liberty_text(Path(liberty_path))
+    """One cell of a Liberty in SI units: pins, functions, pin capacitances, arc tables.
+
+    Parsed once per file version; the result is shared, so treat it as read-only.
+    """
+    return _read_cell(*_version(liberty_path), cell)
+
+
+@lru_cache(maxsize=64)
+def _read_cell(liberty_path: Path, mtime_ns: int, size: int, cell: str) -> CellTiming:
+    text = _liberty_text(liberty_path)
     hdr = read_header(liberty_path)
     m = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)', text, re.M)
     if not m:
@@ -216,6 +251,13 @@ def read_cell(liberty_path: Path, cell: str) -> CellTiming:
     out = CellTiming(name=cell)
     for pin in grp.get_groups("pin"):
         pname = str(pin.args[0]).strip('"')
+        direction = str(pin.get("direction")).strip('"')
+        if direction == "input":
+            out.inputs += (pname,)
+        elif direction == "output":
+            out.outputs += (pname,)
+            if pin.get("function") is not None:
+                out.functions[pname] = str(pin["function"]).strip('"')
         for kind, attr in (("", "capacitance"), ("rise", "rise_capacitance"), ("fall", "fall_capacitance")):
             if pin.get(attr) is not None:
                 out.pin_cap_f[(pname, kind)] = float(pin[attr]) * hdr.cap_f

@@ -98,25 +98,28 @@ def _transient_params(hdr: LibertyHeader) -> dict:
         max_settle_tries=MAX_SETTLE_TRIES, steps_per_run=STEPS_PER_RUN)
 
 
+def ramp_point(hdr: LibertyHeader, cond: int, vdd_v: float, temp_c: float, slew_s: float,
+               load_f: float | None = None) -> dict:
+    """One deck point: the input ramps (0-100 %) that a Liberty slew of slew_s implies."""
+    p = dict(cond=cond, vdd_v=vdd_v, temp_c=temp_c, slew_s=float(slew_s),
+             trise_full_s=hdr.full_swing_s(float(slew_s), "rise"),
+             tfall_full_s=hdr.full_swing_s(float(slew_s), "fall"))
+    if load_f is not None:
+        p["load_f"] = float(load_f)
+    return p
+
+
 def points_of(conditions: list[Condition], hdr: LibertyHeader) -> list[dict]:
-    """Flat point list (condition x slew x load) with the input ramps Liberty's slew implies."""
-    pts = []
-    for c_i, c in enumerate(conditions):
-        for s in c.index_1_s:
-            for ld in c.index_2_f:
-                pts.append(dict(cond=c_i, vdd_v=c.vdd_v, temp_c=c.temp_c, slew_s=float(s),
-                                load_f=float(ld),
-                                trise_full_s=hdr.full_swing_s(float(s), "rise"),
-                                tfall_full_s=hdr.full_swing_s(float(s), "fall")))
-    return pts
+    """Flat point list: condition x slew (index_1) x load (index_2)."""
+    return [ramp_point(hdr, i, c.vdd_v, c.temp_c, s, ld)
+            for i, c in enumerate(conditions) for s in c.index_1_s for ld in c.index_2_f]
 
 
-def run_nldm(cell: Cell, conditions: list[Condition], kit: Kit, hdr: LibertyHeader,
-             run_dir: Path, corner: str, options: dict | None = None,
-             points: list[dict] | None = None) -> pd.DataFrame:
-    """One ngspice process over every arc and point; returns the checked measurements (SI)."""
+def run_nldm(cell: Cell, points: list[dict], kit: Kit, hdr: LibertyHeader,
+             run_dir: Path, corner: str, options: dict | None = None) -> pd.DataFrame:
+    """One ngspice process over every arc and point (see points_of, ramp_point);
+    returns the checked measurements (SI)."""
     arcs = arcs_of(cell)
-    points = points if points is not None else points_of(conditions, hdr)
     params = dict(
         kit=kit, corner=corner, cell=cell, arcs=arcs, options=options or {},
         nets=[arc_nets(cell, arc, a) for a, arc in enumerate(arcs)],
@@ -152,13 +155,14 @@ def run_nldm(cell: Cell, conditions: list[Condition], kit: Kit, hdr: LibertyHead
     return measured
 
 
-def cell_timing(cell: Cell, measured: pd.DataFrame, cond_index: int, cond: Condition) -> CellTiming:
+def cell_timing(cell: Cell, measured: pd.DataFrame, cond_index: int, name: str) -> CellTiming:
     """Tables (SI) and pin capacitances of one condition from checked measurements.
 
     Pin capacitance = |input charge over an edge| / vdd, median over the condition's grid.
     """
     m = measured[measured["cond"] == cond_index]
-    ct = CellTiming(name=cell.name)
+    ct = CellTiming(name=name, inputs=cell.inputs, outputs=cell.outputs,
+                    functions={o: cell.function(o) for o in cell.outputs})
     for arc in arcs_of(cell):
         ma = m[m["arc"] == arc.name]
         ct.timing_sense[(arc.related_pin, arc.pin)] = arc.timing_sense

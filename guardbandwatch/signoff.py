@@ -19,8 +19,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from liberty.parser import parse_liberty
 
+from .kit import read_cell
 from .tools import ToolError, prepare_run_dir, render, require, run_tool
 
 STA_CMD = ["sta", "-no_init", "-no_splash", "-exit"]
@@ -112,23 +112,9 @@ class LibCellPins:
 
 
 def liberty_cell_pins(lib: Path, cell: str) -> LibCellPins:
-    """Read a cell's signal pins (pg_pins excluded) and output functions from a Liberty."""
-    library = parse_liberty(Path(lib).read_text())
-    for grp in library.get_groups("cell"):
-        if str(grp.args[0]).strip('"') != cell:
-            continue
-        inputs, outputs, functions = [], [], {}
-        for pin in grp.get_groups("pin"):
-            name = str(pin.args[0]).strip('"')
-            direction = str(pin.get("direction")).strip('"')
-            if direction == "input":
-                inputs.append(name)
-            elif direction == "output":
-                outputs.append(name)
-                if pin.get("function") is not None:
-                    functions[name] = str(pin["function"]).strip('"')
-        return LibCellPins(cell, tuple(inputs), tuple(outputs), functions)
-    raise KeyError(f"{lib}: no cell {cell}")
+    """A cell's signal pins (pg_pins excluded) and output functions, from the Liberty."""
+    ct = read_cell(lib, cell)
+    return LibCellPins(cell, ct.inputs, ct.outputs, dict(ct.functions))
 
 
 def eval_function(expr: str, values: dict[str, int]) -> int:

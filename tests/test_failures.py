@@ -18,7 +18,7 @@ import pytest
 from guardbandwatch import measure
 from guardbandwatch.cells import read_cell
 from guardbandwatch.kit import find_kit, read_header
-from guardbandwatch.measure import QUANTITIES, Condition, MeasurementError, arcs_of, run_nldm
+from guardbandwatch.measure import QUANTITIES, Condition, MeasurementError, arcs_of, points_of, run_nldm
 from guardbandwatch.runs import UNMEASURED, SimulationError
 
 REPO = Path(__file__).resolve().parent.parent
@@ -42,8 +42,9 @@ def hdr(kit):
     return read_header(kit.header_liberty)
 
 
-def one_point() -> list[Condition]:
-    return [Condition("tt", 1.8, 25.0, np.array([SLEW_S]), np.array([LOAD_F]), label="test")]
+def one_point() -> list[dict]:
+    hdr = read_header(find_kit().header_liberty)
+    return points_of([Condition("tt", 1.8, 25.0, np.array([SLEW_S]), np.array([LOAD_F]), label="test")], hdr)
 
 
 def test_point_failure_names_cell_arc_point(kit, hdr, tmp_path):
@@ -173,7 +174,7 @@ GOOD = {"a0_cell_rise": 30e-12, "a0_cell_fall": 20e-12, "a0_rise_transition": 40
 def test_unmeasured_marker_never_reaches_tables(kit, hdr, tmp_path, monkeypatch):
     """The Python check on the deck's output alone: a marked value is an error, never a number."""
     cell = read_cell(INV)
-    conds = [Condition("tt", 1.8, 25.0, np.array([SLEW_S]), np.array([LOAD_F, 2 * LOAD_F]))]
+    conds = points_of([Condition("tt", 1.8, 25.0, np.array([SLEW_S]), np.array([LOAD_F, 2 * LOAD_F]))], hdr)
 
     # Control: an all-good table passes through unchanged.
     monkeypatch.setattr(measure, "run_ngspice", _fake_ngspice(lambda k: dict(GOOD)))

@@ -74,10 +74,26 @@
   end
 {%- endmacro %}
 
-{% macro point_scalars(names) -%}
-{# Copy row k of the point columns into scalars (vectors and shell variables). #}
-{% for n in names %}
-  let {{ n }} = {{ n }}_col[k]
-  set {{ n }} = "$&{{ n }}"
+{% macro models_and_supplies(kit, corner, cell, options, vdd_v) -%}
+{# Models, the cell netlist, simulator options, and the supplies (VPB on vpwr, VNB on vgnd). #}
+.lib {{ kit.models_lib }} {{ corner }}
+.include {{ cell.netlist }}
+{% if options %}
+.options {% for k, v in options.items() %}{{ k }}={{ v }} {% endfor %}
+
+{% endif %}
+
+Vvpwr vpwr 0 {{ vdd_v }}
+Vvgnd vgnd 0 0
+{%- endmacro %}
+
+{% macro point_columns(points, columns) -%}
+{# The point list as vectors, one row per point, SI units. Each column has one unused
+   padding row at the end: ngspice cannot index a length-1 vector. #}
+compose point values {% for p in points %}{{ loop.index0 }} {% endfor %}{{ points | length }}
+
+{% for col in columns %}
+compose {{ col }} values {% for p in points %}{{ '%.9g' % p[col] }} {% endfor %}0
+
 {% endfor %}
 {%- endmacro %}

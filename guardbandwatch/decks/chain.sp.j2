@@ -7,15 +7,7 @@
 * output (output_threshold_pct), the stage output transition (slew thresholds / derate),
 * and the charge the input source delivers (one cell input: the pin capacitance x vdd).
 
-.lib {{ kit.models_lib }} {{ corner }}
-.include {{ cell.netlist }}
-{% if options %}
-.options {% for k, v in options.items() %}{{ k }}={{ v }} {% endfor %}
-
-{% endif %}
-
-Vvpwr vpwr 0 {{ points[0].vdd_v }}
-Vvgnd vgnd 0 0
+{{ ctl.models_and_supplies(kit, corner, cell, options, points[0].vdd_v) }}
 Vin in vgnd PULSE(0 0 1 1p 1p 1 2)
 {% for ch in chains %}
 {% set c = loop.index0 %}
@@ -37,13 +29,7 @@ set wr_vecnames
 set wr_singlescale
 setplot new
 set resplot = $curplot
-* each column has one unused padding row at the end: ngspice cannot index a length-1 vector
-compose point values {% for p in points %}{{ loop.index0 }} {% endfor %}{{ points | length }}
-
-{% for col in ('cond', 'vdd_v', 'temp_c', 'trise_full_s', 'tfall_full_s') %}
-compose {{ col }} values {% for p in points %}{{ '%.9g' % p[col] }} {% endfor %}0
-
-{% endfor %}
+{{ ctl.point_columns(points, ('cond', 'vdd_v', 'temp_c', 'trise_full_s', 'tfall_full_s')) }}
 {% for name in quantities %}
 let {{ name }} = unitvec({{ points | length + 1 }}) * {{ unmeasured }}
 {% endfor %}

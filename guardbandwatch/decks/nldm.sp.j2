@@ -11,15 +11,7 @@
 * A point whose output has not settled within {{ settle_frac * 100 }} % of its rail after
 * {{ max_settle_tries }} runs (plateau x4 each time) stays unmeasured.
 
-.lib {{ kit.models_lib }} {{ corner }}
-.include {{ cell.netlist }}
-{% if options %}
-.options {% for k, v in options.items() %}{{ k }}={{ v }} {% endfor %}
-
-{% endif %}
-
-Vvpwr vpwr 0 {{ points[0].vdd_v }}
-Vvgnd vgnd 0 0
+{{ ctl.models_and_supplies(kit, corner, cell, options, points[0].vdd_v) }}
 {% for arc in arcs %}
 {% set a = loop.index0 %}
 * arc {{ a }}: {{ arc.related_pin }} -> {{ arc.pin }}, {{ arc.timing_sense }}; side inputs {{ arc.side_inputs }}
@@ -34,14 +26,7 @@ set wr_vecnames
 set wr_singlescale
 setplot new
 set resplot = $curplot
-* the point list, one row per point, SI units
-* each column has one unused padding row at the end: ngspice cannot index a length-1 vector
-compose point values {% for p in points %}{{ loop.index0 }} {% endfor %}{{ points | length }}
-
-{% for col in ('cond', 'vdd_v', 'temp_c', 'slew_s', 'load_f', 'trise_full_s', 'tfall_full_s') %}
-compose {{ col }} values {% for p in points %}{{ '%.9g' % p[col] }} {% endfor %}0
-
-{% endfor %}
+{{ ctl.point_columns(points, ('cond', 'vdd_v', 'temp_c', 'slew_s', 'load_f', 'trise_full_s', 'tfall_full_s')) }}
 {% for arc in arcs %}
 {% set a = loop.index0 %}
 {% set out_after_rise = 'fall' if arc.timing_sense == 'negative_unate' else 'rise' %}
