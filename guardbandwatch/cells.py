@@ -7,7 +7,8 @@ from __future__ import annotations
 
 import itertools
 import re
-from dataclasses import dataclass
+from collections import Counter
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 # Supply/bias port names of sky130_fd_sc_hd cells (the kit Liberty's pg_pin names).
@@ -144,3 +145,108 @@ def read_cell(netlist: Path, name: str | None = None) -> Cell:
     if cur is None:
         raise ValueError(f"{netlist}: no .subckt {name or ''}".strip())
     return Cell(cur, Path(netlist).resolve(), ports, tuple(devices), caps)
+
+
+# ---------------------------------------------------------------- structural comparison
+
+_ROUND = 6     # W and L compared to 1e-6 um (the kit writes 650000u = 0.65 um exactly)
+
+
+def _size(d: Device) -> tuple:
+    return d.model, round(d.w_um, _ROUND), round(d.l_um, _ROUND)
+
+
+def _size_text(s: tuple) -> str:
+    return f"{s[0]} W={s[1]:g}u L={s[2]:g}u"
+
+
+def _key(d: Device, m: dict) -> tuple:
+    """A device under the net mapping m: model, W, L, gate, {drain, source}, bulk (drain and
+    source are interchangeable in a MOSFET)."""
+    g = lambda n: m.get(n, n)
+    return _size(d) + (g(d.gate), tuple(sorted((g(d.drain), g(d.source)))), g(d.bulk))
+
+
+def _internal(cell: Cell) -> list:
+    nets = {n for d in cell.devices for n in (d.drain, d.gate, d.source, d.bulk)}
+    return sorted(nets - set(cell.ports))
+
+
+def _net_signature(cell: Cell, net: str) -> tuple:
+    """What a net touches, independent of names: (size, terminal) of each device terminal on it."""
+    sig = []
+    for d in cell.devices:
+        for term, n in (("g", d.gate), ("sd", d.drain), ("sd", d.source), ("b", d.bulk)):
+            if n == net:
+                sig.append(_size(d) + (term,))
+    return tuple(sorted(sig))
+
+
+def _fmt(d: Device, m: dict) -> str:
+    k = _key(d, m)
+    return f"{d.name} ({_size_text(k[:3])}, gate {k[3]}, drain/source {k[4][0]}/{k[4][1]}, bulk {k[5]})"
+
+
+def device_mismatches(ours: Cell, ref: Cell) -> list[str]:
+    """How `ours` differs from `ref` as transistor netlists, connectivity up to device order:
+    ports must agree in name and order; devices are matched as a multiset (parallel fingers
+    count one by one) on model, W, L, gate net, {drain, source} net pair and bulk net; internal
+    nets may be named differently (every one-to-one renaming of ours onto ref's is tried,
+    within nets that touch the same device terminals). Empty list: the same netlist."""
+    who = f"{ours.name} vs {ref.name}"
+    out = []
+    if ours.ports != ref.ports:
+        out.append(f"{who}: ports {' '.join(ours.ports)} != {' '.join(ref.ports)}")
+    so, sr = Counter(map(_size, ours.devices)), Counter(map(_size, ref.devices))
+    for s in sorted(set(so) | set(sr)):
+        if so[s] != sr[s]:
+            out.append(f"{who}: {so[s]} device(s) {_size_text(s)} where {ref.name} has {sr[s]}")
+    io, ir = _internal(ours), _internal(ref)
+    if len(io) != len(ir):
+        out.append(f"{who}: {len(io)} internal net(s) {io} where {ref.name} has {len(ir)} {ir}")
+    if out:
+        return out
+    # nets of ours may map only onto ref nets with the same signature
+    sig_r = {n: _net_signature(ref, n) for n in ir}
+    cand = {n: [r for r in ir if sig_r[r] == _net_signature(ours, n)] for n in io}
+    target = Counter(_key(d, {}) for d in ref.devices)
+    best: tuple | None = None      # (unmatched count, mapping)
+
+    def extend(i: int, m: dict):
+        nonlocal best
+        if best is not None and best[0] == 0:
+            return
+        if i == len(io):
+            got = Counter(_key(d, m) for d in ours.devices)
+            miss = sum((got - target).values())
+            if best is None or miss < best[0]:
+                best = (miss, dict(m))
+            return
+        for r in cand[io[i]]:
+            if r not in m.values():
+                m[io[i]] = r
+                extend(i + 1, m)
+                del m[io[i]]
+
+    extend(0, {})
+    if best is None:
+        unmapped = [n for n in io if not cand[n]]
+        return [f"{who}: internal net(s) {unmapped or io} of ours touch devices unlike any net of "
+                f"{ref.name}'s"]
+    if best[0] == 0:
+        return []
+    m = best[1]
+    got = Counter(_key(d, m) for d in ours.devices)
+    extra, lack = got - target, target - got
+    ours_bad = [_fmt(d, {}) for d in ours.devices if extra[_key(d, m)] > 0]
+    ref_bad = [_fmt(d, {}) for d in ref.devices if lack[_key(d, {})] > 0]
+    return [f"{who}: connectivity differs under the closest net mapping {m}: ours has "
+            f"{'; '.join(ours_bad)}, where {ref.name} has {'; '.join(ref_bad)}"]
+
+
+def nmos_scaled(cell: Cell, factor: float) -> Cell:
+    """The cell with every NMOS W and L multiplied by `factor`, PMOS unchanged (the extreme-
+    temperature practice of reference 002, section 3.2, is factor 2)."""
+    devs = tuple(replace(d, w_um=d.w_um * factor, l_um=d.l_um * factor) if d.is_nmos else d
+                 for d in cell.devices)
+    return replace(cell, devices=devs)

@@ -1,7 +1,11 @@
 """Checks: what OpenSTA computes from our Liberty against fresh ngspice runs of the netlist.
 
-playback: off-grid (slew, load) points, NLDM interpolation vs a direct transistor-level run.
-path:     a chain of cells timed by OpenSTA vs the same chain in ngspice.
+playback: off-grid (slew, load) points of every arc state, NLDM interpolation vs a direct
+          transistor-level run (the bench's NLDM deck at those points).
+path:     a timing path of mixed cells timed by OpenSTA (signoff.sta_path) vs the same path in
+          ngspice (independent.path_delay: a deck of its own).
+sense:    each Liberty timing group's timing_sense vs the edge the netlist's output makes after
+          its related_pin rises and falls (independent.output_edges: DC levels, by simulation).
 
 Gates (bounds from tolerances.toml [gates.*], passed in by the caller): each returns one
 message per figure beyond its bound, naming the table or edge, the point and the figure
@@ -15,10 +19,10 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
+from . import independent, signoff
 from .cells import Cell
 from .kit import TABLE_NAMES, Kit, LibertyHeader, read_cell
-from .measure import Chain, arcs_of, ramp_point, run_chains, run_nldm
-from .signoff import sta_arc, sta_chain
+from .measure import Arc, arcs_of, ramp_point, run_nldm
 
 PLAYBACK_SEED = 20261216
 
@@ -96,45 +100,158 @@ def off_grid_points(index_1: np.ndarray, index_2: np.ndarray, n: int, seed: int 
     return pts
 
 
+class PathEdgeError(RuntimeError):
+    """OpenSTA and ngspice disagree on which edge a path's output makes after an input edge
+    (a swapped timing_sense somewhere on the path): no delay of the two can be compared."""
+
+
+def _arc_tables(lib: Path, ours, arc: Arc) -> dict:
+    """{table name: Table} of the Liberty group of one arc state: its `when` group where the
+    state has a `when`; else the pin pair's one unconditional group, or failing that the one
+    `when` group that holds under the state's side inputs."""
+    rel, pin = arc.pair
+    groups = {k: t for k, t in ours.timings.items()
+              if (k.related_pin, k.pin) == (rel, pin) and k.timing_type == "combinational"}
+    side = dict(arc.side_inputs)
+    if arc.when:
+        want = arc.when.replace(" ", "")
+        found = [t for k, t in groups.items() if k.when.replace(" ", "") == want]
+    elif (rel, pin, "cell_rise") in ours.tables:
+        found = [{n: ours.tables[(rel, pin, n)] for n in TABLE_NAMES if (rel, pin, n) in ours.tables}]
+    else:
+        found = [t for k, t in groups.items() if k.when and signoff.eval_function(k.when, side) == 1]
+    if len(found) != 1 or any(n not in found[0] for n in TABLE_NAMES):
+        raise ValueError(f"{lib}: cell {ours.name} arc {arc.name} (side inputs {side}): {len(found)} timing "
+                         f"groups, expected one with all of {', '.join(TABLE_NAMES)}")
+    return found[0]
+
+
 def playback(lib: Path, lib_cell: str, netlist_cell: Cell, vdd_v: float, temp_c: float, corner: str,
              kit: Kit, hdr: LibertyHeader, run_dir: Path, n: int = 8, options: dict | None = None) -> pd.DataFrame:
-    """Per point and table: OpenSTA's value from the Liberty and ngspice's, and the error."""
+    """Per arc state (measure.arcs_of), point and table: OpenSTA's value from the Liberty and
+    ngspice's, and the error. n fixed-seed off-grid points per arc, inside the index of the
+    arc's own table; OpenSTA holds the side inputs of the state (sta_arc). The arcs of a cell
+    share one index in our Liberty, so their points are one set: one NLDM run (every arc at
+    every point) serves all arcs."""
     ours = read_cell(lib, lib_cell)
-    rows = []
     run_dir = Path(run_dir)
-    for a, arc in enumerate(arcs_of(netlist_cell)):
-        t = ours.tables[(arc.related_pin, arc.pin, "cell_rise")]
-        pts = off_grid_points(t.index_1, t.index_2, n)
-        sta = sta_arc(lib, lib_cell, arc.related_pin, arc.pin, pts, run_dir / f"sta_{a}",
-                      side_inputs=dict(arc.side_inputs) or None)
-        points = [ramp_point(hdr, 0, vdd_v, temp_c, s, c) for s, c in pts]
-        spice = run_nldm(netlist_cell, points, kit, hdr, run_dir / f"spice_{a}", corner, options)
-        spice = spice[spice["arc"] == arc.name].sort_values("point")
-        for (s, c), st, (_, sp) in zip(pts, sta, spice.iterrows()):
+    arcs = arcs_of(netlist_cell)
+    if not arcs:
+        raise ValueError(f"cell {netlist_cell.name}: no combinational arc to play back")
+    arc_pts = {}
+    for arc in arcs:
+        t = _arc_tables(lib, ours, arc)["cell_rise"]
+        arc_pts[arc] = off_grid_points(t.index_1, t.index_2, n)
+    points = list(dict.fromkeys(p for pts in arc_pts.values() for p in pts))   # in first-seen order
+    number = {p: i for i, p in enumerate(points)}
+    spice = run_nldm(netlist_cell, [ramp_point(hdr, 0, vdd_v, temp_c, s, c) for s, c in points], kit, hdr,
+                     run_dir / "spice", corner, options)
+    rows = []
+    for a, arc in enumerate(arcs):
+        pts = arc_pts[arc]
+        sta = signoff.sta_arc(lib, lib_cell, arc.related_pin, arc.pin, pts, run_dir / f"sta_{a}",
+                              side_inputs=dict(arc.side_inputs))
+        sp = spice[spice["arc"] == arc.name].set_index("point")
+        for (s, c), st in zip(pts, sta):
+            r = sp.loc[number[(s, c)]]
+            # the NLDM table prints 9 significant digits
+            if not (np.isclose(r["slew_s"], s, rtol=1e-7, atol=0) and np.isclose(r["load_f"], c, rtol=1e-7, atol=0)):
+                raise ValueError(f"cell {netlist_cell.name} arc {arc.name}: NLDM row {number[(s, c)]} is at "
+                                 f"slew {r['slew_s']:.6g} s, load {r['load_f']:.6g} F, not {s:.6g} s, {c:.6g} F")
             for name in TABLE_NAMES:
-                rows.append(dict(arc=arc.name, table=name, slew_s=s, load_f=c,
-                                 sta_s=st[name], spice_s=sp[name],
-                                 err_s=st[name] - sp[name], rel_err=(st[name] - sp[name]) / sp[name]))
+                rows.append(dict(arc=arc.name, related_pin=arc.related_pin, pin=arc.pin, when=arc.when,
+                                 table=name, slew_s=s, load_f=c, sta_s=st[name], spice_s=r[name],
+                                 err_s=st[name] - r[name], rel_err=(st[name] - r[name]) / r[name]))
     return pd.DataFrame(rows)
 
 
-def path_check(lib: Path, lib_cell: str, netlist_cell: Cell, stages: int, slew_s: float, load_f: float,
-               vdd_v: float, temp_c: float, corner: str, kit: Kit, hdr: LibertyHeader, run_dir: Path,
-               options: dict | None = None) -> dict:
-    """A chain of `stages` cells: OpenSTA arrival vs ngspice delay, for a rising and a falling input.
+def path_check(lib: Path, cells: dict, spec, vdd_v: float, temp_c: float, corner: str, kit: Kit,
+               hdr: LibertyHeader, run_dir: Path, options: dict | None = None) -> dict:
+    """A timing path (signoff.PathSpec) timed by OpenSTA on `lib` (signoff.sta_path, the spec's
+    SDC) against the same transistor-level path in ngspice (independent.path_delay); cells:
+    Liberty cell name -> Cell of the view simulated.
 
-    The ngspice chain's last stage drives one copy of the cell and load_f; OpenSTA gets
-    the same load as load_f plus that copy's Liberty pin capacitance.
-    """
-    arc = arcs_of(netlist_cell)[0]
-    cin_f = read_cell(lib, lib_cell).pin_cap_f[(arc.related_pin, "")]
-    sta = sta_chain(lib, lib_cell, arc.related_pin, arc.pin, stages, slew_s, load_f + cin_f,
-                    Path(run_dir) / "sta", side_inputs=dict(arc.side_inputs) or None)
-    m = run_chains(netlist_cell, [Chain("path", stages, 1, load_f)], [ramp_point(hdr, 0, vdd_v, temp_c, slew_s)], kit, hdr,
-                   Path(run_dir) / "spice", corner, options)
-    last = m[m["stage"] == stages].set_index("in_edge")
+    Returns {'rise' | 'fall' (input edge): dict(sta_s, spice_s, rel_err, out_edge, sdf_s,
+    sdf_failures)}; sdf_*: OpenSTA's arrival with the SDF it wrote read back into a fresh
+    session, and signoff.sdf_round_trip_failures' lines for that edge. Raises PathEdgeError
+    if OpenSTA's output edge for an input edge is not the one ngspice's output makes."""
+    run_dir = Path(run_dir)
+    sta = signoff.sta_path(lib, spec, run_dir / "sta")
+    spice = independent.path_delay(cells, spec, vdd_v, temp_c, kit, hdr, corner, run_dir / "spice", options)
+    sdf = signoff.sdf_round_trip_failures(sta)
+    cells_text = " -> ".join(st.cell for st in spec.stages)
+    label = f"path {spec.input_port}->{spec.output_port} ({cells_text}) on {Path(lib).name}"
     out = {}
     for edge in ("rise", "fall"):
-        sp = float(last.loc[edge, "delay_s"])
-        out[edge] = dict(sta_s=sta[f"in_{edge}"], spice_s=sp, rel_err=(sta[f"in_{edge}"] - sp) / sp)
+        sta_edge, sp_edge = sta[f"in_{edge}_out_edge"], spice[edge]["out_edge"]
+        if sta_edge != sp_edge:
+            raise PathEdgeError(f"{label}, input {edge}: OpenSTA's output edge is {sta_edge}, ngspice's "
+                                f"{sp_edge}: a swapped timing_sense on the path")
+        sta_s, spice_s = sta[f"in_{edge}"], spice[edge]["delay_s"]
+        out[edge] = dict(sta_s=sta_s, spice_s=spice_s, rel_err=(sta_s - spice_s) / spice_s, out_edge=sp_edge,
+                         sdf_s=sta[f"sdf_in_{edge}"],
+                         sdf_failures=[m for m in sdf if m.startswith(f"input {edge}:")])
     return out
+
+
+def _side_text(side: dict) -> str:
+    return ", ".join(f"{p}={v}" for p, v in side.items()) or "none"
+
+
+def sense_failures(lib: Path, lib_cell: str, netlist_cell: Cell, vdd_v: float, temp_c: float, corner: str,
+                   kit: Kit, hdr: LibertyHeader, run_dir: Path, options: dict | None = None) -> list[str]:
+    """One message per combinational timing group of lib_cell whose timing_sense is not the one
+    the netlist's output makes in simulation (independent.output_edges_of_states, every state
+    in one ngspice run): a group with `when`, under the sensitising states that satisfy it; an
+    unconditional group, under every sensitising state of its pin pair (from the truth table).
+    The simulated sense is the states' common sense, else non_unate; a pin pair the Liberty
+    splits into several unconditional groups (one per sense) needs each group's sense among the
+    states'. A state under which the output does not switch, a group the netlist has no arc for
+    and a `when` no sensitising state satisfies are messages too. [] = every sense agrees."""
+    ours = read_cell(lib, lib_cell)
+    cell = netlist_cell
+    msgs, plan, states = [], [], {}
+    for key in ours.timings:
+        if key.timing_type != "combinational":
+            continue
+        rel, pin = key.related_pin, key.pin
+        label = f"cell {lib_cell}, arc {rel}->{pin}" + (f" when {key.when}" if key.when else "")
+        if rel not in cell.inputs or pin not in cell.outputs:
+            msgs.append(f"{label}: netlist {cell.name} has no such arc (inputs {', '.join(cell.inputs)}, "
+                        f"outputs {', '.join(cell.outputs)})")
+            continue
+        sides = [side for side, _ in independent.sensitising_states(cell, rel, pin)]
+        if key.when:
+            try:
+                sides = [sd for sd in sides if signoff.eval_function(key.when, sd) == 1]
+            except ValueError as e:
+                msgs.append(f"{label}: cannot evaluate when over the side inputs: {e}")
+                continue
+        if not sides:
+            msgs.append(f"{label}: Liberty timing_sense {key.timing_sense or '(none)'}, but no input state "
+                        f"{'satisfying the when ' if key.when else ''}makes {pin} follow {rel}")
+            continue
+        plan.append((key, label, sides))
+        for sd in sides:
+            states.setdefault((rel, pin, tuple(sorted(sd.items()))), None)
+    if not plan:
+        return msgs
+    order = list(states)
+    sim = independent.output_edges_of_states(cell, [(r, p, dict(sd)) for r, p, sd in order], kit, corner,
+                                             vdd_v, temp_c, run_dir, options)
+    sim_of = dict(zip(order, sim))
+    for key, label, sides in plan:
+        got = [sim_of[(key.related_pin, key.pin, tuple(sorted(sd.items())))] for sd in sides]
+        dead = [sd for sd, g in zip(sides, got) if not g["timing_sense"]]
+        if dead:
+            msgs.append(f"{label}: Liberty timing_sense {key.timing_sense or '(none)'}, but in simulation "
+                        f"{key.pin} does not switch under side inputs " + "; ".join(map(_side_text, dead)))
+            continue
+        senses = {g["timing_sense"] for g in got}
+        simulated = senses.pop() if len(senses) == 1 else "non_unate"
+        split = not key.when and (key.related_pin, key.pin) in ours.split_arcs
+        ok = key.timing_sense in {g["timing_sense"] for g in got} if split else key.timing_sense == simulated
+        if not ok:
+            msgs.append(f"{label}: Liberty timing_sense {key.timing_sense or '(none)'}, simulated {simulated} "
+                        f"(side inputs {'; '.join(map(_side_text, sides))}, at {vdd_v:g} V)")
+    return msgs

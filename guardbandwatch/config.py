@@ -21,7 +21,9 @@ from .kit import Kit, cell_names, corner_name
 PACKAGE = Path(__file__).parent
 DEFAULT_CONFIG = PACKAGE / "default_run.toml"
 
-INDEX_KINDS = ("kit", "fanout")       # index_1/index_2 of the kit cell, or ranged by fanout chains
+# index_1/index_2: "kit" = the kit cell's points plus the geometric midpoints between them (cells
+# with a kit counterpart; the others are fanout-ranged), or "fanout" = ranged by fanout chains
+INDEX_KINDS = ("kit", "fanout")
 VIEWS = ("netlist", "extracted")      # our transistor netlist, or the kit layout extracted by Magic
 
 # ngspice option names, from the ngspice User's Manual, "Simulator Variables (.options)"
@@ -95,9 +97,9 @@ _KIND_NAME = {"number": "a finite number", str: "a string", dict: "a table", lis
 
 
 TOP = {"corner": str, "library_prefix": str, "reference_corner": str, "simulator": dict,
-       "cells": list, "libraries": list}
+       "cells": list, "libraries": list, "ranged_like": str}
 SIMULATOR = {"options": dict}
-CELL = {"netlist": str, "kit_cell": str}
+CELL = {"netlist": str, "kit_cell": str, "area_like": str}
 LIBRARY = {"vdd_v": "number", "temp_c": "number", "index": str, "fanout": list, "view": str}
 
 
@@ -118,7 +120,7 @@ def load(path: str | Path | None = None) -> dict:
 
 def validate(raw: dict, base_dir: Path) -> dict:
     """The config with defaults filled in and netlists resolved, or ConfigError (first problem)."""
-    _keys(raw, "", TOP, ("corner", "library_prefix", "reference_corner", "cells", "libraries"))
+    _keys(raw, "", TOP, ("corner", "library_prefix", "reference_corner", "cells", "libraries", "ranged_like"))
     if not _IDENT.fullmatch(raw["library_prefix"]):
         raise ConfigError("library_prefix", f"{raw['library_prefix']!r} is not a name (it names Liberty "
                           "libraries and files)", "a letter, then letters, digits or _")
@@ -150,7 +152,8 @@ def validate(raw: dict, base_dir: Path) -> dict:
         where = f"cells[{i}]."
         if not isinstance(c, dict):
             raise ConfigError(f"cells[{i}]", f"{c!r} is not a table", "a [[cells]] table (netlist, kit_cell)")
-        _keys(c, where, CELL, ("netlist", "kit_cell"))
+        c = {k: v for k, v in c.items() if not (k in ("kit_cell", "area_like") and v is None)}   # config.json: null = none
+        _keys(c, where, CELL, ("netlist",))
         netlist = Path(c["netlist"]).expanduser()
         netlist = (netlist if netlist.is_absolute() else base_dir / netlist).resolve()
         if not netlist.is_file():
@@ -169,7 +172,10 @@ def validate(raw: dict, base_dir: Path) -> dict:
             raise ConfigError(where + "netlist", f".subckt {cell.name} is also cells[{names[cell.name]}]",
                               "one [[cells]] table per cell")
         names[cell.name] = i
-        cells.append({"netlist": str(netlist), "kit_cell": c["kit_cell"]})
+        if "area_like" in c and "kit_cell" in c:
+            raise ConfigError(where + "area_like", "given with kit_cell (whose layout gives the area)",
+                              "area_like only for a cell without kit_cell")
+        cells.append({"netlist": str(netlist), "kit_cell": c.get("kit_cell"), "area_like": c.get("area_like")})
 
     if not raw["libraries"]:
         raise ConfigError("libraries", "empty", "one or more [[libraries]] tables (vdd_v, temp_c, index)")
@@ -192,18 +198,28 @@ def validate(raw: dict, base_dir: Path) -> dict:
         if view not in VIEWS:
             raise ConfigError(where + "view", f"unknown view {view!r}" + _suggest(view, VIEWS), VIEWS)
         out = {"vdd_v": lib["vdd_v"], "temp_c": lib["temp_c"], "index": lib["index"], "view": view}
-        if lib["index"] == "fanout":
-            fo = lib.get("fanout")
-            valid = "[lo, hi]: the fewest and most copies of the cell it drives, integers, 1 <= lo < hi"
-            if fo is None:
-                raise ConfigError(where + "fanout", 'missing (index = "fanout" needs it)', valid)
+        valid = "[lo, hi]: the fewest and most copies of the cell it drives, integers, 1 <= lo < hi"
+        # the cells of this library (an extracted one holds those with a kit layout) that get a
+        # fanout-ranged index
+        members = [c for c in cells if view == "netlist" or c["kit_cell"] is not None]
+        ranged = [c for c in members if lib["index"] == "fanout" or c["kit_cell"] is None]
+        fo = lib.get("fanout")
+        if ranged and fo is None:
+            why = ('index = "fanout" needs it' if lib["index"] == "fanout" else
+                   f'{Path(ranged[0]["netlist"]).name} has no kit_cell: its index is fanout-ranged')
+            raise ConfigError(where + "fanout", f"missing ({why})", valid)
+        if fo is not None:
+            if not ranged:
+                raise ConfigError(where + "fanout", f'given with index = "{lib["index"]}" and every cell '
+                                  "has a kit_cell: nothing is fanout-ranged",
+                                  'fanout with index = "fanout", or for cells without kit_cell')
             if (len(fo) != 2 or any(isinstance(n, bool) or not isinstance(n, int) for n in fo)
                     or not 1 <= fo[0] < fo[1]):
                 raise ConfigError(where + "fanout", f"{fo!r} is no fanout range", valid)
             out["fanout"] = list(fo)
-        elif "fanout" in lib:
-            raise ConfigError(where + "fanout", f'given with index = "{lib["index"]}"',
-                              'fanout only with index = "fanout"')
+        if view == "extracted" and not any(c["kit_cell"] for c in cells):
+            raise ConfigError(where + "view", "extracted, but no cell has a kit_cell (a kit layout)",
+                              "netlist, or give the cells their kit_cell")
         name = (corner_name(raw["corner"], lib["temp_c"], lib["vdd_v"]), view)
         if name in seen:
             raise ConfigError(f"libraries[{i}]", f"same corner, supply, temperature and view as "
@@ -212,7 +228,8 @@ def validate(raw: dict, base_dir: Path) -> dict:
         seen[name] = i
         libraries.append(out)
     return {"corner": raw["corner"], "library_prefix": raw["library_prefix"],
-            "reference_corner": raw["reference_corner"], "simulator": {"options": options},
+            "reference_corner": raw["reference_corner"], "ranged_like": raw["ranged_like"],
+            "simulator": {"options": options},
             "cells": cells, "libraries": libraries}
 
 
@@ -245,12 +262,13 @@ def check_kit(cfg: dict, kit: Kit) -> None:
                           refs)
     spice = _kit_spice_cells(kit)
     liberty = set(cell_names(kit.liberty(cfg["reference_corner"], 25, 1.8)))
-    for i, c in enumerate(cfg["cells"]):
-        kc = c["kit_cell"]
+    named = [(f"cells[{i}].{k}", c[k]) for i, c in enumerate(cfg["cells"]) for k in ("kit_cell", "area_like")
+             if c.get(k)]
+    for key, kc in [("ranged_like", cfg["ranged_like"])] + named:
         where = (["spice netlist"] if kc not in spice else []) + (["Liberty"] if kc not in liberty else [])
         if where:
             close = difflib.get_close_matches(kc, sorted(spice & liberty), n=5)
-            raise ConfigError(f"cells[{i}].kit_cell", f"{kc!r} is not a cell of the kit's sky130_fd_sc_hd "
+            raise ConfigError(key, f"{kc!r} is not a cell of the kit's sky130_fd_sc_hd "
                               f"{' or '.join(where)}", close or f"one of its {len(spice & liberty)} cells",
                               label="closest kit cells" if close else "valid")
 

@@ -24,7 +24,7 @@ from . import baseline, config as cfg, layout, tools
 from .cells import Cell, read_cell as read_netlist
 from .kit import Kit, LibertyHeader, find_kit, lef_area_um2, read_cell, read_header
 from .liberty import LibCell, library_name, write_liberty
-from .measure import Chain, Condition, cell_timing, points_of, ramp_point, run_chains, run_nldm
+from .measure import Chain, Condition, arcs_of, cell_timing, points_of, ramp_point, run_chains, run_nldm
 from .report import write_kit_comparison
 
 PACKAGE = Path(__file__).parent
@@ -87,8 +87,19 @@ def cores() -> int:
     return max(1, len(os.sched_getaffinity(0)))
 
 
+def midpoint_index(kit_index: np.ndarray) -> np.ndarray:
+    """The kit's points with the geometric midpoint inserted between each neighbouring pair
+    (7 -> 13): our tables still hold the kit's own points (the point-by-point compare reads
+    them) and NLDM interpolation spans half the step ratio."""
+    x = np.asarray(kit_index, float)
+    out = np.empty(2 * len(x) - 1)
+    out[0::2] = x
+    out[1::2] = np.sqrt(x[:-1] * x[1:])
+    return out
+
+
 def geometric_index(lo: float, hi: float, like: np.ndarray) -> np.ndarray:
-    """Equal-ratio points from lo to hi, no sparser than the kit index `like`.
+    """Equal-ratio points from lo to hi, no sparser than the index `like`.
 
     As many points as `like` has, or more where the span needs them to keep the step
     ratio at or below `like`'s largest: NLDM interpolation error grows with the step.
@@ -100,24 +111,26 @@ def geometric_index(lo: float, hi: float, like: np.ndarray) -> np.ndarray:
 
 def fanout_index(cell: Cell, kit: Kit, hdr: LibertyHeader, corner: str, vdd_v: float,
                  temp_c: float, fanout: list[int], like: tuple, run_dir: Path, options: dict):
-    """Indexes that cover the cell driving fanout[0]..fanout[-1] copies of itself.
+    """Indexes that cover the cell driving fanout[0]..fanout[-1] copies of itself, on every arc.
 
-    Chains of RANGING_STAGES stages at the lowest and highest fanout give the input
-    capacitance (charge / vdd) and the range of transitions of the last stage, which is
-    driven and loaded by copies of the cell; the index spans half the smallest to twice the
-    largest transition, and half the smallest to twice the largest load (Cin x fanout);
-    `like` = (index_1, index_2) of the kit cell sets the density.
+    Per arc state, chains of RANGING_STAGES stages at the lowest and highest fanout (one deck)
+    give the related pin's input capacitance (charge / vdd) and the range of transitions of
+    the last stage, which is driven and loaded by copies of the cell; the index spans half the
+    smallest to twice the largest transition over all arcs, and half the smallest to twice the
+    largest load (Cin x fanout); `like` = (index_1, index_2) sets the density.
     """
     lo, hi = min(fanout), max(fanout)
+    arcs = arcs_of(cell)
+    chains = [Chain(f"a{a}_fo{n}", RANGING_STAGES, n, arc=arc) for a, arc in enumerate(arcs) for n in (lo, hi)]
     pts = [ramp_point(hdr, 0, vdd_v, temp_c, 1e-9)]   # a sharp edge; stages 1-2 shape it
-    m = run_chains(cell, [Chain(f"fo{lo}", RANGING_STAGES, lo), Chain(f"fo{hi}", RANGING_STAGES, hi)],
-                   pts, kit, hdr, run_dir, corner, options)
-    cin_f = float(np.mean(np.abs(m["qin_c"]))) / vdd_v
+    m = run_chains(cell, chains, pts, kit, hdr, run_dir, corner, options)
+    # Cin of each arc's related pin: the charge into its chains' first stage (one cell input)
+    cin = {arc.name: float(np.mean(np.abs(m[m["arc"] == arc.name]["qin_c"]))) / vdd_v for arc in arcs}
     # The last stage's transitions only: stage 1 is driven by the sharp edge, not by a copy of
     # the cell (its FO1 fall at 0.40 V is 0.66 us against 2.09 us in the chain's steady state).
     tr = m[m["stage"] == RANGING_STAGES]["transition_s"].to_numpy()
     return (geometric_index(tr.min() / 2, tr.max() * 2, like[0]),
-            geometric_index(cin_f * lo / 2, cin_f * hi * 2, like[1]), cin_f)
+            geometric_index(min(cin.values()) * lo / 2, max(cin.values()) * hi * 2, like[1]), cin)
 
 
 def run_job(out_dir: Path, config: dict | None = None, pdk_root: str | None = None, *,
@@ -135,9 +148,11 @@ def run_job(out_dir: Path, config: dict | None = None, pdk_root: str | None = No
     kit = find_kit(pdk_root)                      # raises KitMissing before anything is written
     cfg.check_kit(config, kit)
     hdr = read_header(kit.header_liberty)
-    ctx = dict(kit=kit, hdr=hdr, corner=config["corner"], options=config["simulator"]["options"])
+    ctx = dict(kit=kit, hdr=hdr, corner=config["corner"], options=config["simulator"]["options"],
+               ranged_like=config["ranged_like"])
     ref_lib = kit.liberty(config["reference_corner"], 25, 1.8)
     cells = [(read_netlist(c["netlist"]), c["kit_cell"]) for c in config["cells"]]
+    ctx["areas"] = {cell.name: cell_area(cell, c, kit) for (cell, _), c in zip(cells, config["cells"])}
     out_dir = Path(out_dir)
     runs = out_dir / "runs"
     if resume:
@@ -193,12 +208,17 @@ def _parallel(calls: list[tuple]) -> list:
 
 
 def _views(cells, views, kit: Kit, runs: Path, errors: list) -> tuple[dict, dict]:
-    """Cells as simulated per view: the netlist, and the kit layout extracted after LVS passes."""
+    """Cells as simulated per view: the netlist, and the kit layout extracted after LVS passes.
+    A cell without a kit counterpart has no layout: None in the extracted view, not an error
+    (the report lists it as "no layout")."""
     view_cells: dict[str, list] = {"netlist": [c for c, _ in cells]}
     lvs = {}
     if "extracted" in views:
         view_cells["extracted"] = []
         for cell, kit_cell in cells:
+            if kit_cell is None:
+                view_cells["extracted"].append(None)
+                continue
             d = runs / f"layout_{cell.name}"
             try:
                 spice = layout.extract_cell(kit_cell, kit, d / "extract")
@@ -213,27 +233,59 @@ def _views(cells, views, kit: Kit, runs: Path, errors: list) -> tuple[dict, dict
     return view_cells, lvs
 
 
+def cell_area(cell: Cell, spec: dict, kit: Kit) -> tuple[float | None, str]:
+    """(area um2, how it was had): the kit cell's LEF area; or, for a cell without a kit
+    counterpart, area_like's LEF area per device x our device count (an estimate, said so in the
+    Liberty); or none (the Liberty writes such a cell dont_use)."""
+    if spec["kit_cell"]:
+        return lef_area_um2(kit.sc_lef, spec["kit_cell"]), ""
+    like = spec.get("area_like")
+    if not like:
+        return None, ""
+    n_like = len(read_netlist(kit.sc_spice, like).devices)
+    area = lef_area_um2(kit.sc_lef, like) * len(cell.devices) / n_like
+    return area, f"estimated: {like} area x {len(cell.devices)}/{n_like} devices (no layout)"
+
+
+def no_layout(cells) -> list[str]:
+    """Our cells with no kit layout: not in an extracted library, and said so in the report."""
+    return [cell.name for cell, kit_cell in cells if kit_cell is None]
+
+
+def _kit_index(ref_lib: Path, kit_cell: str) -> tuple[np.ndarray, np.ndarray]:
+    """index_1, index_2 of the kit cell's tables (every table of a kit cell shares them)."""
+    tab = next(iter(next(iter(read_cell(ref_lib, kit_cell).timings.values())).values()))
+    return tab.index_1, tab.index_2
+
+
 def _plan_indexes(libraries, cells, view_cells, ref_lib: Path, ctx: dict, runs: Path, errors: list) -> int:
-    """Set each library's Condition per cell: the kit cell's index, or a fanout-ranged one."""
+    """Set each library's Condition per cell: the kit cell's points plus midpoints (index "kit",
+    cells with a kit counterpart), else a fanout-ranged index as dense as the kit's refined one
+    (the cell's own kit cell, or the config's ranged_like for cells without one)."""
     ranging = []
     for lib in libraries:
         for (cell, kit_cell), vcell in zip(cells, view_cells[lib.view]):
-            tab = next(v for k, v in read_cell(ref_lib, kit_cell).tables.items() if k[2] == "cell_rise")
-            if lib.spec["index"] == "kit":
-                lib.conditions[cell.name] = Condition(ctx["corner"], lib.vdd_v, lib.temp_c, tab.index_1,
-                                                      tab.index_2, label=f"{kit_cell} index")
-            elif vcell is not None:
-                ranging.append((lib, cell, vcell, (tab.index_1, tab.index_2)))
+            if vcell is None:
+                continue
+            k1, k2 = _kit_index(ref_lib, kit_cell or ctx["ranged_like"])
+            like = (midpoint_index(k1), midpoint_index(k2))
+            if lib.spec["index"] == "kit" and kit_cell is not None:
+                lib.conditions[cell.name] = Condition(ctx["corner"], lib.vdd_v, lib.temp_c, *like,
+                                                      label=f"{kit_cell} index and its midpoints")
+            else:
+                ranging.append((lib, cell, vcell, like, kit_cell or ctx["ranged_like"]))
     results = _parallel([(fanout_index, vcell, ctx["kit"], ctx["hdr"], ctx["corner"], lib.vdd_v, lib.temp_c,
                           lib.spec["fanout"], like, runs / f"ranging_{lib.name}_{cell.name}", ctx["options"])
-                         for lib, cell, vcell, like in ranging])
-    for r, (lib, cell, _, _) in zip(results, ranging):
+                         for lib, cell, vcell, like, _ in ranging])
+    for r, (lib, cell, _, _, like_cell) in zip(results, ranging):
         if isinstance(r, Exception):
             errors.append(str(r))
             continue
         i1, i2, cin = r
+        cins = ", ".join(f"{a} {c * 1e15:.3f} fF" for a, c in cin.items())
         lib.conditions[cell.name] = Condition(ctx["corner"], lib.vdd_v, lib.temp_c, i1, i2,
-                                              label=f"fanout {lib.spec['fanout']}, Cin {cin * 1e15:.3f} fF")
+                                              label=f"fanout {lib.spec['fanout']} (Cin {cins}), "
+                                                    f"density of {like_cell} index and its midpoints")
     return len(ranging)
 
 
@@ -260,10 +312,13 @@ def _characterise(libraries, cells, view_cells, ctx: dict, runs: Path, errors: l
 
 
 def _write_libraries(libraries, cells, timings: dict, ctx: dict, errors: list) -> list:
-    """One Liberty per library whose every cell was measured; returns those written."""
+    """One Liberty per library whose every cell was measured; returns those written. An
+    extracted library holds the cells with a kit layout."""
     kit, written = ctx["kit"], []
     for lb in libraries:
-        if any((lb.name, cell.name) not in timings for cell, _ in cells):
+        members = [(cell, kit_cell) for cell, kit_cell in cells
+                   if lb.view == "netlist" or kit_cell is not None]
+        if any((lb.name, cell.name) not in timings for cell, _ in members):
             errors.append(f"{lb.name}: not written, a cell of it failed above")
             continue
         written.append(lb)
@@ -271,12 +326,12 @@ def _write_libraries(libraries, cells, timings: dict, ctx: dict, errors: list) -
                    if lb.view == "extracted" else "transistor netlist, no parasitics")
         write_liberty(lb.path, name=lb.name, hdr=ctx["hdr"], corner=ctx["corner"], vdd_v=lb.vdd_v,
                       temp_c=lb.temp_c, comment=comment,
-                      cells=[LibCell(cell, timings[(lb.name, cell.name)], lef_area_um2(kit.sc_lef, kit_cell))
-                             for cell, kit_cell in cells],
+                      cells=[LibCell(cell, timings[(lb.name, cell.name)], *ctx["areas"][cell.name])
+                             for cell, kit_cell in members],
                       provenance=[f"models: {pdk_path(kit, kit.models_lib)} {ctx['corner']}",
                                   f"header attributes: {kit.header_liberty.name}",
                                   f"simulator options: {ctx['options'] or 'ngspice defaults'}",
-                                  *[f"{c.name}: {lb.conditions[c.name].label}" for c, _ in cells]])
+                                  *[f"{c.name}: {lb.conditions[c.name].label}" for c, _ in members]])
     return written
 
 
@@ -296,15 +351,19 @@ def write_reports(res: JobResult, config: dict, ref_lib: Path, cells: list) -> N
     out = res.out_dir
     res.rows = [r for lib in res.libraries for r in baseline.load_rows(lib.path)]
     baseline.write_baseline(res.rows, out / "baseline.tsv")
+    # every cell of each kit-index library; one without a kit counterpart is listed as such
     items = [(f"{lib.view} {lib.vdd_v:.2f} V", lib.path, cell.name, ref_lib, kit_cell)
-             for lib in res.libraries if lib.spec["index"] == "kit" for cell, kit_cell in cells]
-    medians = write_kit_comparison(items, out / "report") if items else {}
+             for lib in res.libraries if lib.spec["index"] == "kit"
+             for cell, kit_cell in cells if kit_cell or lib.view == "netlist"]
+    medians = write_kit_comparison(items, out / "report", no_layout=no_layout(cells)) if items else {}
     (out / "report").mkdir(parents=True, exist_ok=True)
     reused, folders = res.counts.get("reused", 0), sum(res.counts.values())
     lines = [f"guardbandwatch run: {len(res.libraries)} Liberty files, {res.ngspice_runs} ngspice processes"
              + (f", {reused} of {folders} run folders reused" if reused else "") + f", wall {res.wall_s:.1f} s"]
     lines += [f"  {lib.path.relative_to(out)}" for lib in res.libraries]
     lines += [f"  LVS {cell}: {r.describe()}" for cell, r in res.lvs.items()]
+    if any(lib.view == "extracted" for lib in res.libraries):
+        lines += [f"  {cell}: no layout (no kit counterpart): not in the extracted library" for cell in no_layout(cells)]
     lines += [f"  vs kit, {label}: " + ", ".join(f"{k} {100 * v:.1f} %" for k, v in m.items())
               for label, m in medians.items()]
     res.summary = lines

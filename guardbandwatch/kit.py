@@ -444,10 +444,12 @@ class CellTiming:
     outputs: tuple = ()
     functions: dict = field(default_factory=dict)      # output pin -> Liberty function
     pin_cap_f: dict = field(default_factory=dict)      # (pin, 'rise'|'fall'|'') -> F
-    tables: dict = field(default_factory=dict)         # (related_pin, pin, table_name) -> Table: the first
-    #                                                    combinational group without `when` of each arc
+    tables: dict = field(default_factory=dict)         # (related_pin, pin, table_name) -> Table of the one
+    #                                                    combinational group without `when` of a pin pair
     timing_sense: dict = field(default_factory=dict)   # (related_pin, pin) -> str, of that same group
     timings: dict = field(default_factory=dict)        # TimingKey -> {table_name: Table}, every timing group
+    split_arcs: dict = field(default_factory=dict)     # (related_pin, pin) -> (TimingKey, ...): pin pairs with
+    #                                                    several unconditional groups (not in `tables`)
 
 
 class TimingKey(NamedTuple):
@@ -619,10 +621,28 @@ def _read_cell(liberty_path: Path, mtime_ns: int, size: int, cell: str) -> CellT
                         failer(g)("given twice in one timing group")
                     tabs[g.name] = _nldm_table(g, templates, time_s, cap_f, failer(g))
             out.timings[key] = tabs
-            if key.timing_type == "combinational" and not key.when and (key.related_pin, pname) not in out.timing_sense:
-                out.timing_sense[(key.related_pin, pname)] = key.timing_sense
-                out.tables.update({(key.related_pin, pname, n): tab for n, tab in tabs.items()})
+    # (related_pin, pin) -> its one unconditional combinational group. A pin pair with two such
+    # groups (the kit's xor2/mux2 write a non-unate arc as a positive_unate and a negative_unate
+    # group) has no single table: it is left out here, and read by TimingKey from `timings`.
+    plain: dict = {}
+    for key in out.timings:
+        if key.timing_type == "combinational" and not key.when:
+            plain.setdefault((key.related_pin, key.pin), []).append(key)
+    for (rel, pname), keys in plain.items():
+        if len(keys) == 1:
+            out.timing_sense[(rel, pname)] = keys[0].timing_sense
+            out.tables.update({(rel, pname, n): tab for n, tab in out.timings[keys[0]].items()})
+        else:
+            out.split_arcs[(rel, pname)] = tuple(keys)
     return out
+
+
+def cell_attribute(liberty_path: Path, cell: str, name: str) -> str | None:
+    """A simple attribute of a cell group as written (area, dont_use, ...); None if absent."""
+    for g in _library(liberty_path).children("cell"):
+        if g.arg() == cell:
+            return g.get(name)
+    raise KeyError(f"{liberty_path}: no cell {cell}")
 
 
 def lef_area_um2(lef: Path, macro: str) -> float:

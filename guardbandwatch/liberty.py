@@ -28,7 +28,8 @@ class LibCell:
 
     cell: Cell
     timing: CellTiming
-    area_um2: float | None
+    area_um2: float | None      # None: no layout and no estimate - written dont_use
+    area_note: str = ""         # how an area without a layout was estimated
 
 
 def _fmt(x: float) -> str:
@@ -57,28 +58,29 @@ def render_liberty(name: str, hdr: LibertyHeader, corner: str, vdd_v: float, tem
                   for p in c.inputs]
         outputs = []
         for out in c.outputs:
-            timings = []
-            for (rel, pin), sense in tm.timing_sense.items():
-                if pin != out:
-                    continue
+            timings, ends = [], []
+            # per pin pair: the unconditional group first, then its `when` groups (measure.cell_timing)
+            keys = sorted((k for k in tm.timings if k.pin == out),
+                          key=lambda k: (c.inputs.index(k.related_pin), k.when != "", k.when))
+            for key in keys:
                 tabs = []
                 for tname in TABLE_NAMES:
-                    t = tm.tables[(rel, pin, tname)]
+                    t = tm.timings[key][tname]
+                    ends.append(t)
                     i1, i2 = _row(t.index_1 / t_unit), _row(t.index_2 / c_unit)
-                    key = (i1, i2)
-                    if key not in templates:
-                        templates[key] = f"gbw_del_{len(templates) + 1}_{len(t.index_1)}x{len(t.index_2)}"
-                    tabs.append(dict(name=tname, template=templates[key], index_1=i1, index_2=i2,
+                    if (i1, i2) not in templates:
+                        templates[(i1, i2)] = f"gbw_del_{len(templates) + 1}_{len(t.index_1)}x{len(t.index_2)}"
+                    tabs.append(dict(name=tname, template=templates[(i1, i2)], index_1=i1, index_2=i2,
                                      rows=[_row(r) for r in np.asarray(t.values) / t_unit]))
-                timings.append(dict(related_pin=rel, timing_sense=sense, tables=tabs))
+                timings.append(dict(related_pin=key.related_pin, timing_sense=key.timing_sense,
+                                    when=key.when, tables=tabs))
             # Characterised range of what this pin drives: the slew (index_1) and load (index_2)
             # ends of its tables, the smallest end where its tables differ (covered by every one).
-            ends = [tm.tables[(rel, pin, tname)] for (rel, pin) in tm.timing_sense if pin == out
-                    for tname in TABLE_NAMES]
             outputs.append(dict(name=out, function=c.function(out), timings=timings,
                                 max_transition=_fmt(min(t.index_1[-1] for t in ends) / t_unit) if ends else None,
                                 max_capacitance=_fmt(min(t.index_2[-1] for t in ends) / c_unit) if ends else None))
         cell_ctx.append(dict(name=c.name, area=None if lc.area_um2 is None else _fmt(lc.area_um2),
+                             area_note=lc.area_note,
                              pg_pins=[(p, POWER[p]) for p in c.ports if p in POWER],
                              inputs=inputs, outputs=outputs))
     return ENV.get_template("library.lib.j2").render(

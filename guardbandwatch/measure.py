@@ -13,7 +13,7 @@ import numpy as np
 import pandas as pd
 
 from .cells import POWER, Cell
-from .kit import CellTiming, Kit, LibertyHeader, Table, TABLE_NAMES
+from .kit import CellTiming, Kit, LibertyHeader, Table, TABLE_NAMES, TimingKey
 from .runs import UNMEASURED, is_unmeasured, read_wrdata, run_ngspice
 
 QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
@@ -21,8 +21,10 @@ QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
 
 # Settling and resolution of the transient (limits by count, never by seconds).
 SETTLE_FRAC = 0.01        # output within 1 % of its rail before the input turns
-MAX_SETTLE_TRIES = 16     # plateau grown x4 per try: 4^15 ~ 1e9 x the first guess
-STEPS_PER_RUN = 4000      # maximum time step = run length / this
+MAX_SETTLE_TRIES = 24     # runs per point: coarse search runs (plateau x4 each: 4^15 ~ 1e9 x the
+#                           first guess) and full-resolution runs (one, or more if one is not settled)
+STEPS_PER_RUN = 4000      # maximum time step = run length / this, in the run that is measured
+SEARCH_STEPS = 500        # ... in the coarse runs that search for a settling plateau
 
 
 class MeasurementError(RuntimeError):
@@ -35,14 +37,24 @@ class MeasurementError(RuntimeError):
 
 @dataclass(frozen=True)
 class Arc:
+    """One sensitised state of a timing arc: related_pin switches, the side inputs hold
+    `side_inputs`, and `pin` follows with `timing_sense` (a single state is always unate).
+    `when` is the Liberty condition of that state where the pin pair has more than one
+    sensitising state ("!B", "!S&A1"), else ""."""
+
     related_pin: str
     pin: str
     timing_sense: str
-    side_inputs: tuple = ()   # ((pin, 0|1), ...) that make `pin` follow `related_pin`
+    side_inputs: tuple = ()   # ((pin, 0|1), ...) in cell input order
+    when: str = ""
 
     @property
     def name(self) -> str:
-        return f"{self.related_pin}->{self.pin}"
+        return f"{self.related_pin}->{self.pin}" + (f" when {self.when}" if self.when else "")
+
+    @property
+    def pair(self) -> tuple:
+        return self.related_pin, self.pin
 
 
 @dataclass
@@ -59,17 +71,40 @@ class Condition:
 
 
 def arcs_of(cell: Cell) -> list[Arc]:
-    """Every combinational arc, with side inputs at the first values that sensitise it."""
+    """Every sensitised state of every combinational arc, from the switch-level truth table:
+    for each output and related_pin, each side-input vector under which the output follows the
+    related_pin, with the sense of that state. A pin pair with several such vectors gets one
+    Arc per vector, each with its `when`; the unconditional group is their worst (liberty.py)."""
     arcs = []
     for out in cell.outputs:
         tt = cell.truth_table(out)
         for i, rel in enumerate(cell.inputs):
+            states = []
             for vals in itertools.product((0, 1), repeat=len(cell.inputs)):
-                if vals[i] == 0 and tt[vals] != tt[vals[:i] + (1,) + vals[i + 1:]]:
+                if vals[i] != 0:
+                    continue
+                y0, y1 = tt[vals], tt[vals[:i] + (1,) + vals[i + 1:]]
+                if y0 != y1:
                     side = tuple((p, v) for j, (p, v) in enumerate(zip(cell.inputs, vals)) if j != i)
-                    arcs.append(Arc(rel, out, cell.timing_sense(rel, out), side))
-                    break
+                    states.append((side, "positive_unate" if y1 > y0 else "negative_unate"))
+            for side, sense in states:
+                when = "&".join(p if v else f"!{p}" for p, v in side) if len(states) > 1 else ""
+                arcs.append(Arc(rel, out, sense, side, when))
     return arcs
+
+
+def pin_pairs(arcs: list[Arc]) -> dict:
+    """(related_pin, pin) -> [Arc, ...] in arc order: the states of each timing arc."""
+    out: dict = {}
+    for a in arcs:
+        out.setdefault(a.pair, []).append(a)
+    return out
+
+
+def combined_sense(states: list[Arc]) -> str:
+    """timing_sense of the unconditional group over a pin pair's states."""
+    senses = {a.timing_sense for a in states}
+    return senses.pop() if len(senses) == 1 else "non_unate"
 
 
 def port_nets(cell: Cell, arc: Arc, in_net: str, out_net: str, nc_prefix: str) -> dict:
@@ -92,17 +127,12 @@ def port_nets(cell: Cell, arc: Arc, in_net: str, out_net: str, nc_prefix: str) -
     return nets
 
 
-def arc_nets(cell: Cell, arc: Arc, a: int) -> dict:
-    """Deck net of each cell port for arc number a."""
-    return port_nets(cell, arc, f"in{a}", f"out{a}", f"nc{a}")
-
-
 def _transient_params(hdr: LibertyHeader) -> dict:
     """What every transient deck needs: the kit header's thresholds and derate, settling limits."""
     return dict(
         pct={k: hdr.pct(k) for k in hdr.attrs if k.endswith("_pct_rise") or k.endswith("_pct_fall")},
         derate=hdr.slew_derate, unmeasured=UNMEASURED, settle_frac=SETTLE_FRAC,
-        max_settle_tries=MAX_SETTLE_TRIES, steps_per_run=STEPS_PER_RUN)
+        max_settle_tries=MAX_SETTLE_TRIES, steps_per_run=STEPS_PER_RUN, search_steps=SEARCH_STEPS)
 
 
 def ramp_point(hdr: LibertyHeader, cond: int, vdd_v: float, temp_c: float, slew_s: float,
@@ -122,14 +152,28 @@ def points_of(conditions: list[Condition], hdr: LibertyHeader) -> list[dict]:
             for i, c in enumerate(conditions) for s in c.index_1_s for ld in c.index_2_f]
 
 
+def dut_nets(cell: Cell) -> dict:
+    """Deck net of each port of the one instance in nldm.sp.j2: input p on in_p (its own
+    source), output p on out_p (its own load), supplies and wells on the rails."""
+    nets = {}
+    for p in cell.ports:
+        if p in POWER:
+            nets[p] = "vpwr" if p in ("VPWR", "VPB") else "vgnd"
+        elif p in cell.inputs:
+            nets[p] = f"in_{p}"
+        elif p in cell.outputs:
+            nets[p] = f"out_{p}"
+        else:
+            raise ValueError(f"cell {cell.name}: port {p} is neither supply, input nor output")
+    return nets
+
+
 def nldm_params(cell: Cell, points: list[dict], kit: Kit, hdr: LibertyHeader, corner: str,
                 options: dict | None = None) -> dict:
     """Everything nldm.sp.j2 is rendered from, as plain data (params.json)."""
-    arcs = arcs_of(cell)
     return dict(
-        kit=kit, corner=corner, cell=cell, arcs=arcs, options=options or {},
-        nets=[arc_nets(cell, arc, a) for a, arc in enumerate(arcs)],
-        points=points, quantities=QUANTITIES, **_transient_params(hdr),
+        kit=kit, corner=corner, cell=cell, arcs=arcs_of(cell), options=options or {},
+        nets=dut_nets(cell), points=points, quantities=QUANTITIES, **_transient_params(hdr),
     )
 
 
@@ -147,7 +191,7 @@ def run_nldm(cell: Cell, points: list[dict], kit: Kit, hdr: LibertyHeader,
         for _, r in df.iterrows():
             where = (f"point {int(r['point'])} (vdd {r['vdd_v']:g} V, {r['temp_c']:g} C, "
                      f"slew {r['slew_s'] * 1e12:.4g} ps, load {r['load_f'] * 1e15:.4g} fF)")
-            rec = dict(arc=arc.name, related_pin=arc.related_pin, pin=arc.pin,
+            rec = dict(arc=arc.name, related_pin=arc.related_pin, pin=arc.pin, when=arc.when,
                        timing_sense=arc.timing_sense,
                        **{k: r[k] for k in ("point", "cond", "vdd_v", "temp_c", "slew_s", "load_f")})
             tries = r[f"a{a}_settle_tries"]
@@ -169,21 +213,38 @@ def run_nldm(cell: Cell, points: list[dict], kit: Kit, hdr: LibertyHeader,
     return measured
 
 
+def _tables(rows: pd.DataFrame) -> dict:
+    """{table name: Table} of one arc state's rows (one condition)."""
+    out = {}
+    for t in TABLE_NAMES:
+        v = rows.pivot_table(index="slew_s", columns="load_f", values=t, aggfunc="first")
+        out[t] = Table(index_1=np.array(v.index, float), index_2=np.array(v.columns, float), values=v.to_numpy())
+    return out
+
+
 def cell_timing(cell: Cell, measured: pd.DataFrame, cond_index: int, name: str) -> CellTiming:
     """Tables (SI) and pin capacitances of one condition from checked measurements.
 
-    Pin capacitance = |input charge over an edge| / vdd, median over the condition's grid.
+    A pin pair with one sensitising state is one unconditional timing group. A pin pair with
+    several gets a group per state (with its `when`) and an unconditional group that is the
+    worst (slowest) of them point by point, timing_sense their common sense or non_unate.
+    Pin capacitance = |input charge over an edge| / vdd, median over the condition's grid and
+    every state in which the pin switches.
     """
     m = measured[measured["cond"] == cond_index]
     ct = CellTiming(name=name, inputs=cell.inputs, outputs=cell.outputs,
                     functions={o: cell.function(o) for o in cell.outputs})
-    for arc in arcs_of(cell):
-        ma = m[m["arc"] == arc.name]
-        ct.timing_sense[(arc.related_pin, arc.pin)] = arc.timing_sense
-        for t in TABLE_NAMES:
-            v = ma.pivot_table(index="slew_s", columns="load_f", values=t, aggfunc="first")
-            ct.tables[(arc.related_pin, arc.pin, t)] = Table(
-                index_1=np.array(v.index, float), index_2=np.array(v.columns, float), values=v.to_numpy())
+    for (rel, pin), states in pin_pairs(arcs_of(cell)).items():
+        per_state = [_tables(m[m["arc"] == a.name]) for a in states]
+        if len(states) > 1:
+            for a, tabs in zip(states, per_state):
+                ct.timings[TimingKey(rel, pin, "combinational", a.when, a.timing_sense)] = tabs
+        worst = {t: Table(per_state[0][t].index_1, per_state[0][t].index_2,
+                          np.max([s[t].values for s in per_state], axis=0)) for t in TABLE_NAMES}
+        sense = combined_sense(states)
+        ct.timings[TimingKey(rel, pin, "combinational", "", sense)] = worst
+        ct.timing_sense[(rel, pin)] = sense
+        ct.tables.update({(rel, pin, t): tab for t, tab in worst.items()})
     for pin in cell.inputs:
         mp = m[m["related_pin"] == pin]
         for edge in ("rise", "fall"):
@@ -194,27 +255,30 @@ def cell_timing(cell: Cell, measured: pd.DataFrame, cond_index: int, name: str) 
 
 @dataclass(frozen=True)
 class Chain:
-    """`stages` copies of a cell in series on one arc, each stage with `fanout` loads."""
+    """`stages` copies of a cell in series on one arc state, each stage with `fanout` loads
+    (copies of the cell on the same arc state); arc None = the cell's first arc state."""
 
     name: str
     stages: int
     fanout: int
     load_f: float = 0.0
+    arc: Arc | None = None
 
 
-def chain_nets(cell: Cell, arc: Arc, chains: list[Chain]) -> list[list[dict]]:
+def chain_nets(cell: Cell, chains: list[Chain]) -> list[list[dict]]:
     """Per chain c, per stage s: the port -> net maps of the stage cell ('stage', input
-    n{c}_{s-1}, output n{c}_{s}) and of its extra fanout loads ('loads': fanout - 1 copies
-    beside stage s + 1, fanout copies after the last stage, each output on its own net)."""
+    n{c}_{s-1}, output n{c}_{s}) and of its fanout load ('load': one copy whose related pin sits
+    on ld{c}_{s} behind a 0 V sense source from n{c}_{s}, output on its own net; 'copies': how
+    many copies it stands for - fanout - 1 beside stage s + 1, fanout after the last stage)."""
     nets = []
     for c, ch in enumerate(chains):
+        arc = ch.arc or arcs_of(cell)[0]
         stages = []
         for s in range(1, ch.stages + 1):
-            n_loads = ch.fanout if s == ch.stages else ch.fanout - 1
             stages.append(dict(
                 stage=port_nets(cell, arc, f"n{c}_{s - 1}", f"n{c}_{s}", f"s{c}_{s}"),
-                loads=[port_nets(cell, arc, f"n{c}_{s}", f"nd{c}_{s}_{d}", f"d{c}_{s}_{d}")
-                       for d in range(n_loads)]))
+                load=port_nets(cell, arc, f"ld{c}_{s}", f"nd{c}_{s}", f"d{c}_{s}"),
+                copies=ch.fanout if s == ch.stages else ch.fanout - 1))
         nets.append(stages)
     return nets
 
@@ -222,10 +286,11 @@ def chain_nets(cell: Cell, arc: Arc, chains: list[Chain]) -> list[list[dict]]:
 def chain_params(cell: Cell, chains: list[Chain], points: list[dict], kit: Kit, hdr: LibertyHeader,
                  corner: str, options: dict | None = None) -> dict:
     """Everything chain.sp.j2 is rendered from, as plain data (params.json)."""
-    arc = arcs_of(cell)[0]
-    inverting = arc.timing_sense == "negative_unate"
-    out_edge, settle_nodes, quantities = {}, [], []
+    out_edge, settle_nodes, quantities, arcs = {}, [], [], []
     for c, ch in enumerate(chains):
+        arc = ch.arc or arcs_of(cell)[0]
+        arcs.append(arc)
+        inverting = arc.timing_sense == "negative_unate"
         quantities += [f"c{c}_qin_rise", f"c{c}_qin_fall"]
         for s in range(1, ch.stages + 1):
             flips = inverting and s % 2 == 1
@@ -235,9 +300,11 @@ def chain_params(cell: Cell, chains: list[Chain], points: list[dict], kit: Kit, 
                 quantities += [f"c{c}_s{s}_delay_in_{e}", f"c{c}_s{s}_transition_in_{e}"]
         settle_nodes.append((f"n{c}_{ch.stages}",
                              "low" if out_edge[(ch.name, ch.stages, "rise")] == "fall" else "high"))
+    if len({ch.name for ch in chains}) != len(chains):
+        raise ValueError(f"cell {cell.name}: chain names repeat: {[ch.name for ch in chains]}")
     return dict(
-        kit=kit, corner=corner, cell=cell, arc=arc, chains=chains,
-        stage_nets=chain_nets(cell, arc, chains), options=options or {},
+        kit=kit, corner=corner, cell=cell, arcs=arcs, chains=chains,
+        stage_nets=chain_nets(cell, chains), options=options or {},
         points=points, quantities=quantities, out_edge=out_edge, settle_nodes=settle_nodes,
         **_transient_params(hdr),
     )
@@ -261,7 +328,7 @@ def run_chains(cell: Cell, chains: list[Chain], points: list[dict], kit: Kit, hd
             for s in range(1, ch.stages + 1):
                 for e in ("rise", "fall"):
                     rec = dict(point=int(r["point"]), cond=r["cond"], vdd_v=r["vdd_v"], temp_c=r["temp_c"],
-                               chain=ch.name, stage=s, in_edge=e, out_edge=out_edge[(ch.name, s, e)],
+                               chain=ch.name, arc=params["arcs"][c].name, stage=s, in_edge=e, out_edge=out_edge[(ch.name, s, e)],
                                delay_s=r[f"c{c}_s{s}_delay_in_{e}"],
                                transition_s=r[f"c{c}_s{s}_transition_in_{e}"],
                                qin_c=r[f"c{c}_qin_{e}"])

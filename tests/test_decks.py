@@ -134,7 +134,7 @@ def test_ideal_inverter_point_by_hand(kit, hdr_asym, tmp_path):
     assert m["cell_rise"] * 1e12 == pytest.approx(0.20 * t, rel=1e-5, abs=0)
     assert m["fall_transition"] * 1e12 == pytest.approx(SLEW_S * 1e12, rel=1e-5, abs=0)
     assert m["rise_transition"] * 1e12 == pytest.approx(SLEW_S * 1e12, rel=1e-5, abs=0)
-    assert m["settle_tries"] == 1
+    assert m["settle_tries"] == 2      # one coarse search run, then the full-resolution run measured
 
 
 def test_independent_arc_point_ideal_inverter_by_hand(kit, hdr_asym, tmp_path):

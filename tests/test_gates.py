@@ -32,6 +32,8 @@ def test_gate_bounds_are_the_issues():
     assert g["playback"]["abs_s"] / PS == 2.0
     assert g["playback"]["points"] == 8
     assert g["path"] == {"rel": 0.10, "stages": 4}
+    assert g["sdf"] == {"rel": 0.001}                    # issue 6, item 5
+    assert g["hysteresis"] == {"min_frac_vdd": 0.10}     # issue 6: Schmitt thresholds apart > 10 % VDD
 
 
 # ---- kit median: median |(ours - kit) / kit| per table, per view

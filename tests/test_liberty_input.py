@@ -16,7 +16,7 @@ import pytest
 from guardbandwatch import SAMPLES
 from guardbandwatch.baseline import (compare, load_rows, load_tolerances, main, read_baseline, summarise,
                                      write_baseline)
-from guardbandwatch.kit import LibertyInputError, TimingKey, cell_names, find_kit, read_cell
+from guardbandwatch.kit import TABLE_NAMES, LibertyInputError, TimingKey, cell_names, find_kit, read_cell
 
 CASES = Path(__file__).parent / "cases"
 SAMPLE = SAMPLES / "liberty" / "gbw__tt_025C_0v40.lib"
@@ -92,8 +92,11 @@ SAMPLE_DEFECTS = {
     "empty": (lambda t: "", ["empty file"]),
     "truncated": (_cut_values, ["string not closed", "cell gbw_inv_1", "table cell_fall"]),
     "inner_brace": (lambda t: _drop_close_of(t, "cell_rise"), ["cell gbw_inv_1", "table cell_rise", "cell_fall"]),
-    "final_brace": (lambda t: t[:t.rstrip().rindex("}")], ["not closed", "cell gbw_inv_1", "table fall_transition"]),
-    "short_row": (_short_row, ["cell gbw_inv_1", "table rise_transition", "values row 3 has 6 numbers, index_2 has 7"]),
+    # the library's own closing brace: the last group closed is the last cell's last table (the
+    # sample holds the 8 cells of the default run; gbw_nand2_1_xt is written last)
+    "final_brace": (lambda t: t[:t.rstrip().rindex("}")], ["not closed", "cell gbw_nand2_1_xt", "table fall_transition"]),
+    # the first rise_transition is gbw_inv_1's, 13x13 (fanout-ranged at the kit's density with midpoints)
+    "short_row": (_short_row, ["cell gbw_inv_1", "table rise_transition", "values row 3 has 12 numbers, index_2 has 13"]),
 }
 
 
@@ -172,15 +175,25 @@ def _swap_axes(text: str) -> str:
 
 
 def test_template_with_swapped_variables_reads_as_the_same_tables(tmp_path):
+    """Every cell and timing group of the 1.80 V sample (8 cells, 14 arcs)."""
     lib = SAMPLES / "liberty" / "gbw__tt_025C_1v80.lib"
     swapped = tmp_path / "swapped.lib"
     swapped.write_text(_swap_axes(lib.read_text()))
     assert "variable_1 : total_output_net_capacitance;" in swapped.read_text()
-    a, b = read_cell(lib, "gbw_inv_1").tables, read_cell(swapped, "gbw_inv_1").tables
-    assert a.keys() == b.keys()
-    for k in a:
-        assert np.array_equal(a[k].index_1, b[k].index_1) and np.array_equal(a[k].index_2, b[k].index_2)
-        assert np.array_equal(a[k].values, b[k].values)
+    assert cell_names(swapped) == cell_names(lib) and len(cell_names(lib)) == 8
+    n_arcs = 0
+    for cell in cell_names(lib):
+        a, b = read_cell(lib, cell).timings, read_cell(swapped, cell).timings
+        assert a.keys() == b.keys() and a, cell
+        n_arcs += len(a)
+        for key in a:
+            assert a[key].keys() == set(TABLE_NAMES), (cell, key)
+            for t in a[key]:
+                x, y = a[key][t], b[key][t]
+                assert x.values.shape == (x.index_1.size, x.index_2.size) == (13, 13), (cell, key, t)   # kit points + midpoints
+                assert np.array_equal(x.index_1, y.index_1) and np.array_equal(x.index_2, y.index_2), (cell, key, t)
+                assert np.array_equal(x.values, y.values), (cell, key, t)
+    assert n_arcs == 14          # inv_1, inv_2, stbuf_1, inv_1_xt 1 each; nand2_1, nor2_1, nand2_1_xt 2; and4_1 4
     assert compare(summarise(lib), summarise(swapped), load_tolerances()) == []
 
 
@@ -224,7 +237,12 @@ def test_kit_cells_read_for_current_callers():
     assert not dff.tables                       # no combinational arc: current callers see none
     xor = read_cell(KIT_TT, "sky130_fd_sc_hd__xor2_1")
     assert {k.timing_sense for k in xor.timings if k[:3] == ("A", "X", "combinational")} == {"positive_unate", "negative_unate"}
-    assert xor.timing_sense[("A", "X")] == "positive_unate"   # the first group, as written
+    # two unconditional groups for one pin pair: no single table or sense for it (a caller picking
+    # the first group would compare a non-unate arc with half of it); both are in split_arcs
+    assert ("A", "X") not in xor.timing_sense
+    assert not any(k[:2] == ("A", "X") for k in xor.tables)
+    assert [(k.timing_sense, k.when) for k in xor.split_arcs[("A", "X")]] == [("positive_unate", ""), ("negative_unate", "")]
+    assert set(xor.split_arcs) == {("A", "X"), ("B", "X")}
     ein = read_cell(KIT_TT, "sky130_fd_sc_hd__einvn_1")
     off = ein.timings[TimingKey("TE_B", "Z", "three_state_disable", "", "positive_unate")]["rise_transition"]
     assert off.index_1.size == 0 and off.index_2.size == 0 and off.values.tolist() == [[0.0]]

@@ -1,214 +1,354 @@
-"""Sign-off checks on the main job's Liberty files (issue 2, items 2-6).
+"""Sign-off checks on the main job's Liberty files: the whole cell set (issue 6, items 1-7).
 
-Bounds are the issue's figures, read from tolerances.toml [gates.*] and applied by the gate
-functions of guardbandwatch.checks (their just-past / just-inside cases: tests/test_gates.py);
-a figure not met is a strict xfail with its row in GAPS.md. What each Liberty says of itself
-(header, units, thresholds, rails, max_transition) and the writer's round trip: tests/test_spec.py.
+Bounds are the issues' figures, read from tolerances.toml [gates.*] and applied by the gate
+functions of guardbandwatch.checks / signoff (their just-past / just-inside cases:
+tests/test_gates.py, tests/test_signoff_tools.py); a figure not met is a strict xfail with its
+row in GAPS.md. What each Liberty says of itself (header, units, thresholds, rails,
+max_transition): tests/test_spec.py. Cell netlists against the kit's: tests/test_cells.py.
 Pin capacitance and the 0.40 V index against independent decks: tests/test_independent.py.
 """
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 import numpy as np
-import pandas as pd
 import pytest
 
 from guardbandwatch import SAMPLES, baseline
-from guardbandwatch.cells import read_cell as read_netlist
 from guardbandwatch.checks import (kit_median_failures, off_grid_points, path_check, path_failures,
-                                   playback, playback_failures)
-from guardbandwatch.kit import TABLE_NAMES, find_kit, read_cell
+                                   playback, playback_failures, sense_failures)
+from guardbandwatch.flow import load_config, midpoint_index, run_job
+from guardbandwatch.kit import TABLE_NAMES, read_cell
+from guardbandwatch.measure import arcs_of, pin_pairs
 from guardbandwatch.report import median_abs, relative_errors
-from guardbandwatch.signoff import sta_read_liberty, yosys_abc_map, yosys_map
+from guardbandwatch.signoff import path_spec, sdf_round_trip_failures, sta_read_liberty, yosys_abc_map
 from guardbandwatch.tolerances import gates
 
-
-REPO = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 COMMITTED_BASELINE = SAMPLES / "baseline.tsv"
 LIB_SPECS = [("netlist", 1.8), ("netlist", 0.4), ("extracted", 1.8)]
 GATES = gates()   # kit_median, playback, path bounds (tolerances.toml [gates.*])
 PS, FF = 1e-12, 1e-15
+LAYOUT_CELLS = ("gbw_inv_1", "gbw_inv_2", "gbw_nand2_1", "gbw_nor2_1", "gbw_and4_1")   # issue 6: kit layouts
+NO_LAYOUT_CELLS = ("gbw_stbuf_1", "gbw_inv_1_xt", "gbw_nand2_1_xt")
+KIT_GATED_CELLS = ("gbw_inv_1", "gbw_nand2_1")   # issue 6, item 3: the user's acceptance cells
 
 # Figures measured and not met: GAPS.md rows (strict xfail: the test still runs and measures).
-KIT_MEDIAN_GAPS = {("extracted", "cell_rise"), ("extracted", "rise_transition")}
+KIT_MEDIAN_GAPS = {("extracted", c, t) for c in KIT_GATED_CELLS for t in ("cell_rise", "rise_transition")}
+PLAYBACK_GAPS = {("netlist", 0.4, "gbw_inv_1_xt")}      # (view, vdd_v, cell)
+ABC_GAPS = {"extracted"}         # views: no buffer cell has a kit layout
 
 
 def _lib(job, view, vdd_v):
     return next(lb for lb in job.libraries if lb.view == view and abs(lb.vdd_v - vdd_v) < 1e-9)
 
 
-def _netlist_cell(job, view, name):
-    cells = {c.name: c for c in job.view_cells["netlist"]}
-    i = list(cells).index(name)
-    return job.view_cells[view][i]
-
-
-def _cells(config):
+def _cells(config) -> list[tuple[str, str | None]]:
     return [(Path(c["netlist"]).stem, c["kit_cell"]) for c in config["cells"]]
+
+
+def _view_cell(job, view, name):
+    names = [c.name for c in job.view_cells["netlist"]]
+    return job.view_cells[view][names.index(name)]
+
+
+def _members(job, view):
+    """(our cell, kit cell) of a library of this view: an extracted one holds the cells with a layout."""
+    return [(n, k) for n, k in _cells(job.config) if view == "netlist" or k is not None]
 
 
 lib_params = pytest.mark.parametrize("view,vdd_v", LIB_SPECS, ids=[f"{v}-{d:.2f}V" for v, d in LIB_SPECS])
 
 
-# ---- 2. the cell
+# ---- cells and layout
 
-def test_cell_sizes_match_kit_netlist(config):
-    kit = find_kit()
-    for name, kit_cell in _cells(config):
-        ours = read_netlist(REPO / "guardbandwatch" / "cells" / f"{name}.spice")
-        ref = read_netlist(kit.sc_spice, kit_cell)
-        key = lambda d: (d.model, d.w_um, d.l_um)  # noqa: E731
-        assert sorted(map(key, ours.devices)) == sorted(map(key, ref.devices))
-        assert set(ours.ports) == set(ref.ports)
+def test_default_config_is_the_issues_cell_set(config):
+    """Issue 6: the eight cells; the five with a kit counterpart name it."""
+    assert dict(_cells(config)) == {
+        "gbw_inv_1": "sky130_fd_sc_hd__inv_1", "gbw_inv_2": "sky130_fd_sc_hd__inv_2",
+        "gbw_nand2_1": "sky130_fd_sc_hd__nand2_1", "gbw_nor2_1": "sky130_fd_sc_hd__nor2_1",
+        "gbw_and4_1": "sky130_fd_sc_hd__and4_1", "gbw_stbuf_1": None, "gbw_inv_1_xt": None,
+        "gbw_nand2_1_xt": None}
 
 
-# ---- 5. layout
-
-def test_lvs_extracted_layout_matches_netlist(job):
-    assert job.lvs, "no LVS ran"
+def test_lvs_every_cell_with_a_kit_layout(job):
+    assert sorted(job.lvs) == sorted(LAYOUT_CELLS)
     for cell, res in job.lvs.items():
-        assert res.match, f"{cell}: {res.summary} ({res.report})"
+        assert res.match, f"{cell}: {res.describe()} ({res.report})"
 
 
-# ---- 4. Liberty contents
+def test_cells_without_layout_listed_not_skipped(job):
+    ext = read_cell_names(_lib(job, "extracted", 1.8).path)
+    assert sorted(ext) == sorted(LAYOUT_CELLS)
+    summary = (job.out_dir / "report" / "summary.txt").read_text()
+    report = (job.out_dir / "report" / "kit_compare.txt").read_text()
+    for cell in NO_LAYOUT_CELLS:
+        assert f"{cell}: no layout" in summary
+        assert re.search(rf"{cell}.*no layout", report), cell
+
+
+def read_cell_names(lib: Path) -> list[str]:
+    return re.findall(r'^\s*cell\s*\(\s*"([^"]+)"\s*\)', lib.read_text(), re.M)
+
+
+# ---- Liberty contents: function, sense, indexes
 
 @lib_params
-def test_function_and_timing_sense_from_netlist(job, view, vdd_v):
+def test_every_cell_and_arc_written_with_function_and_sense_from_netlist(job, view, vdd_v):
     lb = _lib(job, view, vdd_v)
+    assert sorted(read_cell_names(lb.path)) == sorted(n for n, _ in _members(job, view))
+    for name, _ in _members(job, view):
+        cell = _view_cell(job, "netlist", name)
+        ct = read_cell(lb.path, name)
+        assert ct.functions == {o: cell.function(o) for o in cell.outputs}
+        want = {pair: "negative_unate" if states[0].timing_sense == "negative_unate" else "positive_unate"
+                for pair, states in pin_pairs(arcs_of(cell)).items()}
+        assert ct.timing_sense == want, name
+        for pair in want:
+            for t in TABLE_NAMES:
+                assert (*pair, t) in ct.tables
+        assert set(ct.pin_cap_f) == {(p, k) for p in cell.inputs for k in ("", "rise", "fall")}
+
+
+def test_expected_senses_and_functions_by_hand(job):
+    """Independent of cells.py: the sense and function each cell must have."""
+    lb = _lib(job, "netlist", 1.8)
+    sense = {"gbw_inv_1": "negative_unate", "gbw_inv_2": "negative_unate", "gbw_nand2_1": "negative_unate",
+             "gbw_nor2_1": "negative_unate", "gbw_and4_1": "positive_unate", "gbw_stbuf_1": "positive_unate",
+             "gbw_inv_1_xt": "negative_unate", "gbw_nand2_1_xt": "negative_unate"}
+    for name, s in sense.items():
+        assert set(read_cell(lb.path, name).timing_sense.values()) == {s}, name
     text = lb.path.read_text()
-    assert 'function : "(!A)"' in text
-    for name, _ in _cells(job.config):
-        assert read_cell(lb.path, name).timing_sense == {("A", "Y"): "negative_unate"}
+    stbuf = text[text.index('cell ("gbw_stbuf_1")'):]
+    assert re.search(r'function : "\(A\)";', stbuf[:stbuf.index("timing")])
 
 
-def test_nominal_index_is_the_kits(job):
+def test_nominal_index_is_the_kits_points_and_midpoints(job):
+    """1.80 V, cells with a kit counterpart: 13x13 = the kit's 7 points and the geometric
+    midpoints between them; the kit's own points at even positions."""
     for view in ("netlist", "extracted"):
         lb = _lib(job, view, 1.8)
-        for name, kit_cell in _cells(job.config):
+        for name, kit_cell in _members(job, view):
+            if kit_cell is None:
+                continue
             ours = read_cell(lb.path, name).tables
             ref = read_cell(job.kit.liberty("tt", 25, 1.8), kit_cell).tables
             for k, t in ours.items():
-                np.testing.assert_allclose(t.index_1, ref[k].index_1, rtol=1e-6)
-                np.testing.assert_allclose(t.index_2, ref[k].index_2, rtol=1e-6)
+                assert t.index_1.shape == t.index_2.shape == (13,)
+                np.testing.assert_allclose(t.index_1[0::2], ref[k].index_1, rtol=1e-6)
+                np.testing.assert_allclose(t.index_2[0::2], ref[k].index_2, rtol=1e-6)
+                np.testing.assert_allclose(t.index_1, midpoint_index(ref[k].index_1), rtol=1e-6)
+                np.testing.assert_allclose(t.index_2, midpoint_index(ref[k].index_2), rtol=1e-6)
 
 
-# ---- 6a, 6b. OpenSTA and Yosys read every Liberty
+def test_cells_without_counterpart_are_fanout_ranged_at_1v80(job):
+    lb = _lib(job, "netlist", 1.8)
+    text = lb.path.read_text()
+    for name in NO_LAYOUT_CELLS:
+        assert re.search(rf"\* {name}: fanout \[1, 16\]", text), name
+        t = read_cell(lb.path, name).tables
+        for tab in t.values():
+            assert len(tab.index_1) >= 13 and len(tab.index_2) >= 13
+
+
+def test_area_and_dont_use(job):
+    """Cells with a layout carry the kit LEF area; stbuf an estimate said so; the _xt copies none,
+    and dont_use (ABC would take a missing area as 1 and prefer them)."""
+    text = _lib(job, "netlist", 1.8).path.read_text()
+
+    def block(name):
+        i = text.index(f'cell ("{name}")')
+        return text[i:text.index("pin (", i)]
+    for name in LAYOUT_CELLS:
+        assert re.search(r"area : [0-9.]+;", block(name)) and "dont_use" not in block(name)
+    assert "estimated: sky130_fd_sc_hd__buf_1 area x 8/4 devices" in block("gbw_stbuf_1")
+    assert re.search(r"area : 7\.5\d*;", block("gbw_stbuf_1"))
+    for name in ("gbw_inv_1_xt", "gbw_nand2_1_xt"):
+        assert "dont_use : true;" in block(name) and "area :" not in block(name)
+
+
+# ---- 1, 2. OpenSTA reads every Liberty; ABC maps with each, proven equivalent
 
 @lib_params
 def test_opensta_reads_liberty_clean(job, view, vdd_v, tmp_path):
     assert sta_read_liberty(_lib(job, view, vdd_v).path, tmp_path) == []
 
 
-@lib_params
-def test_yosys_maps_inverters(job, view, vdd_v, tmp_path):
-    lb = _lib(job, view, vdd_v)
-    for name, _ in _cells(job.config):
-        res = yosys_map(lb.path, name, 4, tmp_path / name)
-        assert res["liberty_warnings"] == [] and res["warnings"] == []
-        assert res["cells"] == {name: 4}
+ABC_CASES = [pytest.param(view, vdd_v, marks=[pytest.mark.xfail(
+    strict=True, reason="GAPS.md: ABC on the extracted Liberty: no buffer cell has a kit layout")]
+    if view in ABC_GAPS else [], id=f"{view}-{vdd_v:.2f}V") for view, vdd_v in LIB_SPECS]
 
 
-@lib_params
-@pytest.mark.xfail(strict=True, reason="GAPS.md: ABC maps with every Liberty (needs NAND2 and a buffer)")
-def test_abc_maps_with_liberty(job, view, vdd_v, tmp_path):
-    ok, msg = yosys_abc_map(_lib(job, view, vdd_v).path, tmp_path)
-    assert ok, msg
+@pytest.mark.parametrize("view,vdd_v", ABC_CASES)
+def test_abc_maps_with_liberty_proven_equivalent(job, view, vdd_v, tmp_path):
+    res = yosys_abc_map(_lib(job, view, vdd_v).path, tmp_path)
+    print(f"{view} {vdd_v:.2f} V: ABC mapped {res['cells']}")
+    assert res["warnings"] == [] and res["abc_notes"] == []
+    assert res["equivalent"] is True
+    ours = {n for n, _ in _members(job, view)}
+    assert set(res["cells"]) <= ours
+    assert len(res["cells"]) >= 4, res["cells"]
 
 
-# ---- 6c. against the kit's tables
+# ---- 3. against the kit's tables
 
-KIT_CASES = [pytest.param(view, t, marks=[pytest.mark.xfail(
-    strict=True, reason=f"GAPS.md: {view} {t} median vs kit <= {GATES['kit_median'][view]:.0%}")]
-    if (view, t) in KIT_MEDIAN_GAPS else []) for view in ("netlist", "extracted") for t in TABLE_NAMES]
+KIT_CASES = [pytest.param(view, cell, t, marks=[pytest.mark.xfail(
+    strict=True, reason=f"GAPS.md: {view} {cell} {t} median vs kit <= {GATES['kit_median'][view]:.0%}")]
+    if (view, cell, t) in KIT_MEDIAN_GAPS else [], id=f"{view}-{cell}-{t}")
+    for view in ("netlist", "extracted") for cell in KIT_GATED_CELLS for t in TABLE_NAMES]
 
 
-@pytest.mark.parametrize("view,table", KIT_CASES)
-def test_median_error_vs_kit(job, view, table):
+@pytest.mark.parametrize("view,cell,table", KIT_CASES)
+def test_median_error_vs_kit(job, view, cell, table):
     lb = _lib(job, view, 1.8)
-    failures = []
-    for name, kit_cell in _cells(job.config):
-        label = f"{view} {name}"
-        meds = median_abs(relative_errors(lb.path, name, job.kit.liberty("tt", 25, 1.8), kit_cell))
-        print(f"{label} {table}: median |rel err| {meds[table]:.4f}")
-        # one table per test id: the GAPS.md rows are per table
-        failures += kit_median_failures(meds, GATES["kit_median"][view], label, tables=(table,))
-    assert failures == []
+    kit_cell = dict(_cells(job.config))[cell]
+    meds = median_abs(relative_errors(lb.path, cell, job.kit.liberty("tt", 25, 1.8), kit_cell))
+    print(f"{view} {cell} {table}: median |rel err| {100 * meds[table]:.2f} %")
+    assert kit_median_failures(meds, GATES["kit_median"][view], f"{view} {cell}", tables=(table,)) == []
 
 
-def test_kit_comparison_report_written(job):
+def test_kit_comparison_of_every_counterpart_cell_reported(job):
+    """The other kit-counterpart cells are reported, not gated: every (cell, view, table) has a row."""
     txt = (job.out_dir / "report" / "kit_compare.txt").read_text()
     png = job.out_dir / "report" / "kit_compare.png"
     assert png.stat().st_size > 1000 and png.read_bytes()[:4] == b"\x89PNG"
-    assert txt.count("cell_rise") == 2
+    for view in ("netlist", "extracted"):
+        for name, kit_cell in _members(job, view):
+            if kit_cell is None:
+                assert re.search(rf"{name}.*no kit counterpart", txt) or view == "extracted", name
+                continue
+            for t in TABLE_NAMES:
+                assert re.search(rf"^{view} 1\.80 V\t{name}\t{kit_cell}\t{t}\t[1-9]", txt, re.M), (name, view, t)
 
 
-# ---- 6d. playback: OpenSTA's value from the Liberty vs a fresh ngspice run
+# ---- 4. playback: OpenSTA's value from the Liberty vs a fresh ngspice run, every arc
 
-# At the kit's own 7x7 index (fixed by issue 2 for the point-by-point compare) NLDM interpolation
-# misses 5 % / 2 ps at slow input slews: a GAPS.md row. The 0.40 V index is ours and meets it.
-PLAYBACK_GAP = pytest.mark.xfail(strict=True, reason="GAPS.md: playback <= 5 % or 2 ps at the kit's index")
+PLAYBACK_CASES = [pytest.param(view, vdd_v, cell, marks=[pytest.mark.xfail(
+    strict=True, reason=f"GAPS.md: playback {view} {vdd_v:.2f} V {cell}")] if (view, vdd_v, cell) in PLAYBACK_GAPS else [],
+    id=f"{view}-{vdd_v:.2f}V-{cell}")
+    for view, vdd_v in LIB_SPECS
+    for cell in (LAYOUT_CELLS + NO_LAYOUT_CELLS if view == "netlist" else LAYOUT_CELLS)]
 
 
-@pytest.mark.parametrize("view,vdd_v", [
-    pytest.param("netlist", 1.8, marks=PLAYBACK_GAP, id="netlist-1.80V"),
-    pytest.param("netlist", 0.4, id="netlist-0.40V"),
-    pytest.param("extracted", 1.8, marks=PLAYBACK_GAP, id="extracted-1.80V")])
-def test_playback_off_grid(job, view, vdd_v, tmp_path):
-    lb, g, failures = _lib(job, view, vdd_v), GATES["playback"], []
-    for name, _ in _cells(job.config):
-        cell = _netlist_cell(job, view, name)
-        df = playback(lb.path, name, cell, lb.vdd_v, lb.temp_c, job.config["corner"], job.kit, job.hdr,
-                      tmp_path / name, n=g["points"])
-        t = read_cell(lb.path, name).tables[("A", "Y", "cell_rise")]
-        assert len(df) == g["points"] * len(TABLE_NAMES)
-        # off grid: more than 2 % from every grid line (checks.off_grid_points' spacing)
-        assert (np.abs(df["slew_s"].to_numpy()[:, None] / t.index_1[None, :] - 1).min(1) > 0.02).all()
-        assert (np.abs(df["load_f"].to_numpy()[:, None] / t.index_2[None, :] - 1).min(1) > 0.02).all()
-        bound = np.maximum(g["rel"] * df["spice_s"].abs(), g["abs_s"])
-        worst = df.assign(excess=df["err_s"].abs() / bound).sort_values("excess").iloc[-1]
-        print(f"{lb.name} {name}: worst playback {worst['table']} {100 * worst['rel_err']:+.2f} % "
-              f"({worst['err_s'] / PS:+.2f} ps) at slew {worst['slew_s'] / PS:.4g} ps load {worst['load_f'] / FF:.4g} fF")
-        failures += playback_failures(df, g["rel"], g["abs_s"])
+@pytest.mark.parametrize("view,vdd_v,cell", PLAYBACK_CASES)
+def test_playback_off_grid(job, view, vdd_v, cell, tmp_path):
+    lb, g = _lib(job, view, vdd_v), GATES["playback"]
+    vcell = _view_cell(job, view, cell)
+    df = playback(lb.path, cell, vcell, lb.vdd_v, lb.temp_c, job.config["corner"], job.kit, job.hdr,
+                  tmp_path, n=g["points"])
+    arcs = arcs_of(vcell)
+    assert len(df) == g["points"] * len(TABLE_NAMES) * len(arcs)
+    assert set(df["arc"]) == {a.name for a in arcs}
+    t = read_cell(lb.path, cell).tables[(arcs[0].related_pin, arcs[0].pin, "cell_rise")]
+    # off grid: more than 2 % from every grid line (checks.off_grid_points' spacing)
+    assert (np.abs(df["slew_s"].to_numpy()[:, None] / t.index_1[None, :] - 1).min(1) > 0.02).all()
+    assert (np.abs(df["load_f"].to_numpy()[:, None] / t.index_2[None, :] - 1).min(1) > 0.02).all()
+    bound = np.maximum(g["rel"] * df["spice_s"].abs(), g["abs_s"])
+    worst = df.assign(excess=df["err_s"].abs() / bound).sort_values("excess").iloc[-1]
+    print(f"{lb.name} {cell}: worst playback {worst['arc']} {worst['table']} {100 * worst['rel_err']:+.2f} % "
+          f"({worst['err_s'] / PS:+.3f} ps) at slew {worst['slew_s'] / PS:.4g} ps load {worst['load_f'] / FF:.4g} fF")
+    failures = playback_failures(df, g["rel"], g["abs_s"])
     assert failures == [], "\n".join(failures)
 
 
-def test_off_grid_points_are_fixed_and_off_grid():
-    """The 8 points of the fixed seed are the ones recorded once in tests/cases/spec_off_grid_points.tsv,
-    and each lies inside the grid, more than 2 % from every grid line, all distinct."""
-    i1, i2 = np.geomspace(10 * PS, 1500 * PS, 7), np.geomspace(0.5 * FF, 180 * FF, 7)
-    want = pd.read_csv(CASES / "spec_off_grid_points.tsv", sep="\t", comment="#")
-    got = np.array(off_grid_points(i1, i2, len(want)))
-    assert got.shape == (len(want), 2) == (8, 2)
-    # in ps and fF; 1e-9 relative and no abs: libm's exp/log may differ in the last bits between machines
-    np.testing.assert_allclose(got[:, 0] / PS, want["slew_ps"], rtol=1e-9, atol=0)
-    np.testing.assert_allclose(got[:, 1] / FF, want["load_ff"], rtol=1e-9, atol=0)
-    for pts, grid in ((got[:, 0], i1), (got[:, 1], i2)):
-        assert ((pts > grid[0]) & (pts < grid[-1])).all()
-        assert (np.abs(pts[:, None] / grid[None, :] - 1).min(1) > 0.02).all()
-        assert len(np.unique(pts)) == len(pts)
-
-
-# ---- 6e. a chain of four inverters, OpenSTA vs ngspice
+# ---- 5. a path of six different cells: OpenSTA (committed SDC) vs ngspice; SDF round trip
 
 @pytest.mark.parametrize("vdd_v", [1.8, 0.4], ids=["1.80V", "0.40V"])
-def test_path_four_inverters(job, vdd_v, tmp_path):
-    lb, g, failures = _lib(job, "netlist", vdd_v), GATES["path"], []
+def test_mixed_path_opensta_vs_ngspice(job, vdd_v, tmp_path):
+    lb, spec = _lib(job, "netlist", vdd_v), path_spec(vdd_v)
+    cells = {c.name: c for c in job.view_cells["netlist"]}
+    assert len({st.cell for st in spec.stages}) >= 6
+    res = path_check(lb.path, cells, spec, lb.vdd_v, lb.temp_c, job.config["corner"], job.kit, job.hdr, tmp_path)
+    for edge, r in res.items():
+        print(f"{lb.name} mixed path input {edge}: OpenSTA {r['sta_s'] / PS:.2f} ps, ngspice "
+              f"{r['spice_s'] / PS:.2f} ps, {100 * r['rel_err']:+.2f} %")
+    assert path_failures(res, GATES["path"]["rel"]) == []
+    sdf = res["rise"].get("sdf_failures", []) + res["fall"].get("sdf_failures", [])
+    assert sdf == []
+
+
+# ---- 6. planted faults, caught by value on the named arc
+
+def _swap_tables(text: str, cell: str, related_pin: str, a: str, b: str) -> str:
+    """The Liberty text with tables a and b of one cell's timing group on related_pin swapped."""
+    i = text.index(f'cell ("{cell}")')
+    j = text.index("\n    cell (", i) if "\n    cell (" in text[i:] else len(text)
+    body = text[i:j]
+    g = re.search(rf'timing \(\) \{{\s*related_pin : "{related_pin}";.*?\n            \}}', body, re.S)
+    grp = g.group(0)
+    ta = re.search(rf"{a} \(.*?\n                \}}", grp, re.S).group(0)
+    tb = re.search(rf"{b} \(.*?\n                \}}", grp, re.S).group(0)
+    new = grp.replace(ta, "\0A").replace(tb, ta.replace(a, b, 1)).replace("\0A", tb.replace(b, a, 1))
+    return text[:i] + body.replace(grp, new) + text[j:]
+
+
+def test_planted_nor2_rise_fall_swap_caught_on_that_arc(job, tmp_path):
+    lb = _lib(job, "netlist", 1.8)
+    tol = baseline.load_tolerances()
+    t = read_cell(lb.path, "gbw_nor2_1").tables
+    rise, fall = t[("A", "Y", "cell_rise")].values, t[("A", "Y", "cell_fall")].values
+    # the swap must be visible: rise and fall differ beyond the delay tolerance at every point
+    d = tol["delay"]
+    assert (np.abs(rise - fall) > np.maximum(d.rel * np.abs(fall), d.abs)).all()
+    bad = tmp_path / lb.path.name
+    bad.write_text(_swap_tables(lb.path.read_text(), "gbw_nor2_1", "A", "cell_rise", "cell_fall"))
+    flags = baseline.compare(baseline.load_rows(lb.path), baseline.load_rows(bad), tol)
+    arcs = {(f.cell, f.arc) for f in flags}
+    assert arcs == {("gbw_nor2_1", "A->Y negative_unate")}, arcs
+    assert {f.table for f in flags} == {"cell_rise", "cell_fall"}
+
+
+def test_planted_wrong_sense_on_nand2_b_caught_by_resimulation(job, tmp_path):
+    lb = _lib(job, "netlist", 1.8)
+    text = lb.path.read_text()
+    i = text.index('cell ("gbw_nand2_1")')
+    m = re.compile(r'(related_pin : "B";\s*timing_sense : )negative_unate').search(text, i)
+    bad = tmp_path / lb.path.name
+    bad.write_text(text[:m.start()] + m.group(1) + "positive_unate" + text[m.end():])
+    cell = _view_cell(job, "netlist", "gbw_nand2_1")
+    args = (lb.vdd_v, lb.temp_c, job.config["corner"], job.kit, job.hdr)
+    msgs = sense_failures(bad, "gbw_nand2_1", cell, *args, tmp_path / "bad")
+    assert len(msgs) == 1 and "B->Y" in msgs[0] and "positive_unate" in msgs[0] and "negative_unate" in msgs[0], msgs
+    assert sense_failures(lb.path, "gbw_nand2_1", cell, *args, tmp_path / "good") == []
+
+
+def test_planted_long_pulldown_caught_as_the_arcs_it_slows(job, tmp_path):
+    """gbw_nand2_1 with its bottom pull-down NMOS (gate B) at L 0.30 um instead of 0.15, run
+    through the bench: the output falls slower on both arcs (the series stack), so cell_fall and
+    fall_transition of A->Y and B->Y are flagged, up, and named with their amount; the rise side
+    (the parallel PMOS) is not the fault's to slow."""
+    bad = run_job(tmp_path / "out", load_config(CASES / "config_nand2_long_pulldown.toml"))
+    lib = bad.libraries[0].path.name
+    ref = [r for r in job.rows if r.library == lib.removesuffix(".lib") and r.cell == "gbw_nand2_1"]
+    assert ref
+    flags = baseline.compare(ref, bad.rows, baseline.load_tolerances())
+    lines = baseline.arc_summary(flags)
+    print("\n".join(lines))
+    moved = baseline.by_arc(flags)
+    for arc in ("A->Y negative_unate", "B->Y negative_unate"):
+        tables = moved.get(("gbw__tt_025C_1v80", "gbw_nand2_1", arc), set())
+        assert {"cell_fall", "fall_transition"} <= tables, (arc, tables)
+        pts = {t: [f for f in flags if f.arc == arc and f.table == t and f.level == "point"] for t in TABLE_NAMES}
+        assert all(f.new > f.ref for f in pts["cell_fall"]), "a longer pull-down cannot make the output fall faster"
+        # the fault is in the pull-down: the fall delay moves most
+        worst = {t: max((abs(f.rel_change) for f in fs), default=0.0) for t, fs in pts.items()}
+        assert worst["cell_fall"] > worst["cell_rise"], worst
+    for arc in ("A->Y", "B->Y"):
+        line = next(ln for ln in lines if f"gbw_nand2_1 {arc} negative_unate cell_fall" in ln)
+        assert re.search(r": \+[0-9.]+ ps \(\+[0-9.]+ %\), up$", line), line
+
+
+def test_every_timing_sense_agrees_with_resimulation(job, tmp_path):
+    lb = _lib(job, "netlist", 1.8)
+    msgs = []
     for name, _ in _cells(job.config):
-        t = read_cell(lb.path, name)
-        slew = float(np.sqrt(t.tables[("A", "Y", "cell_rise")].index_1[0] * t.tables[("A", "Y", "cell_rise")].index_1[-1]))
-        load = 4 * t.pin_cap_f[("A", "")]   # the last stage drives a fanout of 4 (a FO4 load)
-        res = path_check(lb.path, name, _netlist_cell(job, "netlist", name), g["stages"], slew, load, lb.vdd_v,
-                         lb.temp_c, job.config["corner"], job.kit, job.hdr, tmp_path / name)
-        for edge, r in res.items():
-            print(f"{lb.name} {name} path input {edge}: OpenSTA {r['sta_s'] / PS:.2f} ps, "
-                  f"ngspice {r['spice_s'] / PS:.2f} ps, {100 * r['rel_err']:+.2f} %")
-        failures += [f"{lb.name} {name} {f}" for f in path_failures(res, g["rel"])]
-    assert failures == [], "\n".join(failures)
+        msgs += sense_failures(lb.path, name, _view_cell(job, "netlist", name), lb.vdd_v, lb.temp_c,
+                               job.config["corner"], job.kit, job.hdr, tmp_path / name)
+    assert msgs == []
 
 
-# ---- 6f. baseline against the committed one
+# ---- 7. baseline against the committed one
 
 def test_baseline_matches_committed(job):
     flags = baseline.compare(baseline.read_baseline(COMMITTED_BASELINE), job.rows, baseline.load_tolerances())

@@ -15,10 +15,14 @@
 {% endfor %}
 {%- endmacro %}
 
-{% macro settled_tran(source, outputs, settle_frac, max_tries, steps_per_run, unmeasured) -%}
-{#  One input pulse: ramp up at td, hold pw, ramp down, hold pw. The transient is rerun
-    with pw x4 until every output in `outputs` [(node, 'low'|'high' after the input rise)]
-    sits within settle_frac of its rail at the end of both plateaus, at most max_tries runs.
+{% macro settled_tran(source, outputs, settle_frac, max_tries, steps_per_run, search_steps, unmeasured) -%}
+{#  One input pulse: ramp up at td, hold pw, ramp down, hold pw. The plateau is searched with
+    coarse runs (max step = run length / search_steps) growing pw x4 until every output in
+    `outputs` [(node, 'low'|'high' after the input rise)] sits within settle_frac of its rail at
+    the end of both plateaus; then the run at that pw is repeated at full resolution (run length
+    / steps_per_run), and only that run is measured (if it is not settled too, the search goes
+    on). At most max_tries runs in all. A coarse search run costs search_steps / steps_per_run of
+    a full one: the 0.40 V ranging chain of a NAND2 needs 9 plateaus (8 ns to 0.5 ms).
     Needs vectors vdd trf tff pw (resplot); leaves settled, tries, $tranplot, $td, $t_in_fall,
     $t_rise_end, $t_end, $tstop.
     A time set as a string has 6 significant digits: $t_in_fall (0.000873817 for 873.8167 us)
@@ -27,6 +31,7 @@
     step before tstop ($t_end). #}
   let settled = 0
   let tries = 0
+  let fine = 0
   while settled = 0
     if tries >= {{ max_tries }}
       break
@@ -34,7 +39,10 @@
     let td = trf
     let t_in_fall = td + trf + pw
     let tstop = t_in_fall + tff + pw
-    let tmax = tstop/{{ steps_per_run }}
+    let tmax = tstop/{{ search_steps }}
+    if fine = 1
+      let tmax = tstop/{{ steps_per_run }}
+    end
     set td = "$&td"
     set pw = "$&pw"
     set t_in_fall = "$&t_in_fall"
@@ -72,11 +80,16 @@
       let ok = 0
     end
 {% endfor %}
-    if ok = 1
+    if (ok = 1) and (fine = 1)
       let settled = 1
     else
       destroy $tranplot
-      let pw = pw*4
+      if ok = 1
+        let fine = 1
+      else
+        let fine = 0
+        let pw = pw*4
+      end
     end
   end
 {%- endmacro %}

@@ -3,8 +3,14 @@
     fault in the bench's own decks (nldm.sp.j2, chain.sp.j2, _control.j2) cannot hide in both. -#}
 
 {% macro header(kit, corner, netlist, options, vdd_v, temp_c) -%}
+{{ header_cells(kit, corner, [netlist], options, vdd_v, temp_c) }}
+{%- endmacro %}
+
+{% macro header_cells(kit, corner, netlists, options, vdd_v, temp_c) -%}
 .lib {{ kit.models_lib }} {{ corner }}
+{% for netlist in netlists %}
 .include {{ netlist }}
+{% endfor %}
 {% if options %}
 .options {% for k, v in options.items() %}{{ k }}={{ v }} {% endfor %}
 
@@ -35,4 +41,21 @@ set wr_vecnames
 set wr_singlescale
 wrdata {{ results_file }} {% for n in names %}r_{{ n }} {% endfor %}
 
+{%- endmacro %}
+
+{% macro dc_levels(source, in_node, out_node, vdd_v) -%}
+* Where a settled output must end: v({{ out_node }}) at its DC operating point with {{ source }} at
+* 0 V and at vdd, by a .dc of the same source in the same session (not assumed at a rail: at 0.40 V
+* a leaking stack leaves it up to 0.2 % of vdd short of one). Copied into the .tran plot as
+* dc_out_in_low / dc_out_in_high, with the swept input's two values (dc_vin_low / dc_vin_high).
+dc {{ source }} 0 {{ '%.9g' % vdd_v }} {{ '%.9g' % vdd_v }}
+set dcplot = $curplot
+let dc_vin_low = v({{ in_node }})[0]
+let dc_vin_high = v({{ in_node }})[1]
+let dc_out_in_low = v({{ out_node }})[0]
+let dc_out_in_high = v({{ out_node }})[1]
+setplot $tranplot
+{% for n in ('dc_vin_low', 'dc_vin_high', 'dc_out_in_low', 'dc_out_in_high') %}
+let {{ n }} = {$dcplot}.{{ n }}
+{% endfor %}
 {%- endmacro %}

@@ -5,6 +5,7 @@
 * = slew x slew_derate_from_library / (upper - lower slew threshold)), held, a ramp back to 0 V at
 * t_fall ({{ '%.6g' % ramp_fall_s }} s), held. Delays: input at input_threshold_pct_* to output at
 * output_threshold_pct_*; transition times between the slew thresholds (/ derate in Python).
+* Settled: each output level within 0.1 % of vdd of its DC operating point at that input level.
 * Thresholds (V): {% for k, v in volts.items() %}{{ k }} {{ '%.6g' % v }} {% endfor %}
 
 
@@ -25,6 +26,7 @@ meas tran out_after_rise FIND v(out) AT={{ '%.12g' % t_fall }}
 meas tran d_in_fall TRIG v(in) VAL={{ '%.9g' % volts.in_fall }} FALL=1 TARG v(out) VAL={{ '%.9g' % volts['out_' + after_fall] }} {{ after_fall | upper }}=1
 meas tran t_in_fall TRIG v(out) VAL={{ '%.9g' % volts['first_' + after_fall] }} {{ after_fall | upper }}=1 TARG v(out) VAL={{ '%.9g' % volts['second_' + after_fall] }} {{ after_fall | upper }}=1
 meas tran out_after_fall FIND v(out) AT={{ '%.12g' % t_end }}
-{{ ind.results(('d_in_rise', 't_in_rise', 'out_after_rise', 'd_in_fall', 't_in_fall', 'out_after_fall'), results_file, unmeasured) }}
+{{ ind.dc_levels('Vin', 'in', 'out', vdd_v) }}
+{{ ind.results(names, results_file, unmeasured) }}
 .endc
 .end

@@ -1,6 +1,7 @@
 {% import '_control.j2' as ctl %}
 * {{ cell.name }}: chain deck (guardbandwatch)
-* Chains of the cell ({{ arc.related_pin }} -> {{ arc.pin }}), each stage driving the next plus
+* Chains of the cell, each on one arc state (side inputs of every copy tied to the levels
+* that sensitise it), each stage driving the next plus
 * (fanout - 1) copies of the cell; the last stage drives `fanout` copies and load_f.
 * All chains share one input ramp; one ngspice process loops over the conditions.
 * Measured per stage i: delay from the chain input (input_threshold_pct) to the stage
@@ -13,21 +14,29 @@
 Vin in vgnd PULSE(0 0 1 1p 1p 1 2)
 {% for ch in chains %}
 {% set c = loop.index0 %}
-* chain {{ c }} "{{ ch.name }}": {{ ch.stages }} stages, fanout {{ ch.fanout }}, load {{ ch.load_f }} F
+* chain {{ c }} "{{ ch.name }}": arc {{ arcs[c].name }}, {{ arcs[c].timing_sense }}; {{ ch.stages }} stages, fanout {{ ch.fanout }}, load {{ ch.load_f }} F
 Vq{{ c }} in n{{ c }}_0 0
 * charge into the chain: a CCCS copies i(Vq{{ c }}) into a 1 F capacitor, so v(qin{{ c }}) = integral
 * of i dt, integrated by the simulator at its own steps (Rqin: DC path only, tau 1e15 s)
 Fqin{{ c }} 0 qin{{ c }} Vq{{ c }} 1
 Cqin{{ c }} qin{{ c }} 0 1
 Rqin{{ c }} qin{{ c }} 0 1e15
-{# stage_nets[c][s - 1]: port -> net of stage s ('stage') and of its extra fanout loads ('loads':
-   fanout - 1 copies beside stage s + 1, fanout copies after the last stage) #}
+{# stage_nets[c][s - 1]: port -> net of stage s ('stage') and of its fanout load ('load', standing
+   for 'copies' copies: fanout - 1 beside stage s + 1, fanout after the last stage) #}
 {% for st in stage_nets[c] %}
 {% set s = loop.index %}
 Xs{{ c }}_{{ s }} {% for p in cell.ports %}{{ st.stage[p] }} {% endfor %}{{ cell.name }}
-{% for ld in st.loads %}
-Xd{{ c }}_{{ s }}_{{ loop.index0 }} {% for p in cell.ports %}{{ ld[p] }} {% endfor %}{{ cell.name }}
-{% endfor %}
+{% if st.copies > 0 %}
+* fanout load of stage {{ s }}: {{ st.copies }} identical copies, each input on n{{ c }}_{{ s }} and each
+* output unloaded, draw {{ st.copies }} x the input current of one: one copy behind a 0 V sense
+* source, and a CCCS drawing the other {{ st.copies - 1 }} x its current (exact for identical copies;
+* 16 copies of and4_1 per stage made the 0.40 V ranging deck 2100 transistors)
+Vld{{ c }}_{{ s }} n{{ c }}_{{ s }} ld{{ c }}_{{ s }} 0
+Xd{{ c }}_{{ s }} {% for p in cell.ports %}{{ st.load[p] }} {% endfor %}{{ cell.name }}
+{% if st.copies > 1 %}
+Fld{{ c }}_{{ s }} n{{ c }}_{{ s }} 0 Vld{{ c }}_{{ s }} {{ st.copies - 1 }}
+{% endif %}
+{% endif %}
 {% endfor %}
 Cl{{ c }} n{{ c }}_{{ ch.stages }} vgnd {{ ch.load_f if ch.load_f > 0 else 1e-21 }}
 {% endfor %}
@@ -56,7 +65,7 @@ while k < {{ points | length }}
 {{ ctl.thresholds(pct) }}
   alter vvpwr $vdd
   option temp = $tc
-{{ ctl.settled_tran('vin', settle_nodes, settle_frac, max_settle_tries, steps_per_run, unmeasured) }}
+{{ ctl.settled_tran('vin', settle_nodes, settle_frac, max_settle_tries, steps_per_run, search_steps, unmeasured) }}
   if settled = 1
     setplot $tranplot
 {% for ch in chains %}

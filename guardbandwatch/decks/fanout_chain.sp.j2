@@ -5,6 +5,7 @@
 * vdd at t_rise, held, back to 0 V at t_fall, held. Each stage's output transition is measured
 * between the slew thresholds (/ derate in Python); the stages converge towards the transition
 * of a cell driven by a like cell, each at fanout {{ fanout }}.
+* Settled: the last output within 0.1 % of vdd of its DC level at the input's level.
 * Thresholds (V): {% for k, v in volts.items() %}{{ k }} {{ '%.6g' % v }} {% endfor %}
 
 
@@ -26,8 +27,7 @@ meas tran t{{ s }}_{{ in_edge }} TRIG v(n{{ s }}) VAL={{ '%.9g' % volts['first_'
 {% endfor %}
 meas tran out_after_rise FIND v(n{{ stages }}) AT={{ '%.12g' % t_fall }}
 meas tran out_after_fall FIND v(n{{ stages }}) AT={{ '%.12g' % t_end }}
-{% set names = [] %}
-{% for s in range(1, stages + 1) %}{% for e in ('rise', 'fall') %}{% set _ = names.append('t%d_%s' % (s, e)) %}{% endfor %}{% endfor %}
-{{ ind.results(names + ['out_after_rise', 'out_after_fall'], results_file, unmeasured) }}
+{{ ind.dc_levels('Vin', 'n0', 'n%d' % stages, vdd_v) }}
+{{ ind.results(names, results_file, unmeasured) }}
 .endc
 .end

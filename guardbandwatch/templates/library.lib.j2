@@ -41,7 +41,13 @@ library ("{{ name }}") {
 
     cell ("{{ c.name }}") {
 {% if c.area is not none %}
+{% if c.area_note %}
+        /* area {{ c.area_note }} */
+{% endif %}
         area : {{ c.area }};
+{% else %}
+        /* no kit layout, so no area: not for synthesis to pick (ABC would take a missing area as 1) */
+        dont_use : true;
 {% endif %}
 {% for pg, type in c.pg_pins %}
         pg_pin ("{{ pg }}") {
@@ -74,6 +80,9 @@ library ("{{ name }}") {
                 related_pin : "{{ t.related_pin }}";
                 timing_sense : {{ t.timing_sense }};
                 timing_type : combinational;
+{% if t.when %}
+                when : "{{ t.when }}";
+{% endif %}
 {% for tab in t.tables %}
                 {{ tab.name }} ("{{ tab.template }}") {
                     index_1 ("{{ tab.index_1 }}");

@@ -2,6 +2,7 @@
 corner = "tt"
 library_prefix = "gbw"
 reference_corner = "tt"
+ranged_like = "sky130_fd_sc_hd__inv_1"
 
 [simulator]
 options = {}

@@ -1,0 +1,9 @@
+* gbw_nand2_1 with a planted fault, for the bench to catch: as guardbandwatch/cells/gbw_nand2_1.spice
+* (the kit's sky130_fd_sc_hd__nand2_1 sizes) except the pull-down NMOS next to VGND (XMNB, gate B)
+* has L=0.30u, doubled from 0.15u. Same subckt name on purpose.
+.subckt gbw_nand2_1 A B VGND VNB VPB VPWR Y
+XMPA Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XMPB Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XMNA Y A nb VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMNB nb B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.30
+.ends gbw_nand2_1
