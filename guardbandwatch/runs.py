@@ -51,11 +51,15 @@ def run_ngspice(template: str, params: dict, run_dir: Path, what: str, results: 
     """
     tools.check_interrupt()
     run_dir = Path(run_dir)
-    deck_text = render(template, {**params, "results_file": results})
-    params_json = json.dumps(_jsonable(params), indent=1)
+    # A file of a sibling run folder (an extracted netlist) is named relative to this one, in the
+    # deck, params.json and the record: a copied or moved output folder resumes with every hash
+    # matching (tests/conftest.py gives each pytest worker its own copy of the job).
+    sibling = str(run_dir.resolve().parent) + os.sep
+    deck_text = render(template, {**params, "results_file": results}).replace(sibling, ".." + os.sep)
+    params_json = json.dumps(_jsonable(params), indent=1).replace(sibling, ".." + os.sep)
     npoints = len(params.get("points", ()))
     inputs = {"deck.sp": tools.text_sha256(deck_text), "params.json": tools.text_sha256(params_json),
-              **{str(f): tools.file_sha256(f) if f.is_file() else "missing"
+              **{str(f).replace(sibling, ".." + os.sep): tools.file_sha256(f) if f.is_file() else "missing"
                  for f in deck_inputs(deck_text, run_dir)}}
     out = run_dir / results
     if tools.reuse_or_clear(run_dir, inputs):

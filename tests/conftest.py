@@ -1,13 +1,20 @@
 """Shared fixtures: the main job, run once per test session on the embedded default.
 
+With pytest-xdist (`-n 2`, as .ci/run runs the tests) the job still runs once: the first worker
+to take the lock runs it into a folder shared by the session; every worker then resumes its own
+copy of that folder (flow.run_job, resume=True: each run folder whose hashes match is reused,
+Liberty, baseline and report rewritten), so a worker's tests never see another's files.
+
 GBW_TEST_RESUME=DIR (developers only): resume the run folder DIR of an earlier
 `python -m guardbandwatch run --out DIR` of the same config and code instead of running the
-job afresh: every run folder whose hashes match is reused (flow.run_job, resume=True), the
-rest is run again, and Liberty, baseline and report are rewritten from them.
+job afresh (runs whose hashes do not match are run again).
 """
 from __future__ import annotations
 
+import fcntl
 import os
+import shutil
+from contextlib import contextmanager
 from pathlib import Path
 
 import pytest
@@ -20,13 +27,35 @@ def config():
     return load_config()
 
 
+@contextmanager
+def _locked(path: Path):
+    with open(path, "w") as fh:
+        fcntl.flock(fh, fcntl.LOCK_EX)
+        try:
+            yield
+        finally:
+            fcntl.flock(fh, fcntl.LOCK_UN)
+
+
 @pytest.fixture(scope="session")
-def job(tmp_path_factory, config):
+def job(tmp_path_factory, config, worker_id):
     """The main job's result (Liberty files, run folders) in a session temp folder."""
     resume = os.environ.get("GBW_TEST_RESUME")
     if resume:
         res = run_job(Path(resume), config, resume=True)
-    else:
+    elif worker_id == "master":                     # no xdist
         res = run_job(tmp_path_factory.mktemp("job") / "out", config)
+    else:
+        root = tmp_path_factory.getbasetemp().parent   # shared by the session's workers
+        shared = root / "job"
+        with _locked(root / "job.lock"):
+            if not (shared / "config.json").is_file():
+                try:
+                    run_job(shared, config)
+                except Exception:   # noqa: BLE001 - each worker's resume below reports it
+                    pass
+        mine = tmp_path_factory.mktemp("job") / "out"
+        shutil.copytree(shared, mine)
+        res = run_job(mine, config, resume=True)
     res.config = config
     return res

@@ -51,7 +51,8 @@ def _one_line(p: subprocess.CompletedProcess) -> str:
 # case file -> (key named, the valid choices that line must list)
 BAD_CONFIGS = {
     "config_unknown_key": ("libraries[1].veiw", "valid: fanout, index, temp_c, vdd_v, view"),
-    "config_unknown_top_key": ("coner", "valid: cells, corner, libraries, library_prefix, reference_corner, simulator"),
+    # ranged_like: a top key since cells without kit_cell (issue 6)
+    "config_unknown_top_key": ("coner", "valid: cells, corner, libraries, library_prefix, ranged_like, reference_corner, simulator"),
     "config_wrong_type": ("libraries[0].vdd_v", "valid: a finite number"),
     "config_unknown_index": ("libraries[0].index", "valid: kit, fanout"),
     "config_unknown_view": ("libraries[0].view", "valid: netlist, extracted"),
@@ -64,6 +65,18 @@ BAD_CONFIGS = {
     "config_unknown_corner": ("corner", "valid: tt, sf, ff, ss, fs"),
     "config_option_typo": ("simulator.options.reltoll", "(did you mean reltol?); valid: absdv, abstol"),
     "config_not_toml": ("(file)", "not valid TOML"),
+    # issue 6: cells without kit_cell
+    "config_ranged_like_missing": ("ranged_like", "missing; valid: cells, corner, libraries, library_prefix, ranged_like, reference_corner, simulator"),
+    "config_unknown_ranged_like": ("ranged_like", "closest kit cells: sky130_fd_sc_hd__inv_8"),
+    "config_no_kit_cell_fanout_missing": ("libraries[0].fanout",
+                                          "missing (gbw_stbuf_1.spice has no kit_cell: its index is fanout-ranged); "
+                                          "valid: [lo, hi]"),
+    "config_area_like_with_kit_cell": ("cells[0].area_like", "given with kit_cell (whose layout gives the area); "
+                                       "valid: area_like only for a cell without kit_cell"),
+    "config_unknown_area_like": ("cells[0].area_like", "closest kit cells: sky130_fd_sc_hd__buf_8"),
+    "config_fanout_with_kit_index": ("libraries[0].fanout", 'given with index = "kit" and every cell has a kit_cell'),
+    "config_extracted_no_kit_cell": ("libraries[0].view", "extracted, but no cell has a kit_cell (a kit layout); "
+                                     "valid: netlist, or give the cells their kit_cell"),
 }
 
 
@@ -87,6 +100,16 @@ def test_kit_cell_line_names_the_kit_files():
         cfg.check_kit(cfg.load(CASES / "config_unknown_kit_cell.toml"), find_kit())
     assert ("'sky130_fd_sc_hd__inv_l' is not a cell of the kit's sky130_fd_sc_hd spice netlist or Liberty"
             in str(e.value))
+
+
+@pytest.mark.parametrize("case, key, name", [("config_unknown_ranged_like", "ranged_like", "sky130_fd_sc_hd__inv_l"),
+                                             ("config_unknown_area_like", "cells[0].area_like", "sky130_fd_sc_hd__buf_l")])
+def test_ranged_like_and_area_like_lines_name_the_kit_files(case, key, name):
+    """ranged_like and area_like are kit cells too: checked against the kit's spice netlist and Liberty."""
+    with pytest.raises(cfg.ConfigError) as e:
+        cfg.check_kit(cfg.load(CASES / f"{case}.toml"), find_kit())
+    assert e.value.key == key
+    assert f"'{name}' is not a cell of the kit's sky130_fd_sc_hd spice netlist or Liberty" in str(e.value)
 
 
 def _raw_small() -> dict:
@@ -126,6 +149,97 @@ def test_fanout_bound_each_side(fanout, ok):
 def test_fanout_with_kit_index_is_refused():
     with pytest.raises(cfg.ConfigError, match=r'^libraries\[0\]\.fanout: given with index = "kit"'):
         cfg.validate(_lib(fanout=[1, 16]), CASES)
+
+
+# ---------------------------------------------------------------- cells without kit_cell (issue 6)
+
+STBUF = "../../guardbandwatch/cells/gbw_stbuf_1.spice"     # no kit counterpart
+
+
+def _with_cells(cells: list[dict], libraries: list[dict]) -> dict:
+    raw = _raw_small()
+    raw["cells"], raw["libraries"] = cells, libraries
+    return raw
+
+
+INV_1 = {"netlist": "../../guardbandwatch/cells/gbw_inv_1.spice", "kit_cell": "sky130_fd_sc_hd__inv_1"}
+NETLIST_KIT = {"vdd_v": 1.8, "temp_c": 25, "index": "kit"}
+
+
+def test_ranged_like_is_required():
+    raw = _raw_small()
+    assert cfg.validate(raw, CASES)["ranged_like"] == "sky130_fd_sc_hd__inv_1"
+    del raw["ranged_like"]
+    with pytest.raises(cfg.ConfigError, match=r"^ranged_like: missing; valid: .*ranged_like"):
+        cfg.validate(raw, CASES)
+
+
+def test_ranged_like_must_be_a_kit_cell():
+    raw = _raw_small()
+    cfg.check_kit(cfg.validate(raw, CASES), find_kit())           # inv_1: passes
+    raw["ranged_like"] = "sky130_fd_sc_hd__inv_l"
+    with pytest.raises(cfg.ConfigError, match=r"^ranged_like: 'sky130_fd_sc_hd__inv_l' is not a cell of the kit"):
+        cfg.check_kit(cfg.validate(raw, CASES), find_kit())
+
+
+@pytest.mark.parametrize("cells", [[{"netlist": STBUF}], [INV_1, {"netlist": STBUF}]], ids=["alone", "beside_a_kit_cell"])
+@pytest.mark.parametrize("fanout", [None, [1, 2]], ids=["fanout_missing", "fanout_given"])
+def test_cell_without_kit_cell_needs_fanout_on_a_kit_index_library(cells, fanout):
+    """A cell without kit_cell is fanout-ranged at every supply: a netlist library with index
+    "kit" must then give fanout (just past: missing fails, the smallest range passes)."""
+    lib = dict(NETLIST_KIT, **({"fanout": fanout} if fanout else {}))
+    raw = _with_cells(cells, [lib])
+    if fanout is None:
+        with pytest.raises(cfg.ConfigError, match=r"^libraries\[0\]\.fanout: missing \(gbw_stbuf_1\.spice has no kit_cell"):
+            cfg.validate(raw, CASES)
+    else:
+        c = cfg.validate(raw, CASES)
+        assert c["libraries"][0]["fanout"] == fanout
+        assert [x["kit_cell"] for x in c["cells"]] == [x.get("kit_cell") for x in cells]
+
+
+def test_area_like_only_without_kit_cell():
+    ok = cfg.validate(_with_cells([{"netlist": STBUF, "area_like": "sky130_fd_sc_hd__buf_1"}],
+                                  [dict(NETLIST_KIT, fanout=[1, 2])]), CASES)
+    assert (ok["cells"][0]["kit_cell"], ok["cells"][0]["area_like"]) == (None, "sky130_fd_sc_hd__buf_1")
+    with pytest.raises(cfg.ConfigError, match=r"^cells\[0\]\.area_like: given with kit_cell"):
+        cfg.validate(_with_cells([dict(INV_1, area_like="sky130_fd_sc_hd__inv_1")], [NETLIST_KIT]), CASES)
+
+
+@pytest.mark.parametrize("cells, ok", [([INV_1], False), ([INV_1, {"netlist": STBUF}], True)],
+                         ids=["every_cell_has_kit_cell", "one_without"])
+def test_fanout_with_kit_index_only_when_a_cell_is_ranged(cells, ok):
+    raw = _with_cells(cells, [dict(NETLIST_KIT, fanout=[1, 16])])
+    if ok:
+        assert cfg.validate(raw, CASES)["libraries"][0]["fanout"] == [1, 16]
+    else:
+        with pytest.raises(cfg.ConfigError, match=r'^libraries\[0\]\.fanout: given with index = "kit" and every cell'):
+            cfg.validate(raw, CASES)
+
+
+def test_extracted_library_needs_a_cell_with_kit_cell():
+    """No cell with a kit layout: refused. One beside the cell without: passes, and the extracted
+    kit-index library holds only the kit cell, so it needs no fanout and refuses one."""
+    extracted = dict(NETLIST_KIT, view="extracted")
+    with pytest.raises(cfg.ConfigError, match=r"^libraries\[0\]\.view: extracted, but no cell has a kit_cell"):
+        cfg.validate(_with_cells([{"netlist": STBUF}], [extracted]), CASES)
+    c = cfg.validate(_with_cells([INV_1, {"netlist": STBUF}], [dict(NETLIST_KIT, fanout=[1, 16]), extracted]), CASES)
+    assert c["libraries"][1] == {"vdd_v": 1.8, "temp_c": 25, "index": "kit", "view": "extracted"}
+    with pytest.raises(cfg.ConfigError, match=r'^libraries\[1\]\.fanout: given with index = "kit"'):
+        cfg.validate(_with_cells([INV_1, {"netlist": STBUF}], [dict(NETLIST_KIT, fanout=[1, 16]),
+                                                                dict(extracted, fanout=[1, 16])]), CASES)
+
+
+def test_default_config_cells():
+    """The default run: 8 cells, 3 without kit_cell (stbuf_1 with area_like), ranged like inv_1."""
+    c = cfg.load()
+    assert c["ranged_like"] == "sky130_fd_sc_hd__inv_1"
+    names = [(Path(x["netlist"]).stem, x["kit_cell"], x["area_like"]) for x in c["cells"]]
+    assert [n for n, _, _ in names] == ["gbw_inv_1", "gbw_inv_2", "gbw_nand2_1", "gbw_nor2_1", "gbw_and4_1",
+                                        "gbw_stbuf_1", "gbw_inv_1_xt", "gbw_nand2_1_xt"]
+    assert [(n, a) for n, k, a in names if k is None] == [("gbw_stbuf_1", "sky130_fd_sc_hd__buf_1"),
+                                                          ("gbw_inv_1_xt", None), ("gbw_nand2_1_xt", None)]
+    cfg.check_kit(c, find_kit())
 
 
 @pytest.mark.parametrize("name, value, ok", [("reltol", 1e-4, True), ("RELTOL", 1e-4, True), ("reltoll", 1e-4, False),
@@ -305,16 +419,19 @@ def test_small_run_exit_0_progress_and_summary(small):
     p, out = small
     assert p.returncode == 0, p.stderr
     progress = [m for m in map(PROGRESS.match, p.stdout.splitlines()) if m]
-    # one line per finished run: one ngspice deck; its points are the kit inv_1 table's grid
+    # one line per finished run: one ngspice deck; its points are the kit inv_1 table's grid with
+    # the geometric midpoints between neighbouring points on each axis (7x7 -> 13x13)
     kit_tab = read_cell(find_kit().liberty("tt", 25, 1.8), "sky130_fd_sc_hd__inv_1").tables[("A", "Y", "cell_rise")]
+    n_points = (2 * kit_tab.index_1.size - 1) * (2 * kit_tab.index_2.size - 1)
+    assert n_points == 169
     assert [(m[1], m[2], m[3], int(m[6]), m[7]) for m in progress] == \
-        [("ngspice", "cell gbw_inv_1 NLDM", "nldm_netlist_gbw_inv_1", kit_tab.values.size, "ok")]
+        [("ngspice", "cell gbw_inv_1 NLDM", "nldm_netlist_gbw_inv_1", n_points, "ok")]
     summary = (out / "report" / "summary.txt").read_text().splitlines()
     assert summary[0].startswith("guardbandwatch run: 1 Liberty files, 1 ngspice processes, wall ")
     assert summary[-1] == "  baseline: not compared (--no-baseline)"
     assert p.stdout.splitlines()[-len(summary):] == summary
     rec = json.loads((out / "runs" / "nldm_netlist_gbw_inv_1" / "run.json").read_text())
-    assert rec["status"] == "ok" and rec["points"] == kit_tab.values.size
+    assert rec["status"] == "ok" and rec["points"] == n_points
     assert (out / "runs" / "nldm_netlist_gbw_inv_1" / "summary.txt").read_text() == \
         progress[0].group(0).strip() + "\n"
     saved = json.loads((out / "config.json").read_text())

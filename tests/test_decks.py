@@ -160,15 +160,37 @@ def _instances(deck: str, cell) -> list[dict]:
     return out
 
 
+def _arc_sections(deck: str) -> dict[int, str]:
+    """The control code of each arc state of a rendered nldm deck ('* ---- arc a:' to the next)."""
+    parts = re.split(r"^\* ---- arc (\d+):", deck, flags=re.M)
+    return {int(a): body for a, body in zip(parts[1::2], parts[2::2])}
+
+
 def test_nand2_side_inputs_tied_high(kit, hdr_kit):
+    """ONE instance of the cell, each input on its own source (in_<pin>), the output on out_<pin>;
+    per arc state the related_pin's source ramps and the side input's source holds vdd (the
+    level that sensitises a NAND2), set by `alter` before the runs of that state, and the related
+    pin is parked at 0 V after them."""
     cell = read_cell(CASES / "nand2_1.spice")
     assert [(a.name, a.side_inputs) for a in arcs_of(cell)] == [("A->Y", (("B", 1),)), ("B->Y", (("A", 1),))]
-    inst = _instances(_deck("nldm.sp.j2", nldm_params(cell, _point(hdr_kit), kit, hdr_kit, "tt")), cell)
-    assert [i["name"] for i in inst] == ["Xdut0", "Xdut1"]
-    assert (inst[0]["A"], inst[0]["B"], inst[0]["Y"]) == ("in0", "vpwr", "out0")
-    assert (inst[1]["A"], inst[1]["B"], inst[1]["Y"]) == ("vpwr", "in1", "out1")
-    for i in inst:
-        assert (i["VPWR"], i["VPB"], i["VGND"], i["VNB"]) == ("vpwr", "vpwr", "vgnd", "vgnd")
+    deck = _deck("nldm.sp.j2", nldm_params(cell, _point(hdr_kit), kit, hdr_kit, "tt"))
+    (inst,) = _instances(deck, cell)
+    assert inst["name"] == "Xdut"
+    assert (inst["A"], inst["B"], inst["Y"]) == ("in_A", "in_B", "out_Y")
+    assert (inst["VPWR"], inst["VPB"], inst["VGND"], inst["VNB"]) == ("vpwr", "vpwr", "vgnd", "vgnd")
+    for pin in ("A", "B"):
+        assert re.search(rf"^Vin_{pin} in_{pin} vgnd PULSE\(", deck, re.M), pin
+    sections = _arc_sections(deck)
+    assert sorted(sections) == [0, 1]
+    for a, (rel, side) in enumerate([("A", "B"), ("B", "A")]):
+        body = sections[a]
+        held = re.findall(r"^\s*alter @vin_(\w+)\[pulse\] = \[ (\S+ \S+) 1 1p 1p 1 2 \]", body, re.M)
+        assert held == [(side, "$vdd $vdd"), (rel, "0 0")], (a, held)          # side held high; rel parked
+        ramps = re.findall(r"^\s*alter @vin_(\w+)\[pulse\] = \[ 0 \$vdd \$td ", body, re.M)
+        assert ramps == [rel], (a, ramps)
+        assert body.index(f"alter @vin_{side}[pulse]") < body.index(f"alter @vin_{rel}[pulse] = [ 0 $vdd")
+        trig = re.findall(r"TRIG v\((\w+)\) VAL=\S+ (?:RISE|FALL)=1 TARG v\((\w+)\)", body)
+        assert trig and set(trig) == {(f"in_{rel}", "out_Y")}, (a, trig)
 
 
 def test_nand2_one_point_both_arcs(kit, hdr_kit, tmp_path):
@@ -180,7 +202,7 @@ def test_nand2_one_point_both_arcs(kit, hdr_kit, tmp_path):
         for q in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             # 1 ps .. 1 ns: a 2-input gate at 100 ps slew and 5 fF at 1.80 V
             assert 1.0 < r[q] * 1e12 < 1000.0, (r["arc"], q, r[q])
-        assert r["settle_tries"] <= 2
+        assert r["settle_tries"] == 2      # settled at once: one coarse search run, one full-resolution run
 
 
 # ---------------------------------------------------------------- input charge: the integrator
@@ -188,7 +210,7 @@ def test_nand2_one_point_both_arcs(kit, hdr_kit, tmp_path):
 def test_nldm_input_charge_is_the_rise_only_charge(kit, hdr_kit, tmp_path):
     """At 1.80 V, slew 10 ps, load 181 fF (the kit's corner) `meas INTEG i(vin)` read the rise
     charge 0.59 % high (few, order-1 steps on the sharp edge); the integrator is within
-    0.01 % of a separate rise-only deck at all 49 points of the 1.80 V grid. Figure: 0.1 %."""
+    0.01 % of a separate rise-only deck at all 49 kit points of the 1.80 V grid. Figure: 0.1 %."""
     cell = read_cell(INV)
     slew_s, load_f = 10e-12, 181.284e-15
     m = run_nldm(cell, _point(hdr_kit, slew_s=slew_s, load_f=load_f), kit, hdr_kit, tmp_path / "nldm", "tt")
@@ -213,21 +235,60 @@ def test_chain_input_charge_at_low_supply(kit, hdr_kit, tmp_path):
         assert q[0] / 0.4 * 1e15 == pytest.approx(ind[f"{edge}_capacitance_f"] * 1e15, rel=1e-3, abs=0), edge
 
 
+@pytest.mark.parametrize("vdd_v, fanout", [(1.8, 4), (0.4, 16)])
+def test_chain_fanout_load_against_real_copies(kit, hdr_kit, tmp_path, vdd_v, fanout):
+    """The chain deck's fanout load (one copy behind a 0 V sense source plus a CCCS drawing
+    (fanout - 1) x its current, or fanout - 2 beside the next stage) against a separate deck with
+    every copy instantiated (independent.fanout_transitions): gbw_nand2_1 on A->Y (B high), 4
+    stages, 1 ns input slew. Measured: within 0.36 % at 1.80 V fanout 4, 0.02 % at 0.40 V fanout
+    16 (the ranging case). Figure: 1 %; one copy too many (the CCCS gain off by one) moves the
+    transitions by ~1/fanout (+6 % at fanout 16), a CCCS that injects instead of draws far more."""
+    cell = read_cell(REPO / "guardbandwatch" / "cells" / "gbw_nand2_1.spice")
+    m = run_chains(cell, [Chain(f"fo{fanout}", 4, fanout)], [ramp_point(hdr_kit, 0, vdd_v, 25.0, 1e-9)], kit,
+                   hdr_kit, tmp_path / "chain", "tt")
+    ind = independent.fanout_transitions(cell, kit, hdr_kit, "tt", vdd_v, 25.0, fanout, tmp_path / "ind",
+                                         stages=4, input_slew_s=1e-9)
+    assert len(m) == len(ind) == 8
+    for s in range(1, 5):
+        for e in ("rise", "fall"):
+            (ours,) = m[(m["stage"] == s) & (m["in_edge"] == e)]["transition_s"]
+            (ref,) = ind[(ind["stage"] == s) & (ind["in_edge"] == e)]["transition_s"]
+            assert ours * 1e12 == pytest.approx(ref * 1e12, rel=0.01, abs=0), (s, e)
+
+
 # ---------------------------------------------------------------- the chain deck from plain data
 
 def test_chain_params_are_plain_data(kit, hdr_kit):
+    """Each stage drives the next and its fanout load: ONE copy of the cell whose input sits behind
+    a 0 V sense source Vld from the stage output, and a CCCS Fld drawing (copies - 1) x that
+    copy's input current from the stage output (copies = fanout - 1 beside the next stage,
+    fanout after the last stage; no load at all for fanout 1 before the last stage)."""
     cell = read_cell(INV)
     chains = [Chain("fo1", 3, 1), Chain("fo4", 2, 4)]
     params = chain_params(cell, chains, [ramp_point(hdr_kit, 0, 0.4, 25.0, 1e-9)], kit, hdr_kit, "tt")
     text = json.dumps(runs._jsonable(params))       # refuses a callable
     assert "function" not in text and " at 0x" not in text
-    inst = {i["name"]: i for i in _instances(_deck("chain.sp.j2", params), cell)}
+    deck = _deck("chain.sp.j2", params)
+    inst = {i["name"]: i for i in _instances(deck, cell)}
+    copies_seen = []
     for c, ch in enumerate(chains):
         for s in range(1, ch.stages + 1):
             stage = inst[f"Xs{c}_{s}"]
             assert (stage["A"], stage["Y"]) == (f"n{c}_{s - 1}", f"n{c}_{s}")
-            loads = [i for n, i in inst.items() if n.startswith(f"Xd{c}_{s}_")]
-            # fanout - 1 copies beside the next stage, fanout copies after the last stage
-            assert len(loads) == (ch.fanout if s == ch.stages else ch.fanout - 1)
-            assert all(ld["A"] == f"n{c}_{s}" for ld in loads)
-            assert len({ld["Y"] for ld in loads}) == len(loads)
+            copies = ch.fanout if s == ch.stages else ch.fanout - 1
+            copies_seen.append(copies)
+            assert params["stage_nets"][c][s - 1]["copies"] == copies
+            loads = [i for n, i in inst.items() if n.startswith(f"Xd{c}_{s}")]
+            sense = re.findall(rf"^Vld{c}_{s} (\S+) (\S+) 0$", deck, re.M)
+            cccs = re.findall(rf"^Fld{c}_{s} (\S+) (\S+) (\S+) (\S+)$", deck, re.M)
+            if copies == 0:
+                assert loads == [] and sense == [] and cccs == [], (c, s)
+                continue
+            (ld,) = loads                                          # one copy stands for all
+            assert ld["name"] == f"Xd{c}_{s}" and ld["A"] == f"ld{c}_{s}" and ld["Y"] not in (stage["Y"], stage["A"])
+            assert sense == [(f"n{c}_{s}", f"ld{c}_{s}")]
+            if copies == 1:
+                assert cccs == [], (c, s)
+            else:       # from the stage output to ground: draws (copies - 1) x i(Vld)
+                assert cccs == [(f"n{c}_{s}", "0", f"Vld{c}_{s}", str(copies - 1))], (c, s, cccs)
+    assert sorted(set(copies_seen)) == [0, 1, 3, 4]     # every case: none, one copy, copy + CCCS

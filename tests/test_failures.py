@@ -85,7 +85,9 @@ def test_point_failure_names_cell_arc_point(kit, hdr, tmp_path):
             assert np.isnan(bad[q]), q          # never a default, never the marker
         assert 1e-12 < good["cell_fall"] < 1e-9
         assert 1e-12 < good["cell_rise"] < 1e-9
-        assert good["settle_tries"] == 1
+        # settled at once: one coarse search run, then the full-resolution run that is measured
+        assert good["settle_tries"] == 2
+        # never settled: every run is a coarse search run (plateau x4 each), up to the limit
         assert bad["settle_tries"] == measure.MAX_SETTLE_TRIES
 
 
@@ -168,7 +170,7 @@ def _fake_ngspice(rows_of):
 
 GOOD = {"a0_cell_rise": 30e-12, "a0_cell_fall": 20e-12, "a0_rise_transition": 40e-12,
         "a0_fall_transition": 25e-12, "a0_qin_rise": -3e-15, "a0_qin_fall": 3e-15,
-        "a0_settle_tries": 1.0}
+        "a0_settle_tries": 2.0}       # a point that settles at once: one coarse, one full-resolution run
 
 
 def test_unmeasured_marker_never_reaches_tables(kit, hdr, tmp_path, monkeypatch):
@@ -203,6 +205,39 @@ def test_unmeasured_marker_never_reaches_tables(kit, hdr, tmp_path, monkeypatch)
     assert not (num[np.isfinite(num)] >= UNMEASURED / 10).any()
     saved = pd.read_csv(run / "measured.csv")
     assert np.isnan(saved.loc[1, "cell_fall"]) and saved.loc[0, "cell_fall"] == 20e-12
+
+
+@pytest.mark.parametrize("netlist, bad_arc", [
+    (REPO / "guardbandwatch" / "cells" / "gbw_nand2_1.spice", "B->Y"),
+    (CASES / "xor2_1.spice", "A->X when B"),          # a pin pair with two sensitising states
+], ids=["nand2_second_arc", "xor2_when_state"])
+def test_unmeasured_marker_names_the_arc_state(kit, hdr, tmp_path, monkeypatch, netlist, bad_arc):
+    """Every arc state of a multi-input cell is checked on its own: a marker left in one state's
+    cell_rise at point 1 is an error naming the cell, that state (with its `when`) and the point;
+    the other states and points keep their numbers."""
+    cell = read_cell(netlist)
+    arcs = arcs_of(cell)
+    assert len(arcs) >= 2 and bad_arc in [a.name for a in arcs]
+    bad = [a.name for a in arcs].index(bad_arc)
+    conds = points_of([Condition("tt", 1.8, 25.0, np.array([SLEW_S]), np.array([LOAD_F, 2 * LOAD_F]))], hdr)
+    good = {f"a{a}_{q[3:]}": v for a in range(len(arcs)) for q, v in GOOD.items()}
+
+    def rows(k):
+        r = dict(good)
+        if k == 1:
+            r[f"a{bad}_cell_rise"] = float(f"{UNMEASURED:e}")
+        return r
+    monkeypatch.setattr(measure, "run_ngspice", _fake_ngspice(rows))
+    with pytest.raises(MeasurementError) as ei:
+        run_nldm(cell, conds, kit, hdr, tmp_path / "bad", "tt")
+    msg = str(ei.value)
+    assert msg.startswith("1 measurement(s) failed"), msg
+    assert f"cell {cell.name}, arc {bad_arc}, cell_rise at point 1 (vdd 1.8 V, 25 C, slew 50 ps, load 10 fF)" in msg
+    m = ei.value.measured
+    assert len(m) == 2 * len(arcs)
+    failed = m[m["cell_rise"].isna()]
+    assert [(r["arc"], r["point"]) for _, r in failed.iterrows()] == [(bad_arc, 1)]
+    assert (m.dropna()["cell_rise"] == 30e-12).all() and len(m.dropna()) == 2 * len(arcs) - 1
 
 
 def test_failed_view_keeps_what_was_computed(tmp_path):

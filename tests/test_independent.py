@@ -18,6 +18,7 @@ Without the job (the committed sample Liberty, tests/cases and guardbandwatch/ce
 """
 from __future__ import annotations
 
+import os
 import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -37,6 +38,9 @@ CELLS = REPO / "guardbandwatch" / "cells"
 SAMPLE_1V80 = SAMPLES / "liberty" / "gbw__tt_025C_1v80.lib"
 SAMPLE_0V40 = SAMPLES / "liberty" / "gbw__tt_025C_0v40.lib"
 PS, FF = 1e-12, 1e-15
+# ngspice runs at once in this test process: the cores shared by the xdist workers (one each on
+# CI's 2 cores with -n 2); never more runs than cores
+RUNS = max(1, len(os.sched_getaffinity(0)) // int(os.environ.get("PYTEST_XDIST_WORKER_COUNT", "1")))
 
 # Pin capacitance, relative, against the median over the grid corners and centre of the
 # rise-only / fall-only decks (the Liberty value is the median over its grid). Convergence study
@@ -71,19 +75,50 @@ def _lib_id(lb) -> str:
     return f"{lb.view}-{lb.vdd_v:.2f}V"
 
 
+# Every Liberty entry type is checked on gbw_inv_1 in every library, at the four corners and the
+# centre of each grid (as before issue 6), and its 0.40 V fanout index against independent chains.
+# Each independent point is an ngspice process per settle run (15-85 s of CPU each; a FO16 chain
+# of gbw_stbuf_1 at 1.80 V 149 s): of the other cells, a fixed sample in the 1.80 V netlist
+# library only, two opposite grid corners per table and the grid centre for pin capacitance:
+# gbw_nand2_1 (two arcs, side inputs held, a series stack) and gbw_stbuf_1 (no kit counterpart,
+# fanout-ranged; the Schmitt's feedback). Every cell and library is also checked by playback and
+# the mixed path (tests/test_signoff.py), every timing_sense by re-simulation.
+FULL_GRID_CELLS = ("gbw_inv_1",)
+SAMPLE_CELLS = {("netlist", 1.8): ("gbw_nand2_1", "gbw_stbuf_1")}
+
+
 def _cells(job, lb):
-    """(Liberty cell name, cell as simulated in this view) of every cell of the library."""
-    return [(named.name, sim) for named, sim in zip(job.view_cells["netlist"], job.view_cells[lb.view])]
+    """(Liberty cell name, cell as simulated in this view) of the sampled cells in the library."""
+    names = FULL_GRID_CELLS + SAMPLE_CELLS.get((lb.view, round(lb.vdd_v, 2)), ())
+    return [(named.name, sim) for named, sim in zip(job.view_cells["netlist"], job.view_cells[lb.view])
+            if sim is not None and named.name in names]
 
 
-def _grid(t) -> list[tuple[int, int]]:
+def _ranged(job, lb, name) -> bool:
+    """The cell's index in this library is fanout-ranged (a fanout library, or no kit counterpart)."""
+    kit_cell = {Path(c["netlist"]).stem: c["kit_cell"] for c in job.config["cells"]}[name]
+    return lb.spec["index"] == "fanout" or kit_cell is None
+
+
+def _grid(t, name: str = FULL_GRID_CELLS[0]) -> list[tuple[int, int]]:
+    """Table points checked: the four corners and the centre (FULL_GRID_CELLS), else two
+    opposite corners."""
     n1, n2 = len(t.index_1) - 1, len(t.index_2) - 1
+    if name not in FULL_GRID_CELLS:
+        return [(0, 0), (n1, n2)]
     return [(0, 0), (0, n2), (n1, 0), (n1, n2), (n1 // 2, n2 // 2)]
+
+
+def _cap_grid(t, name: str) -> list[tuple[int, int]]:
+    """Pin capacitance points: as _grid for FULL_GRID_CELLS, else the centre."""
+    if name not in FULL_GRID_CELLS:
+        return [((len(t.index_1) - 1) // 2, (len(t.index_2) - 1) // 2)]
+    return _grid(t, name)
 
 
 @pytest.fixture(scope="module")
 def indep(job, tmp_path_factory):
-    """Every independent run the comparisons need, two simulations at a time."""
+    """Every independent run the comparisons need, RUNS simulations at a time."""
     base = tmp_path_factory.mktemp("independent")
     corner, options = job.config["corner"], job.config["simulator"]["options"]
     jobs = {}
@@ -92,7 +127,7 @@ def indep(job, tmp_path_factory):
             ct = read_cell(lb.path, name)
             t = next(t for k, t in ct.tables.items() if k[2] == "cell_rise")
             for pin in ct.inputs:
-                for i, j in _grid(t):
+                for i, j in _cap_grid(t, name):
                     jobs[("cap", lb.name, name, pin, i, j)] = (
                         independent.pin_capacitance, cell, pin, job.kit, job.hdr, corner, lb.vdd_v,
                         lb.temp_c, t.index_1[i], t.index_2[j], base / f"cap_{lb.name}_{name}_{pin}_{i}_{j}",
@@ -100,17 +135,17 @@ def indep(job, tmp_path_factory):
             for (rel, pin, tname), tab in ct.tables.items():
                 if tname != "cell_rise":
                     continue
-                for i, j in _grid(tab):
+                for i, j in _grid(tab, name):
                     jobs[("arc", lb.name, name, rel, pin, i, j)] = (
                         independent.arc_point, cell, rel, pin, job.kit, job.hdr, corner, lb.vdd_v,
                         lb.temp_c, tab.index_1[i], tab.index_2[j],
                         base / f"arc_{lb.name}_{name}_{rel}{pin}_{i}_{j}", options)
-            if lb.spec["index"] == "fanout":
+            if _ranged(job, lb, name) and name in FULL_GRID_CELLS:
                 for fo in lb.spec["fanout"]:
                     jobs[("fanout", lb.name, name, fo)] = (
                         independent.fanout_transitions, cell, job.kit, job.hdr, corner, lb.vdd_v,
                         lb.temp_c, fo, base / f"fo{fo}_{lb.name}_{name}", options)
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=RUNS) as pool:
         futs = {k: pool.submit(f, *args) for k, (f, *args) in jobs.items()}
         res = {k: f.result() for k, f in futs.items()}
     # pin capacitance: the median over the grid points, the statistic the Liberty value is
@@ -144,9 +179,15 @@ def test_pin_capacitance_against_rise_and_fall_only_decks(job, indep):
 
 def test_low_supply_index_covers_fanout_runs(job, indep):
     bad = []
-    for lb in [lb for lb in job.libraries if lb.spec["index"] == "fanout"]:
+    """gbw_inv_1 where its index is fanout-ranged (0.40 V): the index ends against independent
+    FO1 / FO16 chains of real copies."""
+    checked = 0
+    for lb in job.libraries:
         for name, _ in _cells(job, lb):
             ct = read_cell(lb.path, name)
+            if not (_ranged(job, lb, name) and name in FULL_GRID_CELLS):
+                continue
+            checked += 1
             cin_f = indep[("cap", lb.name, name, ct.inputs[0])]["capacitance_f"]
             tr = pd.concat([indep[("fanout", lb.name, name, fo)] for fo in lb.spec["fanout"]])
             want = independent.fanout_index_ends(tr, cin_f, lb.spec["fanout"])
@@ -158,6 +199,7 @@ def test_low_supply_index_covers_fanout_runs(job, indep):
                         if abs(g * scale - w * scale) > rel * w * scale:
                             bad.append(f"{_lib_id(lb)} {name} {key[2]} {axis} {end}: {g * scale:.5g} {unit}, "
                                        f"independent {w * scale:.5g} {unit} ({g / w - 1:+.2%})")
+    assert checked >= 1, "gbw_inv_1 at 0.40 V"
     assert not bad, "\n".join(sorted(set(bad)))
 
 
@@ -175,7 +217,7 @@ def _grid_errors(job, indep, transform=None) -> list[str]:
             if transform is not None:
                 tables = transform(tables)
             for (rel, pin, tname), vals in tables.items():
-                for i, j in _grid(index[(rel, pin, tname)]):
+                for i, j in _grid(index[(rel, pin, tname)], name):
                     ref = indep[("arc", lb.name, name, rel, pin, i, j)][tname]
                     ours_ps, ref_ps = vals[i, j] * 1e12, ref * 1e12
                     if abs(ours_ps - ref_ps) > GRID_REL * abs(ref_ps) + GRID_ABS_PS:
@@ -266,8 +308,8 @@ def _short_path(vdd_v):
 
 
 def _stage_sum(cells, spec, vdd_v, kit, hdr, run_dir) -> dict:
-    """{input edge: (sum of the stages' arc_point delays, last output edge)}, two runs at a time."""
-    pool = ThreadPoolExecutor(max_workers=2)
+    """{input edge: (sum of the stages' arc_point delays, last output edge)}, RUNS runs at a time."""
+    pool = ThreadPoolExecutor(max_workers=RUNS)
     caps = {(st.cell, st.in_pin): pool.submit(
         independent.pin_capacitance, cells[st.cell], st.in_pin, kit, hdr, "tt", vdd_v, 25.0,
         spec.input_transition_s, spec.load_f, run_dir / f"cap_{st.cell}_{st.in_pin}") for st in spec.stages[1:]}
@@ -306,9 +348,9 @@ def test_path_delay_is_the_sum_of_its_stages(kit, hdr, vdd_v, tmp_path):
     inv, nand = _inv(), read_netlist(CASES / "nand2_1.spice")
     cells = {inv.name: inv, nand.name: nand}
     spec = _short_path(vdd_v)
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=RUNS) as pool:
         fut = pool.submit(independent.path_delay, cells, spec, vdd_v, 25.0, kit, hdr, "tt", tmp_path / "path")
-        ref = _stage_sum(cells, spec, vdd_v, kit, hdr, tmp_path)   # its own two at a time after the cap runs
+        ref = _stage_sum(cells, spec, vdd_v, kit, hdr, tmp_path)   # its own RUNS at a time after the cap runs
         path = fut.result()
     for e in ("rise", "fall"):
         print(f"{vdd_v:.2f} V input {e}: path {path[e]['delay_s'] / PS:.3f} ps ({path[e]['out_edge']}), "

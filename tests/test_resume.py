@@ -2,15 +2,22 @@
 
 The default job runs as a subprocess; as soon as its first ngspice run folder records "ok",
 it gets SIGINT (and a second one, as an impatient user would send). It must exit 130 with no
-ngspice left running in its folder, keep the finished folder, and `run --resume` must reuse
-that folder (not rerun it), rerun what is stale (a tampered LVS report) or unfinished, and
-write Liberty files byte-identical to the uninterrupted session job's (tests/conftest.py).
+ngspice left running in its folder, keep the finished folders, and `run --resume` must reuse
+every finished folder (not rerun it), rerun what is stale (a tampered LVS report) or was ended by
+the interrupt, and write Liberty files byte-identical to the uninterrupted session job's
+(tests/conftest.py). The folders never started are seeded from the session job's (same hashes),
+so the resume does not run the whole job a second time.
+
+The default job holds 8 cells (issue 6): the layout runs of the 5 with a kit layout finish
+before any ngspice run starts, and the ranging decks run in parallel, so more than one ngspice
+folder can be finished when the interrupt lands: each is "reused" on resume.
 """
 from __future__ import annotations
 
 import json
 import os
 import re
+import shutil
 import signal
 import subprocess
 import sys
@@ -21,7 +28,7 @@ from guardbandwatch import tools
 
 REPO = Path(__file__).resolve().parent.parent
 POLL_S = 0.05          # between looks at the run folders
-MAX_POLLS = 4000       # the default job's first deck finishes in ~25 s on one core
+MAX_POLLS = 4000       # the default job's first deck (a ranging chain) finished in ~7 s of 5 layout + 11 parallel ranging runs
 
 
 def _env() -> dict:
@@ -64,7 +71,7 @@ def test_interrupt_keeps_finished_runs_and_resume_is_byte_identical(job, tmp_pat
         done = {k: r for k, r in _records(out).items() if r["tool"] == "ngspice" and r["status"] == "ok"} \
             if out.exists() else {}
         if done:
-            (first,) = done
+            first = sorted(done)[0]      # parallel decks: two may have finished within one poll
             break
         assert proc.poll() is None, proc.communicate()
         time.sleep(POLL_S)
@@ -92,12 +99,36 @@ def test_interrupt_keeps_finished_runs_and_resume_is_byte_identical(job, tmp_pat
     assert f"kept {kept} finished run folder(s)" in line
     assert not (out / "liberty").exists()
 
+    kept_folders = {folder for folder, rec in recs.items() if rec["status"] == "ok"}
+    # every layout run finished before the first ngspice run started: 5 cells with a kit layout
+    assert {f for f in kept_folders if f.startswith("layout_")} == {
+        f"layout_{c}/{step}" for c in ("gbw_inv_1", "gbw_inv_2", "gbw_nand2_1", "gbw_nor2_1", "gbw_and4_1")
+        for step in ("extract", "lvs")}
+
     # A stale folder is rerun: tamper with the LVS report (its hash no longer matches the record).
     (report,) = (out / "runs" / "layout_gbw_inv_1" / "lvs").glob("*.report")
     report.write_text(report.read_text() + "\n")
+    # The folders the interrupt ended must be rerun. The ones never started would be run by the
+    # resume too, the whole 8-cell job again (~13 min on 2 cores): they are taken finished from the
+    # session job instead (same config and code, so their hashes match and the resume reuses them).
+    # One never-started ranging deck is left to the resume, so a run that never began is run too.
+    ended = {folder for folder, rec in recs.items() if rec["status"] != "ok"}
+    never = []
+    for d in sorted((job.out_dir / "runs").iterdir()):
+        for sub in ([d] if (d / tools.RECORD).is_file() else sorted(x for x in d.iterdir() if x.is_dir())):
+            folder = str(sub.relative_to(job.out_dir / "runs"))
+            if folder not in recs:
+                never.append(folder)
+    left = next((f for f in never if f.startswith("ranging_")), None)
+    for folder in never:
+        if folder != left:
+            shutil.copytree(job.out_dir / "runs" / folder, out / "runs" / folder)
+    seeded = set(never) - {left}
+    ended |= {left} - {None}
 
     r = subprocess.run([sys.executable, "-m", "guardbandwatch", "run", "--resume", str(out), "--no-baseline"],
-                       cwd=REPO, env=_env(), capture_output=True, text=True, timeout=600)
+                       cwd=REPO, env=_env(), capture_output=True, text=True,
+                       timeout=3600)     # a guard, not a limit
     assert r.returncode == 0, (r.stdout, r.stderr)
     progress = {m[1]: m[2] for m in re.finditer(r"^  \S+ +.+ \[(\S+)\]: [\d.]+ s(?:, \d+ points?)?, (.+)$",
                                                 r.stdout, re.M)}
@@ -107,8 +138,13 @@ def test_interrupt_keeps_finished_runs_and_resume_is_byte_identical(job, tmp_pat
     assert progress["layout_gbw_inv_1/extract"] == "reused (finished earlier)", r.stdout
     for folder, rec in _records(out).items():
         assert rec["status"] == "ok", (folder, rec)
-        if folder not in (first, "layout_gbw_inv_1/extract"):
-            assert progress[folder] == "ok", (folder, r.stdout)        # unfinished before: run now
+        if folder == "layout_gbw_inv_1/lvs":
+            continue
+        # finished before the interrupt, or seeded: reused; ended by the interrupt: run now
+        want = "ok" if folder in ended else "reused (finished earlier)"
+        assert folder in kept_folders | ended | seeded, folder
+        assert progress[folder] == want, (folder, r.stdout)
+    assert set(progress) == set(_records(out))                       # one progress line per folder
 
     # The resumed Liberty files are the uninterrupted run's, byte for byte.
     ours = sorted(p.name for p in (out / "liberty").glob("*.lib"))
@@ -120,22 +156,30 @@ def test_interrupt_keeps_finished_runs_and_resume_is_byte_identical(job, tmp_pat
 
 def test_params_json_is_plain_and_reproducible(job, tmp_path):
     """params.json holds plain data (no callable repr, no memory address), and the record hashes
-    every file the deck reads: the model file, its tt section's includes only, the cell netlist."""
+    every file the deck reads: the model file, its tt section's includes only, the cell netlist.
+    Every cell's netlist-view NLDM run (8 cells, issue 6), and the ranging run of each cell that
+    has one at 0.40 V (all 8: fanout-ranged there)."""
     kit = job.kit
-    nldm = job.out_dir / "runs" / "nldm_netlist_gbw_inv_1"
-    text = (nldm / "params.json").read_text()
-    json.loads(text)
-    assert not re.search(r"0x[0-9a-f]{6,}|<function|<bound method|lambda", text)
-    rec = json.loads((nldm / tools.RECORD).read_text())
-    inputs = rec["hashes"]["inputs"]
-    assert inputs["deck.sp"] == tools.file_sha256(nldm / "deck.sp")
-    assert inputs["params.json"] == tools.file_sha256(nldm / "params.json")
     corners = kit.models_lib.parent / "corners"
-    assert inputs[str(kit.models_lib)] == tools.file_sha256(kit.models_lib)
-    assert str(corners / "tt.spice") in inputs and str(corners / "ss.spice") not in inputs
-    netlist = Path(job.config["cells"][0]["netlist"]).resolve()
-    assert inputs[str(netlist)] == tools.file_sha256(netlist)
-    assert rec["hashes"]["outputs"] == {"nldm.txt": tools.file_sha256(nldm / "nldm.txt")}
+    checked = 0
+    for c in job.config["cells"]:
+        netlist = Path(c["netlist"]).resolve()
+        name = next(cell.name for cell in job.view_cells["netlist"] if Path(cell.netlist).resolve() == netlist)
+        for folder, results in ((f"nldm_netlist_{name}", "nldm.txt"), (f"ranging_gbw__tt_025C_0v40_{name}", "chains.txt")):
+            run = job.out_dir / "runs" / folder
+            text = (run / "params.json").read_text()
+            json.loads(text)
+            assert not re.search(r"0x[0-9a-f]{6,}|<function|<bound method|lambda", text), folder
+            rec = json.loads((run / tools.RECORD).read_text())
+            inputs = rec["hashes"]["inputs"]
+            assert inputs["deck.sp"] == tools.file_sha256(run / "deck.sp"), folder
+            assert inputs["params.json"] == tools.file_sha256(run / "params.json"), folder
+            assert inputs[str(kit.models_lib)] == tools.file_sha256(kit.models_lib), folder
+            assert str(corners / "tt.spice") in inputs and str(corners / "ss.spice") not in inputs, folder
+            assert inputs[str(netlist)] == tools.file_sha256(netlist), folder
+            assert rec["hashes"]["outputs"] == {results: tools.file_sha256(run / results)}, folder
+            checked += 1
+    assert checked == 2 * 8
 
 
 def test_tools_run_in_their_own_session_and_cancel_ends_them(tmp_path):

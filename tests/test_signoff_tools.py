@@ -30,7 +30,8 @@ from guardbandwatch.signoff import (SDF_ROUND_TRIP_REL, PathError, PathSpec, Pat
                                     sta_read_liberty, sta_read_sdf, yosys_abc_map, yosys_equiv,
                                     yosys_map)
 
-SAMPLE = SAMPLES / "liberty" / "gbw__tt_025C_1v80.lib"
+SAMPLE_FULL = SAMPLES / "liberty" / "gbw__tt_025C_1v80.lib"
+SAMPLE_CELL = "gbw_inv_1"
 PS = 1e-12
 STA_ABS_PS = 0.001   # 1 fs = 8 float32 ulps at the largest value; 3e-5 of the smallest delay (37 ps)
 
@@ -40,12 +41,26 @@ def _ps(x_s: float) -> float:
 
 
 @pytest.fixture(scope="module")
-def inv():
+def sample(tmp_path_factory):
+    """The committed 1.80 V sample cut to its one inverter, gbw_inv_1 (the header and that cell's
+    group as our writer wrote them): these tests edit and time a one-cell library."""
+    text = SAMPLE_FULL.read_text()
+    starts = [m.start() for m in re.finditer(r'^    cell \("', text, re.M)]
+    ends = starts[1:] + [text.rindex("}")]
+    keep = [text[a:b] for a, b in zip(starts, ends) if text[a:b].startswith(f'    cell ("{SAMPLE_CELL}")')]
+    assert len(keep) == 1
+    path = tmp_path_factory.mktemp("sample") / SAMPLE_FULL.name
+    path.write_text(text[:starts[0]] + keep[0].rstrip() + "\n" + text[text.rindex("}"):])
+    return path
+
+
+@pytest.fixture(scope="module")
+def inv(sample):
     """(cell, input pin, output pin, CellTiming) of the sample's only cell."""
-    cells = re.findall(r'^\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)', SAMPLE.read_text(), re.M)
+    cells = re.findall(r'^\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)', sample.read_text(), re.M)
     assert len(cells) == 1
-    a, y, _ = inverter_pins(SAMPLE, cells[0])
-    return cells[0], a, y, read_cell(SAMPLE, cells[0])
+    a, y, _ = inverter_pins(sample, cells[0])
+    return cells[0], a, y, read_cell(sample, cells[0])
 
 
 def _nand_from_inv(text: str, cell: str, a: str, y: str) -> tuple[str, str, str]:
@@ -66,14 +81,14 @@ def _nand_from_inv(text: str, cell: str, a: str, y: str) -> tuple[str, str, str]
 
 # ---------------------------------------------------------------- (1) read_liberty
 
-def test_sta_reads_sample_clean(tmp_path):
-    assert sta_read_liberty(SAMPLE, tmp_path / "sta") == []
+def test_sta_reads_sample_clean(tmp_path, sample):
+    assert sta_read_liberty(sample, tmp_path / "sta") == []
     assert (tmp_path / "sta" / "sta_read_liberty.tcl").is_file()
     assert (tmp_path / "sta" / "sta_read_liberty.log").is_file()
 
 
-def test_sta_reports_broken_liberty(tmp_path, inv):
-    text = SAMPLE.read_text()
+def test_sta_reports_broken_liberty(tmp_path, inv, sample):
+    text = sample.read_text()
     # One value dropped from the first row of the first values table.
     broken = re.sub(r'(values \(")[^,]+, ', r"\1", text, count=1)
     assert broken != text
@@ -89,18 +104,18 @@ def test_sta_reports_broken_liberty(tmp_path, inv):
 
 # ---------------------------------------------------------------- (2) arc lookup
 
-def test_sta_arc_grid_points_equal_tables(tmp_path, inv):
+def test_sta_arc_grid_points_equal_tables(tmp_path, inv, sample):
     cell, a, y, tm = inv
-    # The 1.80 V sample is indexed on the kit cell's own grid (default_run.toml index = "kit"):
-    # every table's index equals that kit cell's, read from the kit's Liberty, exactly.
+    # The 1.80 V sample is indexed on the kit cell's own grid and its midpoints (default_run.toml
+    # index = "kit"): every table's even points are that kit cell's, read from the kit's Liberty.
     kit_cell = {Path(c["netlist"]).stem: c["kit_cell"] for c in load_config()["cells"]}[cell]
     kit = read_cell(find_kit().liberty("tt", 25, 1.8), kit_cell)
     for name in TABLE_NAMES:
         t, k = tm.tables[(a, y, name)], kit.tables[(a, y, name)]
-        assert np.array_equal(t.index_1, k.index_1) and np.array_equal(t.index_2, k.index_2), name
+        assert np.array_equal(t.index_1[0::2], k.index_1) and np.array_equal(t.index_2[0::2], k.index_2), name
     t0 = tm.tables[(a, y, "cell_rise")]
     grid = [(i, j) for i in range(len(t0.index_1)) for j in range(len(t0.index_2))]
-    got = sta_arc(SAMPLE, cell, a, y, [(t0.index_1[i], t0.index_2[j]) for i, j in grid], tmp_path / "arc")
+    got = sta_arc(sample, cell, a, y, [(t0.index_1[i], t0.index_2[j]) for i, j in grid], tmp_path / "arc")
     assert len(got) == len(grid)
     for (i, j), row in zip(grid, got):
         for name in TABLE_NAMES:
@@ -108,24 +123,24 @@ def test_sta_arc_grid_points_equal_tables(tmp_path, inv):
             assert _ps(row[name]) == pytest.approx(_ps(want), rel=0, abs=STA_ABS_PS), (name, i, j)
 
 
-def test_sta_arc_off_grid_between_neighbours(tmp_path, inv):
+def test_sta_arc_off_grid_between_neighbours(tmp_path, inv, sample):
     cell, a, y, tm = inv
     t0 = tm.tables[(a, y, "cell_rise")]
     cells = [(1, 2), (3, 4), (5, 5)]
     pts = [(float(np.sqrt(t0.index_1[i] * t0.index_1[i + 1])), float(np.sqrt(t0.index_2[j] * t0.index_2[j + 1])))
            for i, j in cells]
-    got = sta_arc(SAMPLE, cell, a, y, pts, tmp_path / "arc")
+    got = sta_arc(sample, cell, a, y, pts, tmp_path / "arc")
     for (i, j), row in zip(cells, got):
         for name in TABLE_NAMES:
             corners = tm.tables[(a, y, name)].values[i:i + 2, j:j + 2]
             assert corners.min() < row[name] < corners.max(), (name, i, j, row[name], corners)
 
 
-def test_sta_arc_ties_side_inputs(tmp_path, inv):
+def test_sta_arc_ties_side_inputs(tmp_path, inv, sample):
     """A two-input cell: the A arc's values with B tied non-controlling are A's tables,
     not B's (whose tables are doubled); a missing or controlling tie is refused."""
     cell, a, y, tm = inv
-    text, nand, b = _nand_from_inv(SAMPLE.read_text(), cell, a, y)
+    text, nand, b = _nand_from_inv(sample.read_text(), cell, a, y)
     lib = tmp_path / "nand.lib"
     lib.write_text(text)
     assert sta_read_liberty(lib, tmp_path / "read") == []
@@ -146,26 +161,26 @@ def test_sta_arc_ties_side_inputs(tmp_path, inv):
 
 # ---------------------------------------------------------------- (3) chain
 
-def test_sta_chain(tmp_path, inv):
+def test_sta_chain(tmp_path, inv, sample):
     cell, a, y, tm = inv
     assert tm.timing_sense[(a, y)] == "negative_unate"
     t0 = tm.tables[(a, y, "cell_rise")]
     slew, load = t0.index_1[2], t0.index_2[3]
-    one = sta_chain(SAMPLE, cell, a, y, 1, slew, load, tmp_path / "c1")
+    one = sta_chain(sample, cell, a, y, 1, slew, load, tmp_path / "c1")
     # Inverting cell: a rising input gives a falling output (cell_fall), and back.
     assert one["in_rise_out_edge"] == "fall" and one["in_fall_out_edge"] == "rise"
     assert _ps(one["in_rise"]) == pytest.approx(_ps(tm.tables[(a, y, "cell_fall")].values[2, 3]), rel=0, abs=STA_ABS_PS)
     assert _ps(one["in_fall"]) == pytest.approx(_ps(tm.tables[(a, y, "cell_rise")].values[2, 3]), rel=0, abs=STA_ABS_PS)
-    four = sta_chain(SAMPLE, cell, a, y, 4, slew, load, tmp_path / "c4")
+    four = sta_chain(sample, cell, a, y, 4, slew, load, tmp_path / "c4")
     assert four["in_rise_out_edge"] == "rise" and four["in_fall_out_edge"] == "fall"
     assert four["in_rise"] > one["in_rise"] and four["in_fall"] > one["in_fall"]
 
 
 # ---------------------------------------------------------------- (4), (5) Yosys
 
-def test_yosys_map_inverters(tmp_path, inv):
+def test_yosys_map_inverters(tmp_path, inv, sample):
     cell, a, y, _ = inv
-    res = yosys_map(SAMPLE, cell, 4, tmp_path / "yosys")
+    res = yosys_map(sample, cell, 4, tmp_path / "yosys")
     assert res["liberty_warnings"] == []
     assert res["cells"] == {cell: 4}
     netlist = res["netlist"].read_text()
@@ -174,18 +189,18 @@ def test_yosys_map_inverters(tmp_path, inv):
     assert f".{a}(A)" in res["techmap"].read_text()
 
 
-def test_yosys_map_refuses_non_inverter(tmp_path, inv):
+def test_yosys_map_refuses_non_inverter(tmp_path, inv, sample):
     cell, a, y, _ = inv
-    text, nand, _ = _nand_from_inv(SAMPLE.read_text(), cell, a, y)
+    text, nand, _ = _nand_from_inv(sample.read_text(), cell, a, y)
     (tmp_path / "nand.lib").write_text(text)
     with pytest.raises(ValueError, match="not a one-input"):
         yosys_map(tmp_path / "nand.lib", nand, 2, tmp_path / "yosys")
 
 
-def test_yosys_abc_refuses_inv_only_library(tmp_path):
+def test_yosys_abc_refuses_inv_only_library(tmp_path, sample):
     """ABC refuses a library of one cell class: an error naming the step and ABC's reason."""
     with pytest.raises(SignoffError, match=r"abc -liberty.*only 1 cell classes"):
-        yosys_abc_map(SAMPLE, tmp_path / "abc")
+        yosys_abc_map(sample, tmp_path / "abc")
 
 
 # ---------------------------------------------------------------- issue 6: the eight-cell test Liberty
@@ -450,10 +465,12 @@ def test_abc_maps_cells_lib_and_proves_equivalence(tmp_path):
     assert len(res["cells"]) >= 4
     assert sorted(_function_class(CELLS_LIB, c) for c in res["cells"]) == ["AND4", "BUF", "NAND2", "NOR2", "NOT"]
     assert res["buffer"] == "gbw_stbuf_1" and res["cells"]["gbw_stbuf_1"] == 1
-    # What ABC is silent about: the three cells without `area` get ABC's area 1.0.
-    assert sorted(n.split(":")[0] for n in res["abc_notes"]) == ["gbw_inv_1_xt", "gbw_nand2_1_xt", "gbw_stbuf_1"]
-    assert all("no area" in n for n in res["abc_notes"])
-    assert res["abc_cells"]["gbw_inv_1"]["area"] == 3.75 and res["abc_cells"]["gbw_stbuf_1"]["area"] == 1.0
+    # The dont_use cells (no layout, no area) are left out of ABC's library, and nothing else is
+    # (abc_notes would name a cell left out, a missing area or a non-number delay).
+    assert res["abc_notes"] == []
+    assert sorted(res["abc_cells"]) == ["gbw_and4_1", "gbw_inv_1", "gbw_inv_2", "gbw_nand2_1", "gbw_nor2_1",
+                                        "gbw_stbuf_1"]
+    assert res["abc_cells"]["gbw_inv_1"]["area"] == 3.75 and res["abc_cells"]["gbw_stbuf_1"]["area"] == 7.5
 
 
 def test_planted_gate_swap_fails_equivalence(tmp_path):
@@ -509,7 +526,7 @@ def test_abc_skips_cell_without_function_silently(tmp_path):
     lib.write_text(text[:fn] + text[fn + len('function : "(!A)";\n'):])
     res = yosys_abc_map(lib, tmp_path / "abc")
     assert res["warnings"] == [] and res["equivalent"] is True
-    assert "gbw_inv_2" not in res["abc_cells"] and len(res["abc_cells"]) == 7
+    assert "gbw_inv_2" not in res["abc_cells"] and len(res["abc_cells"]) == 5   # 8 - 2 dont_use - inv_2
     assert [n for n in res["abc_notes"] if n.startswith("gbw_inv_2:")] == [
         "gbw_inv_2: not in ABC's library (read_lib skips cells without a function, sequential, "
         "tri-state or multi-output cells)"]

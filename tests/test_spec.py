@@ -99,8 +99,9 @@ def _parsed(lb):
     return parse_liberty(lb.path.read_text())
 
 
-def _cells(config):
-    return [Path(c["netlist"]).stem for c in config["cells"]]
+def _cells(config, view: str = "netlist"):
+    """Our cells in a library of this view: an extracted one holds those with a kit layout."""
+    return [Path(c["netlist"]).stem for c in config["cells"] if view == "netlist" or c["kit_cell"]]
 
 
 # ---------------------------------------------------------------- the kit's naming, from the kit
@@ -188,7 +189,7 @@ def test_output_max_transition_and_capacitance_are_index_ends(job, spec):
             assert pin.get("max_capacitance") is not None, where
             assert float(pin["max_transition"]) == min(floats(g["index_1"])[-1] for g in tabs), where
             assert float(pin["max_capacitance"]) == min(floats(g["index_2"])[-1] for g in tabs), where
-    assert outputs == len(_cells(job.config))
+    assert outputs == len(_cells(job.config, spec.get("view", "netlist")))
 
 
 # ---------------------------------------------------------------- writer precision
@@ -212,7 +213,7 @@ def test_writer_round_trip_of_measurements(job, spec):
         if not abs(got - want) <= WRITER_REL * abs(want):
             bad.append(f"{what}: Liberty {float(got):.9g} vs measured {float(want):.9g} ({(got - want) / want:+.2e})")
 
-    for cname in _cells(job.config):
+    for cname in _cells(job.config, lb.view):
         m = pd.read_csv(job.out_dir / "runs" / f"nldm_{lb.view}_{cname}" / "measured.csv")
         m = m[np.isclose(m["vdd_v"], lb.vdd_v, rtol=1e-9, atol=0) & np.isclose(m["temp_c"], lb.temp_c, rtol=0, atol=1e-9)]
         assert len(m), f"{cname}: no measured point at {lb.vdd_v} V, {lb.temp_c} C"

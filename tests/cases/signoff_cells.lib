@@ -8,7 +8,8 @@
  * read_lib gives NaN delay estimates, silently, for 2-point tables.) Side-input arcs (B, C, D) have ten
  * times the delays of the A arc and transitions 0.4 ns rise / 0.3 ns fall, so that a lookup on the
  * wrong arc shows. The gbw_and4_1 A->X arc is conditional (when "B&C&D").
- * gbw_stbuf_1, gbw_inv_1_xt and gbw_nand2_1_xt have no area (no kit layout), as the writer does.
+ * gbw_stbuf_1 has an estimated area, gbw_inv_1_xt and gbw_nand2_1_xt none and dont_use (no kit layout),
+ * as the writer does.
  */
 library ("gbw_signoff_cells") {
     technology ("cmos");
@@ -601,6 +602,8 @@ library ("gbw_signoff_cells") {
     }
 
     cell ("gbw_stbuf_1") {
+        /* area estimated: sky130_fd_sc_hd__buf_1 area x 8/4 devices (no layout), as our writer does */
+        area : 7.5;
         pg_pin ("VGND") {
             pg_type : primary_ground;
             voltage_name : "VGND";
@@ -669,6 +672,7 @@ library ("gbw_signoff_cells") {
     }
 
     cell ("gbw_inv_1_xt") {
+        dont_use : true;   /* as our writer marks a cell without a layout */
         pg_pin ("VGND") {
             pg_type : primary_ground;
             voltage_name : "VGND";
@@ -737,6 +741,7 @@ library ("gbw_signoff_cells") {
     }
 
     cell ("gbw_nand2_1_xt") {
+        dont_use : true;   /* as our writer marks a cell without a layout */
         pg_pin ("VGND") {
             pg_type : primary_ground;
             voltage_name : "VGND";

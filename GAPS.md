@@ -6,8 +6,9 @@ No release is cut while this list holds a row.
 
 | figure | test | measured last |
 |---|---|---|
-| ABC maps with every Liberty (issue 2, 6b) | `tests/test_signoff.py::test_abc_maps_with_liberty` (3 Liberty files) | ABC refuses all three: "Current library is not available.; Library with only 1 cell classes cannot be used." Closes when NAND2 and the buffer join the library. |
-| extracted inv_1 vs kit, median \|rel err\| of cell_rise <= 10 % (issue 2, 6c) | `tests/test_signoff.py::test_median_error_vs_kit[extracted-cell_rise]` | 25.8 % (plain netlist 19.0 %; cell_fall 3.9 %) |
-| extracted inv_1 vs kit, median \|rel err\| of rise_transition <= 10 % (issue 2, 6c) | `tests/test_signoff.py::test_median_error_vs_kit[extracted-rise_transition]` | 29.5 % (plain netlist 16.7 %; fall_transition 3.3 %) |
-| playback <= 5 % or 2 ps at 8 off-grid points, tt 1.80 V netlist Liberty (issue 2, 6d) | `tests/test_signoff.py::test_playback_off_grid[netlist-1.80V]` | cell_fall -5.7 % (-13.6 ps) at slew 1.41 ns / 14.2 fF; -2.5 ps (+18 %) at 0.93 ns / 0.60 fF. NLDM interpolation on the kit's 7x7 index, which issue 2 fixes for the point-by-point compare. |
-| playback <= 5 % or 2 ps at 8 off-grid points, tt 1.80 V extracted Liberty (issue 2, 6d) | `tests/test_signoff.py::test_playback_off_grid[extracted-1.80V]` | cell_fall -5.1 % (-12.8 ps) at slew 1.41 ns / 14.2 fF; -3.0 ps (-17.7 %) at 0.93 ns / 0.60 fF; same cause |
+| ABC maps with the extracted Liberty, no warning (issue 6, item 2) | `tests/test_signoff.py::test_abc_maps_with_liberty_proven_equivalent[extracted-1.80V]` | No buffer cell has a kit layout (the Schmitt buffer has none), so the extracted Liberty has none: `yosys_abc_map` stops ("the Liberty has no buffer cell"); ABC's amap maps gbw_inv_1, gbw_nand2_1, gbw_nor2_1, gbw_and4_1 but warns "genlib library reader cannot detect the buffer gate" (&nf ends in "ABC failed with status B"). The two netlist Liberty files map to 5 cell types, proven equivalent, no warning. |
+| extracted inv_1 vs kit, median \|rel err\| of cell_rise <= 10 % (issue 2, 6c; issue 6, item 3) | `tests/test_signoff.py::test_median_error_vs_kit[extracted-gbw_inv_1-cell_rise]` | 25.8 % (plain netlist 19.0 %; cell_fall 3.9 %) |
+| extracted inv_1 vs kit, median \|rel err\| of rise_transition <= 10 % (issue 2, 6c; issue 6, item 3) | `tests/test_signoff.py::test_median_error_vs_kit[extracted-gbw_inv_1-rise_transition]` | 29.5 % (plain netlist 16.7 %; fall_transition 3.3 %) |
+| extracted nand2_1 vs kit, median \|rel err\| of cell_rise <= 10 % (issue 6, item 3) | `tests/test_signoff.py::test_median_error_vs_kit[extracted-gbw_nand2_1-cell_rise]` | 17.9 % (plain netlist 10.0 %; cell_fall 5.0 %) |
+| extracted nand2_1 vs kit, median \|rel err\| of rise_transition <= 10 % (issue 6, item 3) | `tests/test_signoff.py::test_median_error_vs_kit[extracted-gbw_nand2_1-rise_transition]` | 19.7 % (plain netlist 12.1 %; fall_transition 6.8 %) |
+| playback <= 5 % or 2 ps at 8 off-grid points, 0.40 V Liberty, gbw_inv_1_xt (issue 6, item 4) | `tests/test_signoff.py::test_playback_off_grid[netlist-0.40V-gbw_inv_1_xt]` | fall_transition -5.98 % (-25.33 ns: OpenSTA 398.0 ns, ngspice 423.4 ns) at slew 1.623 us, load 2.776 fF |

@@ -17,7 +17,7 @@ Main job on the embedded default (the bundled cell set, kit sky130A from `$PDK_R
 
 Tests (what `.ci/run` calls, before printing GAPS.md):
 
-    python3 -m pip install -e '.[test]' && python3 -m pytest -q -rxXf
+    python3 -m pip install -e '.[test]' && python3 -m pytest -q -rxXf -n 2 --dist loadfile
 
 The main job writes a new folder `results/run-DATE-TIME/` (or `--out DIR`): `liberty/*.lib`,
 `baseline.tsv`, `config.json` (the validated config), `report/summary.txt`,
@@ -46,11 +46,28 @@ baseline, malformed Liberty, missing file or tool) or no kit; 3 simulation failu
 depend on it is written; the failures name cell, arc and point); 4 internal error (a crash, with
 its traceback; never 1); 130 interrupted.
 
+## The cell set
+
+| cell | what | kit counterpart (sizes, area, layout, reference tables) |
+|---|---|---|
+| gbw_inv_1, gbw_inv_2 | inverters | sky130_fd_sc_hd__inv_1, __inv_2 |
+| gbw_nand2_1, gbw_nor2_1 | NAND2, NOR2 | __nand2_1, __nor2_1 |
+| gbw_and4_1 | NAND4 + inverter | __and4_1 |
+| gbw_stbuf_1 | Schmitt-trigger buffer: the 6-transistor Schmitt inverter of the dissertation's Figure 12 (section 2.1.4) and an inverter, inv_1 sizes | none: no layout; area estimated from buf_1's per device |
+| gbw_inv_1_xt, gbw_nand2_1_xt | inv_1 and nand2_1 with every NMOS doubled in W and L (dissertation section 3.2) | none: no layout, no area, `dont_use` |
+
+Netlists in `guardbandwatch/cells/`; `tests/test_cells.py` checks the kit-sized ones against the
+kit's netlists (model, W, L, connectivity up to device order) and the _xt ones against their
+parents. Function, arcs, timing_sense and the side-input states that sensitise each arc come from
+the netlist by switch-level evaluation; a pin pair with several sensitising states gets a
+timing group per state (with `when`) and an unconditional one, the worst of them point by point
+(none of our cells needs it; `tests/test_when.py` runs an XOR2 and a MUX2).
+
 ## The pipeline, one place per stage
 
 | stage | where |
 |---|---|
-| cells (transistor netlists; sizes, pins, function, timing_sense read from them) | `guardbandwatch/cells/*.spice`, `guardbandwatch/cells.py` |
+| cells (transistor netlists; sizes, pins, function, arcs, timing_sense read from them) | `guardbandwatch/cells/*.spice`, `guardbandwatch/cells.py`, `measure.arcs_of` |
 | kit: file locations, Liberty header (units, thresholds, slew derate, nom_*), reference tables | `guardbandwatch/kit.py` |
 | config: keys, types, choices, kit cells, corners, ngspice option names, tools on PATH | `guardbandwatch/config.py` |
 | deck templates (Jinja2, StrictUndefined; the physics in the deck) | `guardbandwatch/decks/nldm.sp.j2`, `chain.sp.j2`, `_control.j2` |
@@ -59,10 +76,12 @@ its traceback; never 1); 130 interrupted.
 | layout: Magic extraction (C parasitics), Netgen LVS | `guardbandwatch/layout.py`, `templates/magic_*.j2`, `templates/netgen_*.j2` |
 | Liberty writer | `guardbandwatch/liberty.py`, `templates/library.lib.j2` |
 | the main job (indexes, parallel runs, outputs) | `guardbandwatch/flow.py`, `default_run.toml` |
-| baseline and compare; tolerances, one figure per class of arcs | `guardbandwatch/baseline.py`, `tolerances.toml` |
-| reports vs the kit (text per table: median, signed worst and its point; PNG: strip chart set by the bulk, outliers listed, signed-error heat maps) | `guardbandwatch/report.py` |
-| sign-off: OpenSTA (Tcl), Yosys; playback and path checks and their gates | `guardbandwatch/signoff.py`, `templates/sta_*.j2`, `templates/yosys_*.j2`, `guardbandwatch/checks.py` |
-| independent simulations for cross-checks (their own decks: pin charge from DC states, one arc point, fanout chain) | `guardbandwatch/independent.py`, `decks/pin_charge.sp.j2`, `arc_point.sp.j2`, `fanout_chain.sp.j2` |
+| baseline and compare; tolerances and gate bounds, one figure per class | `guardbandwatch/baseline.py`, `tolerances.toml` |
+| reports vs the kit (text per cell, view and table: median, signed worst with its arc and point; PNG: error histograms, one panel per cell and table) | `guardbandwatch/report.py` |
+| sign-off: OpenSTA (Tcl), Yosys ABC with an equivalence proof; the mixed path (committed Verilog and SDC, SDF written and read back) | `guardbandwatch/signoff.py`, `guardbandwatch/path/`, `templates/sta_*.j2`, `templates/yosys_*.j2` |
+| checks against fresh ngspice runs: playback of every arc, the mixed path, timing_sense by re-simulation, and their gates | `guardbandwatch/checks.py` |
+| independent simulations for cross-checks (their own decks: pin charge from DC states, one arc point, fanout chain, a path of mixed cells, output edges) | `guardbandwatch/independent.py`, `decks/pin_charge.sp.j2`, `arc_point.sp.j2`, `fanout_chain.sp.j2`, `path_chain.sp.j2`, `output_edges.sp.j2` |
+| Schmitt hysteresis: VTC by DC sweep up and down | `guardbandwatch/hysteresis.py`, `decks/vtc_dc.sp.j2` |
 
 ## Method, in short
 
@@ -70,19 +89,28 @@ its traceback; never 1); 130 interrupted.
   (upper - lower slew threshold), the Liberty definition of a table slew. Delay from the input at
   `input_threshold_pct_*` to the output at `output_threshold_pct_*`; transition between the
   `slew_*_threshold_pct_*` crossings, divided by the derate. All read from the kit header at run time.
-- Each point holds the input until the output is within 1 % of its rail; the hold grows x4 per
-  rerun, at most 16 runs (limits by count). A point still unsettled or unmeasured is an error.
+- One NLDM deck per (view, cell): one instance of the cell, each input with its own source; per
+  arc state the related pin ramps and the side inputs hold their levels.
+- Each point holds the input until the output is within 1 % of its rail: coarse search runs
+  (500 steps) grow the hold x4 until it settles, then the full-resolution run (4000 steps) at
+  that hold is the one measured; at most 24 runs (limits by count). A point still unsettled or
+  unmeasured is an error.
 - Pin capacitance: input source charge over an edge and its hold, / vdd; median over the grid.
   The charge is integrated by the simulator itself (the source current copied by an F-source
   into a 1 F capacitor): `meas INTEG` over the saved samples lost up to 33 % at sharp edges.
   rise_capacitance and fall_capacitance agree to ~1e-4 (the settling residue): the total charge
   of an edge between two settled states does not depend on the path.
-- 1.80 V Liberty files use the kit inv_1's index_1/index_2. The 0.40 V one is indexed from chains
-  of the cell at fanout 1 and 16 (input capacitance; transitions of the last stage, driven and
-  loaded by copies of the cell), half the smallest to twice the largest, at least as dense as the
-  kit's index. Output pins carry max_transition and max_capacitance at the index ends.
-- Extracted view: the kit's layout of the cell, extracted by Magic with C parasitics, LVS-matched
-  by Netgen to our netlist (parasitic C ignored in LVS), characterised as its own Liberty.
+- Indexes. 1.80 V, cells with a kit counterpart: the kit cell's own 7 points plus the geometric
+  midpoints between them (13x13): the kit comparison reads the kit's own points, and NLDM
+  interpolation spans half the step ratio (the playback that missed 5 % at the kit's 7x7 now
+  meets it). Every other (library, cell): from chains of the cell on every arc at fanout 1 and
+  16 (input capacitance; transitions of the last stage, driven and loaded by copies of the cell,
+  the fanout copies as one copy and a current-controlled source drawing the rest's current),
+  half the smallest to twice the largest, as dense as the refined kit index. Output pins carry
+  max_transition and max_capacitance at the index ends.
+- Extracted view: the kit's layout of each cell that has one, extracted by Magic with C
+  parasitics, LVS-matched by Netgen to our netlist (parasitic C ignored in LVS), characterised as
+  its own Liberty; the cells without a layout are listed in the report as "no layout".
 
 - Baseline: every table value, every index value and every pin capacitance of every library,
   keyed by library (corner, supply, temperature, view), cell, arc (related_pin->pin and
@@ -92,9 +120,13 @@ its traceback; never 1); 130 interrupted.
 
 Figures not met yet: `GAPS.md`. Committed samples of one default run: `guardbandwatch/samples/`.
 
+The tests run the main job once (on the embedded default) and share it between the two pytest
+workers (`tests/conftest.py`).
+
 ## Packages
 
 numpy, pandas, matplotlib, jinja2. Liberty files (header and tables) are read by our own strict
-reader, which names file, line, cell and table of a malformed input. For the tests: pytest, and
-liberty-parser, with which the spec test reads our Liberty through a parser that is not ours.
+reader, which names file, line, cell and table of a malformed input. For the tests: pytest,
+pytest-xdist (two workers), and liberty-parser, with which the spec test reads our Liberty
+through a parser that is not ours.
 scipy and lmfit join with the EKV device fits, when the package first imports them.
