@@ -20,7 +20,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import baseline, config as cfg, layout, tools
+from . import baseline, config as cfg, hysteresis, layout, tools
 from .cells import Cell, read_cell as read_netlist
 from .kit import Kit, LibertyHeader, find_kit, lef_area_um2, read_cell, read_header
 from .liberty import LibCell, library_name, write_liberty
@@ -59,6 +59,7 @@ class JobResult:
     rows: list = field(default_factory=list)      # baseline rows of the written libraries
     summary: list = field(default_factory=list)   # report/summary.txt lines
     counts: dict = field(default_factory=dict)    # run folders: ok, failed, reused
+    vtc: dict = field(default_factory=dict)       # (library name, cell) -> switching thresholds (V)
 
 
 def load_config(path: Path | None = None) -> dict:
@@ -177,8 +178,10 @@ def run_job(out_dir: Path, config: dict | None = None, pdk_root: str | None = No
         view_cells, lvs = _views(cells, sorted({lb.view for lb in libraries}), kit, runs, errors)
         n_runs = _plan_indexes(libraries, cells, view_cells, ref_lib, ctx, runs, errors)
         timings, n = _characterise(libraries, cells, view_cells, ctx, runs, errors)
+        vtc = _vtc(libraries, cells, ctx, runs, errors)
     written = _write_libraries(libraries, cells, timings, ctx, errors)
-    res = JobResult(out_dir, written, n_runs + n, time.monotonic() - t0, lvs, view_cells, kit, hdr)
+    res = JobResult(out_dir, written, n_runs + n + len(vtc), time.monotonic() - t0, lvs, view_cells, kit, hdr)
+    res.vtc = vtc
     res.counts = dict(sess.counts)
     write_reports(res, config, ref_lib, cells)
     if errors:
@@ -311,6 +314,22 @@ def _characterise(libraries, cells, view_cells, ctx: dict, runs: Path, errors: l
     return timings, len(jobs)
 
 
+def _vtc(libraries, cells, ctx: dict, runs: Path, errors: list) -> dict:
+    """Switching thresholds of every cell at each netlist library's supply and temperature: its
+    VTC swept up and down by DC sweep (hysteresis.switching_thresholds); a Schmitt trigger's
+    two thresholds differ (dissertation section 2.1.4), a static gate's do not."""
+    jobs = [(lb, cell) for lb in libraries if lb.view == "netlist" for cell, _ in cells]
+    results = _parallel([(hysteresis.switching_thresholds, cell, ctx["kit"], ctx["corner"], lb.vdd_v, lb.temp_c,
+                          runs / f"vtc_{lb.name}_{cell.name}", ctx["options"]) for lb, cell in jobs])
+    out = {}
+    for r, (lb, cell) in zip(results, jobs):
+        if isinstance(r, Exception):
+            errors.append(str(r))
+        else:
+            out[(lb.name, cell.name)] = r
+    return out
+
+
 def _write_libraries(libraries, cells, timings: dict, ctx: dict, errors: list) -> list:
     """One Liberty per library whose every cell was measured; returns those written. An
     extracted library holds the cells with a kit layout."""
@@ -357,6 +376,13 @@ def write_reports(res: JobResult, config: dict, ref_lib: Path, cells: list) -> N
              for cell, kit_cell in cells if kit_cell or lib.view == "netlist"]
     medians = write_kit_comparison(items, out / "report", no_layout=no_layout(cells)) if items else {}
     (out / "report").mkdir(parents=True, exist_ok=True)
+    vtc_lines = ["# VTC switching thresholds: the input swept up (0 -> vdd) and down (vdd -> 0) by DC sweep,"
+                 " output at vdd/2 (hysteresis.py)",
+                 "library\tcell\tvdd_v\tup_v\tdown_v\thysteresis_v\thysteresis_pct_vdd"]
+    vtc_lines += [f"{lib}\t{cell}\t{lb.vdd_v:g}\t{r['up_v']:.6f}\t{r['down_v']:.6f}\t{r['hysteresis_v']:.6f}\t"
+                  f"{100 * r['hysteresis_v'] / lb.vdd_v:.2f}"
+                  for lb in res.libraries for (lib, cell), r in res.vtc.items() if lib == lb.name]
+    (out / "report" / "vtc.txt").write_text("\n".join(vtc_lines) + "\n")
     reused, folders = res.counts.get("reused", 0), sum(res.counts.values())
     lines = [f"guardbandwatch run: {len(res.libraries)} Liberty files, {res.ngspice_runs} ngspice processes"
              + (f", {reused} of {folders} run folders reused" if reused else "") + f", wall {res.wall_s:.1f} s"]
@@ -366,5 +392,8 @@ def write_reports(res: JobResult, config: dict, ref_lib: Path, cells: list) -> N
         lines += [f"  {cell}: no layout (no kit counterpart): not in the extracted library" for cell in no_layout(cells)]
     lines += [f"  vs kit, {label}: " + ", ".join(f"{k} {100 * v:.1f} %" for k, v in m.items())
               for label, m in medians.items()]
+    lines += [f"  VTC {lib} {cell}: up {1e3 * r['up_v']:.1f} mV, down {1e3 * r['down_v']:.1f} mV, hysteresis "
+              f"{1e3 * r['hysteresis_v']:.1f} mV" for (lib, cell), r in res.vtc.items()
+              if abs(r["hysteresis_v"]) > 1e-3]
     res.summary = lines
     (out / "report" / "summary.txt").write_text("\n".join(lines) + "\n")

@@ -83,8 +83,11 @@ def extract_cell(cell: str, kit: Kit, run_dir: Path) -> Path:
     rc = require(kit.magicrc, "Magic rc file")
     run_dir = Path(run_dir).resolve()
     out = run_dir / f"{cell}.spice"
+    raw = run_dir / f"{cell}.magic.spice"
+    # Magic runs in run_dir: the output named relative to it keeps the script (and so the run's
+    # hash) free of the output folder's path, so a copied or moved output folder resumes
     script, text = _script("magic_extract.tcl.j2", run_dir / f"extract_{cell}.tcl",
-                           cell=cell, gds=gds, spice_out=out)
+                           cell=cell, gds=gds, spice_out=Path(raw.name))
     inputs = {script.name: tools.text_sha256(text), str(gds): tools.file_sha256(gds),
               str(rc): tools.file_sha256(rc)}
     if tools.reuse_or_clear(run_dir, inputs):
@@ -93,14 +96,15 @@ def extract_cell(cell: str, kit: Kit, run_dir: Path) -> Path:
     log = run_dir / f"extract_{cell}.log"
 
     def body():
-        if out.exists():
-            out.unlink()
+        for f in (out, raw):
+            f.unlink(missing_ok=True)
         script.write_text(text)
         _run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
              run_dir, log, kit, cell, step, "GBW_MAGIC_DONE")
-        if not out.is_file():
-            raise LayoutError(cell, step, log, f"netlist {out} was not written")
-        spice = out.read_text()
+        if not raw.is_file():
+            raise LayoutError(cell, step, log, f"netlist {raw} was not written")
+        spice = canonical_capacitors(raw.read_text())
+        out.write_text(spice)
         if not re.search(rf"^\.subckt\s+{re.escape(cell)}\s", spice, re.M | re.I):
             raise LayoutError(cell, step, log, f"netlist {out} has no .subckt {cell}")
         if not re.search(r"^[XM]\S*\s", spice, re.M | re.I):
@@ -109,6 +113,22 @@ def extract_cell(cell: str, kit: Kit, run_dir: Path) -> Path:
 
     tools.recorded(run_dir, f"extract {cell}", "magic", inputs, body)
     return out
+
+
+_CAP = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.I)
+
+
+def canonical_capacitors(spice: str) -> str:
+    """The extracted netlist with its parasitic capacitors in one order: Magic writes them in
+    hash order, which differs from run to run (and4_1: C0 "D a_27_47#" in one run is C42 in the
+    next), so the same layout gave decks that differ. Each C line's two nodes sorted, the lines
+    sorted by (nodes, value) and numbered C0, C1, ... in their original place; the rest as is."""
+    lines = spice.splitlines()
+    at = [i for i, ln in enumerate(lines) if _CAP.match(ln)]
+    caps = sorted((tuple(sorted(m.group(1, 2))), m.group(3)) for m in (_CAP.match(lines[i]) for i in at))
+    for n, (i, ((a, b), value)) in enumerate(zip(at, caps)):
+        lines[i] = f"C{n} {a} {b} {value}"
+    return "\n".join(lines) + "\n"
 
 
 def _final_block(report_text: str) -> str | None:

@@ -424,10 +424,13 @@ def test_small_run_exit_0_progress_and_summary(small):
     kit_tab = read_cell(find_kit().liberty("tt", 25, 1.8), "sky130_fd_sc_hd__inv_1").tables[("A", "Y", "cell_rise")]
     n_points = (2 * kit_tab.index_1.size - 1) * (2 * kit_tab.index_2.size - 1)
     assert n_points == 169
-    assert [(m[1], m[2], m[3], int(m[6]), m[7]) for m in progress] == \
+    assert [(m[1], m[2], m[3], int(m[6]), m[7]) for m in progress if m[3].startswith("nldm")] == \
         [("ngspice", "cell gbw_inv_1 NLDM", "nldm_netlist_gbw_inv_1", n_points, "ok")]
+    # and the cell's VTC (DC sweep up and down, report/vtc.txt): one deck, no table points
+    assert [(m[1], m[3], m[7]) for m in progress if not m[3].startswith("nldm")] == \
+        [("ngspice", "vtc_gbw__tt_025C_1v80_gbw_inv_1", "ok")]
     summary = (out / "report" / "summary.txt").read_text().splitlines()
-    assert summary[0].startswith("guardbandwatch run: 1 Liberty files, 1 ngspice processes, wall ")
+    assert summary[0].startswith("guardbandwatch run: 1 Liberty files, 2 ngspice processes, wall ")
     assert summary[-1] == "  baseline: not compared (--no-baseline)"
     assert p.stdout.splitlines()[-len(summary):] == summary
     rec = json.loads((out / "runs" / "nldm_netlist_gbw_inv_1" / "run.json").read_text())
@@ -464,7 +467,7 @@ def test_resumed_finished_run_against_its_own_baseline_exit_0(small, tmp_path):
     assert not any(PROGRESS.match(ln) for ln in q.stdout.splitlines())        # --quiet
     assert deck_results.stat().st_mtime_ns == mtime                            # reused, not rerun
     summary = (out / "report" / "summary.txt").read_text().splitlines()
-    assert ", 1 of 1 run folders reused, " in summary[0]
+    assert ", 2 of 2 run folders reused, " in summary[0]
     assert summary[-1] == f"  baseline {ref}: 0 point(s) beyond tolerance"
     assert (out / "report" / "baseline_flags.tsv").read_text().splitlines()[1:] == []
 

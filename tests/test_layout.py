@@ -111,3 +111,18 @@ def test_extract_unknown_cell_raises(kit, tmp_path):
     msg = str(err.value)
     assert "sky130_fd_sc_hd__no_such_cell" in msg and "magic extraction" in msg
     assert str(tmp_path) in msg
+
+
+def test_extracted_capacitors_in_one_order():
+    """Magic writes parasitic C in hash order (two extractions of and4_1 differed in 44 of 45 C
+    lines): the bench's copy is canonical, so one layout gives one deck; a changed value or node
+    still shows."""
+    from guardbandwatch.layout import canonical_capacitors
+    head = "* x\n.subckt c A Y VGND\nX0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+    caps = ["C0 A Y 0.1f", "C1 VGND Y 0.2f", "C2 A VGND 0.05f"]
+    one = head + "\n".join(caps) + "\n.ends\n"
+    other = head + "\n".join(["C0 Y VGND 0.2f", "C1 VGND A 0.05f", "C2 Y A 0.1f"]) + "\n.ends\n"
+    assert one != other and canonical_capacitors(one) == canonical_capacitors(other)
+    assert canonical_capacitors(one).splitlines()[3:6] == ["C0 A VGND 0.05f", "C1 A Y 0.1f", "C2 VGND Y 0.2f"]
+    assert canonical_capacitors(one.replace("0.2f", "0.3f")) != canonical_capacitors(other)
+    assert canonical_capacitors(one.replace("C1 VGND Y", "C1 VGND A")) != canonical_capacitors(other)

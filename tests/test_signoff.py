@@ -348,6 +348,29 @@ def test_every_timing_sense_agrees_with_resimulation(job, tmp_path):
     assert msgs == []
 
 
+# ---- the Schmitt buffer's hysteresis, as the job reports it (independent DC-vs-slow-ramp checks:
+# tests/test_hysteresis.py)
+
+def test_vtc_report_schmitt_hysteresis_and_static_cells(job):
+    from guardbandwatch.hysteresis import hysteresis_failures
+    g = GATES["hysteresis"]
+    fails = []
+    for lb in (lb for lb in job.libraries if lb.view == "netlist"):
+        for name, _ in _cells(job.config):
+            th = job.vtc[(lb.name, name)]
+            if name == "gbw_stbuf_1":
+                print(f"{lb.name} gbw_stbuf_1: up {th['up_v'] * 1e3:.1f} mV, down {th['down_v'] * 1e3:.1f} mV, "
+                      f"hysteresis {th['hysteresis_v'] * 1e3:.1f} mV ({100 * th['hysteresis_v'] / lb.vdd_v:.1f} % of vdd)")
+                # issue 6: more than 10 % of VDD at 1.80 V; at 0.40 V reported, and its order kept
+                fails += hysteresis_failures(th, lb.vdd_v, min_frac=g["min_frac_vdd"] if lb.vdd_v > 1 else 0.0,
+                                             what=f"{lb.name} {name}")
+            else:       # static CMOS: one threshold (a deck faking hysteresis would show here)
+                fails += hysteresis_failures(th, lb.vdd_v, max_frac=0.01, what=f"{lb.name} {name}")
+    assert fails == [], "\n".join(fails)
+    txt = (job.out_dir / "report" / "vtc.txt").read_text()
+    assert len([ln for ln in txt.splitlines() if ln.startswith("gbw__")]) == 2 * len(_cells(job.config))
+
+
 # ---- 7. baseline against the committed one
 
 def test_baseline_matches_committed(job):

@@ -21,7 +21,8 @@ Tests (what `.ci/run` calls, before printing GAPS.md):
 
 The main job writes a new folder `results/run-DATE-TIME/` (or `--out DIR`): `liberty/*.lib`,
 `baseline.tsv`, `config.json` (the validated config), `report/summary.txt`,
-`report/kit_compare.{txt,png}`, `report/baseline_flags.tsv`, and `runs/`, one folder per ngspice,
+`report/kit_compare.{txt,png}`, `report/vtc.txt` (switching thresholds of every cell, DC sweep up and
+down), `report/baseline_flags.tsv`, and `runs/`, one folder per ngspice,
 Magic or Netgen run with its rendered deck or script, `params.json`, log, `run.json` (status, wall
 time, points, hashes of the deck and of every file it reads) and a one-line `summary.txt`. It
 prints one line per finished run (`--quiet` drops them). It compares its baseline point by point
