@@ -2,7 +2,8 @@
 from pathlib import Path
 
 PACKAGE = Path(__file__).resolve().parent
-# Committed samples of one default run (Liberty, baseline, report), shipped with the package so
-# that `run` compares against the committed baseline from any install, editable or not.
+# Committed samples of one default run (Liberty, report), shipped with the package so that `run`
+# compares against them from any install, editable or not. The reference baseline is the rows of
+# the sample Liberty files (baseline.load_rows of the folder): one source, and no 3.6 MB table.
 SAMPLES = PACKAGE / "samples"
-COMMITTED_BASELINE = SAMPLES / "baseline.tsv"
+COMMITTED_BASELINE = SAMPLES / "liberty"

@@ -43,7 +43,7 @@ def _err(msg: str) -> None:
 
 def _shown(path: Path) -> str:
     """A path as we write it into reports: inside the package relative to its parent folder
-    (guardbandwatch/samples/baseline.tsv), else as the user typed it."""
+    (guardbandwatch/samples/liberty), else as the user typed it."""
     try:
         return str(Path(path).resolve().relative_to(PACKAGE.parent))
     except ValueError:
@@ -175,7 +175,8 @@ def parser() -> argparse.ArgumentParser:
                         "folders whose hashes match are reused, the rest run again")
     b = r.add_mutually_exclusive_group()
     b.add_argument("--baseline", default=None,
-                   help=f"baseline or Liberty to compare against (default: {_shown(COMMITTED_BASELINE)})")
+                   help=f"baseline, Liberty, or folder of Liberty files to compare against "
+                        f"(default: {_shown(COMMITTED_BASELINE)}, the committed samples)")
     b.add_argument("--no-baseline", action="store_true", help="do not compare (said so in the summary)")
     r.add_argument("--quiet", action="store_true", help="no line per finished run (CI); the summary is still printed")
     c = sub.add_parser("compare", help="flag every table point that moved beyond its tolerance",

@@ -249,11 +249,17 @@ def _finite(s: str) -> float:
 
 
 def load_rows(path: str | Path) -> list[Row]:
-    """A baseline .tsv or a Liberty, whichever `path` is. A missing file is a FileNotFoundError
-    naming it; a bad file a LibertyInputError or BaselineFormatError (both ValueError)."""
+    """A baseline .tsv, a Liberty, or a folder of Liberty files (every *.lib in it), whichever
+    `path` is. A missing file is a FileNotFoundError naming it; a bad file a LibertyInputError
+    or BaselineFormatError (both ValueError); a folder without a .lib a ValueError."""
     path = Path(path)
     if not path.exists():
         raise FileNotFoundError(f"{path}: no such file")
+    if path.is_dir():
+        libs = sorted(path.glob("*.lib"))
+        if not libs:
+            raise ValueError(f"{path}: a folder with no Liberty (.lib) file")
+        return sorted((r for lib in libs for r in summarise(lib)), key=lambda r: r.sort_key)
     return read_baseline(path) if is_baseline(path) else summarise(path)
 
 

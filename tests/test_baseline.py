@@ -400,10 +400,11 @@ def test_baseline_file_is_si_with_10_significant_digits_and_deterministic(ref3, 
     assert f"{r.value:.10g}" == "1.140462e-06"
 
 
-def test_committed_baseline_is_the_samples_baseline(ref3, tmp_path):
-    """samples/baseline.tsv was written by the same run as samples/liberty: the very rows of the
-    three sample libraries, byte for byte."""
-    assert COMMITTED_BASELINE.read_text() == write_baseline(ref3, tmp_path / "b.tsv").read_text()
+def test_committed_baseline_is_the_samples_rows(ref3, tmp_path):
+    """The committed reference is the sample Liberty folder: its rows, written as a baseline, are
+    the three sample libraries' rows byte for byte."""
+    assert write_baseline(load_rows(COMMITTED_BASELINE), tmp_path / "a.tsv").read_text() == \
+        write_baseline(ref3, tmp_path / "b.tsv").read_text()
 
 
 def test_write_cli_writes_every_library_given(ref3, tmp_path):

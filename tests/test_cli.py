@@ -342,9 +342,20 @@ def test_resume_needs_a_run_folder(tmp_path):
 
 
 def test_default_baseline_is_inside_the_package():
-    assert COMMITTED_BASELINE.is_file()
+    """The default reference is the committed sample Liberty folder, read as baseline rows."""
+    assert COMMITTED_BASELINE.is_dir() and sorted(p.name for p in COMMITTED_BASELINE.glob("*.lib")) == [
+        "gbw__tt_025C_0v40.lib", "gbw__tt_025C_1v80.lib", "gbw__tt_025C_1v80_extracted.lib"]
     assert COMMITTED_BASELINE.parent.parent == Path(cli.__file__).resolve().parent
-    assert cli._shown(COMMITTED_BASELINE) == "guardbandwatch/samples/baseline.tsv"
+    assert cli._shown(COMMITTED_BASELINE) == "guardbandwatch/samples/liberty"
+    rows = baseline.load_rows(COMMITTED_BASELINE)
+    assert {r.library for r in rows} == {"gbw__tt_025C_0v40", "gbw__tt_025C_1v80", "gbw__tt_025C_1v80_extracted"}
+    assert rows == sorted((r for p in sorted(COMMITTED_BASELINE.glob("*.lib")) for r in baseline.summarise(p)),
+                          key=lambda r: r.sort_key)
+
+
+def test_baseline_folder_without_liberty_is_refused(tmp_path):
+    with pytest.raises(ValueError, match="no Liberty"):
+        baseline.load_rows(tmp_path)
 
 
 def test_package_data_ships_every_file_the_package_reads():
@@ -359,7 +370,7 @@ def test_package_data_ships_every_file_the_package_reads():
     tracked = subprocess.run(["git", "ls-files", "guardbandwatch"], cwd=REPO, capture_output=True,
                              text=True, check=True).stdout.split()
     data = [Path(p).relative_to("guardbandwatch").as_posix() for p in tracked if not p.endswith(".py")]
-    assert "samples/baseline.tsv" in data and any(d.startswith("samples/liberty/") for d in data)
+    assert any(d.startswith("samples/liberty/") for d in data) and "samples/report/summary.txt" in data
     unshipped = [d for d in data if not any(fnmatch.fnmatchcase(d, g) and d.count("/") == g.count("/")
                                             for g in globs)]
     assert unshipped == []

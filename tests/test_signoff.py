@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from guardbandwatch import SAMPLES, baseline
+from guardbandwatch import COMMITTED_BASELINE, SAMPLES, baseline
 from guardbandwatch.checks import (kit_median_failures, off_grid_points, path_check, path_failures,
                                    playback, playback_failures, sense_failures)
 from guardbandwatch.flow import load_config, midpoint_index, run_job
@@ -26,7 +26,6 @@ from guardbandwatch.signoff import path_spec, sdf_round_trip_failures, sta_read_
 from guardbandwatch.tolerances import gates
 
 CASES = Path(__file__).resolve().parent / "cases"
-COMMITTED_BASELINE = SAMPLES / "baseline.tsv"
 LIB_SPECS = [("netlist", 1.8), ("netlist", 0.4), ("extracted", 1.8)]
 GATES = gates()   # kit_median, playback, path bounds (tolerances.toml [gates.*])
 PS, FF = 1e-12, 1e-15
@@ -374,11 +373,5 @@ def test_vtc_report_schmitt_hysteresis_and_static_cells(job):
 # ---- 7. baseline against the committed one
 
 def test_baseline_matches_committed(job):
-    flags = baseline.compare(baseline.read_baseline(COMMITTED_BASELINE), job.rows, baseline.load_tolerances())
+    flags = baseline.compare(baseline.load_rows(COMMITTED_BASELINE), job.rows, baseline.load_tolerances())
     assert flags == [], "\n".join(map(str, flags))
-
-
-def test_committed_samples_are_the_default_libraries(job):
-    """The committed Liberty samples summarise to the committed baseline (both from one run)."""
-    rows = [r for lb in job.libraries for r in baseline.summarise(SAMPLES / "liberty" / lb.path.name)]
-    assert baseline.compare(baseline.read_baseline(COMMITTED_BASELINE), rows, baseline.load_tolerances()) == []

@@ -258,7 +258,7 @@ def test_cells_lib_tables_are_coef():
             np.testing.assert_allclose(tabs[name].values / NS, d0 + a * s_ns + k * c_pf, rtol=1e-12, atol=0)
         np.testing.assert_allclose(tabs["rise_transition"].values / NS, c["tr"], rtol=1e-12)
         np.testing.assert_allclose(tabs["fall_transition"].values / NS, c["tf"], rtol=1e-12)
-        assert read_cell(CELLS_LIB, cell).pin_cap_f[("A", "")] == pytest.approx(c["cap"] * 1e3 * FF, rel=1e-12)
+        assert read_cell(CELLS_LIB, cell).pin_cap_f[("A", "")] == pytest.approx(c["cap"] * 1e3 * FF, rel=1e-12, abs=0)
 
 
 def test_sta_reads_cells_lib_clean(tmp_path):
@@ -285,12 +285,12 @@ def test_path_sdc_values_are_ours():
     """The SDC values (issue 6 is silent; these are ours): 1.80 V: 10 ns, 0.10 ns, 5 fF;
     0.40 V: 1 ms, 10 us, 5 fF, read back in SI through the SDC's set_units."""
     hi, lo = path_spec(1.80), path_spec(0.40)
-    assert hi.clock_period_s == pytest.approx(10 * NS, rel=1e-12)
-    assert hi.input_transition_s == pytest.approx(0.10 * NS, rel=1e-12)
-    assert hi.load_f == pytest.approx(5 * FF, rel=1e-12)
-    assert lo.clock_period_s == pytest.approx(1 * MS, rel=1e-12)
-    assert lo.input_transition_s == pytest.approx(10 * US, rel=1e-12)
-    assert lo.load_f == pytest.approx(5 * FF, rel=1e-12)
+    assert hi.clock_period_s == pytest.approx(10 * NS, rel=1e-12, abs=0)
+    assert hi.input_transition_s == pytest.approx(0.10 * NS, rel=1e-12, abs=0)
+    assert hi.load_f == pytest.approx(5 * FF, rel=1e-12, abs=0)
+    assert lo.clock_period_s == pytest.approx(1 * MS, rel=1e-12, abs=0)
+    assert lo.input_transition_s == pytest.approx(10 * US, rel=1e-12, abs=0)
+    assert lo.load_f == pytest.approx(5 * FF, rel=1e-12, abs=0)
     with pytest.raises(ValueError, match="1.2 V"):
         path_spec(1.2)
 
@@ -359,7 +359,7 @@ def test_sta_path_is_the_hand_sum(tmp_path, vdd_v):
     in float32, ~60 fs per ulp at 500 ns): within 1e-6 relative, far below a unit slip (10^3)."""
     spec = path_spec(vdd_v)
     res = sta_path(CELLS_LIB, spec, tmp_path)
-    tol = dict(rel=0, abs=1e-6) if vdd_v == 1.8 else dict(rel=1e-6)
+    tol = dict(rel=0, abs=1e-6) if vdd_v == 1.8 else dict(rel=1e-6, abs=0)
     for in_rf in ("rise", "fall"):
         edge, total_ns, stages_ns = _hand_path(in_rf, spec.input_transition_s / NS, spec.load_f / (1e3 * FF))
         assert res[f"in_{in_rf}_out_edge"] == edge == in_rf     # four inversions: the input's edge
@@ -370,7 +370,7 @@ def test_sta_path_is_the_hand_sum(tmp_path, vdd_v):
             for (inst, _, d), want in zip(got, stages_ns):
                 assert d / NS == pytest.approx(want, rel=0, abs=1e-6), (in_rf, inst)
     if vdd_v == 0.4:      # the first stage alone: 0.015 + 0.05 * 10^4 ns + ... = 500 ns
-        assert res["stage_delays"]["rise"][0][2] == pytest.approx(500.02 * NS, rel=1e-6)
+        assert res["stage_delays"]["rise"][0][2] == pytest.approx(500.02 * NS, rel=1e-6, abs=0)
 
 
 def test_sta_path_sdf_round_trip(tmp_path):
@@ -381,7 +381,7 @@ def test_sta_path_sdf_round_trip(tmp_path):
     res = sta_path(CELLS_LIB, spec, tmp_path / "sta")
     assert sdf_round_trip_failures(res) == []
     for in_rf in ("rise", "fall"):
-        assert res[f"sdf_in_{in_rf}"] == pytest.approx(res[f"in_{in_rf}"], rel=1e-6)
+        assert res[f"sdf_in_{in_rf}"] == pytest.approx(res[f"in_{in_rf}"], rel=1e-6, abs=0)
     sdf = res["sdf"].read_text()
     for inst, _, _ in PATH_CELLS:
         assert f"(INSTANCE {inst})" in sdf

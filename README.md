@@ -26,8 +26,9 @@ down), `report/baseline_flags.tsv`, and `runs/`, one folder per ngspice,
 Magic or Netgen run with its rendered deck or script, `params.json`, log, `run.json` (status, wall
 time, points, hashes of the deck and of every file it reads) and a one-line `summary.txt`. It
 prints one line per finished run (`--quiet` drops them). It compares its baseline point by point
-against the committed `guardbandwatch/samples/baseline.tsv` (shipped in the package, so any
-install has it; `--baseline FILE` for another, `--no-baseline` to skip) and exits 1 if any table
+against the committed sample Liberty files `guardbandwatch/samples/liberty/` (shipped in the
+package, so any install has them; `--baseline` a baseline, Liberty or folder of Liberty files for
+another, `--no-baseline` to skip) and exits 1 if any table
 point, index value or pin capacitance moved beyond its class's tolerance
 (`guardbandwatch/tolerances.toml`); the report summarises the moves per arc and table.
 `python3 -m guardbandwatch compare REF NEW` does the same for any two baselines or Liberty files,
@@ -119,7 +120,7 @@ timing group per state (with `when`) and an unconditional one, the worst of them
   flagged when both its relative and its absolute change exceed its class's figures; a library,
   cell or arc on one side only is one flag.
 
-Figures not met yet: `GAPS.md`. Committed samples of one default run: `guardbandwatch/samples/`.
+Figures not met yet: `GAPS.md`. Committed samples of one default run (Liberty and report): `guardbandwatch/samples/`.
 
 The tests run the main job once (on the embedded default) and share it between the two pytest
 workers (`tests/conftest.py`).
