@@ -100,7 +100,7 @@ TOP = {"corner": str, "library_prefix": str, "reference_corner": str, "simulator
        "cells": list, "libraries": list, "ranged_like": str}
 SIMULATOR = {"options": dict}
 CELL = {"netlist": str, "kit_cell": str, "area_like": str}
-LIBRARY = {"vdd_v": "number", "temp_c": "number", "index": str, "fanout": list, "view": str}
+LIBRARY = {"vdd_v": "number", "temp_c": "number", "index": str, "fanout": list, "view": str, "cells": list}
 
 
 def load(path: str | Path | None = None) -> dict:
@@ -147,7 +147,7 @@ def validate(raw: dict, base_dir: Path) -> dict:
 
     if not raw["cells"]:
         raise ConfigError("cells", "empty", "one or more [[cells]] tables (netlist, kit_cell)")
-    cells, names = [], {}
+    cells, names, names_by_subckt = [], {}, {}
     for i, c in enumerate(raw["cells"]):
         where = f"cells[{i}]."
         if not isinstance(c, dict):
@@ -172,6 +172,7 @@ def validate(raw: dict, base_dir: Path) -> dict:
             raise ConfigError(where + "netlist", f".subckt {cell.name} is also cells[{names[cell.name]}]",
                               "one [[cells]] table per cell")
         names[cell.name] = i
+        names_by_subckt[cell.name] = i
         if "area_like" in c and "kit_cell" in c:
             raise ConfigError(where + "area_like", "given with kit_cell (whose layout gives the area)",
                               "area_like only for a cell without kit_cell")
@@ -198,10 +199,24 @@ def validate(raw: dict, base_dir: Path) -> dict:
         if view not in VIEWS:
             raise ConfigError(where + "view", f"unknown view {view!r}" + _suggest(view, VIEWS), VIEWS)
         out = {"vdd_v": lib["vdd_v"], "temp_c": lib["temp_c"], "index": lib["index"], "view": view}
+        if "cells" in lib:
+            out["cells"] = list(lib["cells"])
         valid = "[lo, hi]: the fewest and most copies of the cell it drives, integers, 1 <= lo < hi"
+        subckts = list(names_by_subckt)
+        if "cells" in lib:
+            bad = [n for n in lib["cells"] if not isinstance(n, str) or n not in names_by_subckt]
+            if bad or not lib["cells"] or len(set(lib["cells"])) != len(lib["cells"]):
+                raise ConfigError(where + "cells", f"{lib['cells']!r}: not a list of distinct cells of this "
+                                  f"config" + (f" ({bad[0]!r} is none)" if bad else ""), subckts)
+        out_cells = list(lib["cells"]) if "cells" in lib else None
         # the cells of this library (an extracted one holds those with a kit layout) that get a
         # fanout-ranged index
-        members = [c for c in cells if view == "netlist" or c["kit_cell"] is not None]
+        chosen = set(library_cells({"view": view, "cells": out_cells},
+                                   [(n, c["kit_cell"]) for n, c in zip(subckts, cells)]))
+        members = [c for n, c in zip(subckts, cells) if n in chosen]
+        if not members and "cells" in lib:
+            raise ConfigError(where + "cells", f"{lib['cells']!r}: none of them is in this library (an "
+                              "extracted one holds the cells with a kit_cell)", subckts)
         ranged = [c for c in members if lib["index"] == "fanout" or c["kit_cell"] is None]
         fo = lib.get("fanout")
         if ranged and fo is None:
@@ -231,6 +246,15 @@ def validate(raw: dict, base_dir: Path) -> dict:
             "reference_corner": raw["reference_corner"], "ranged_like": raw["ranged_like"],
             "simulator": {"options": options},
             "cells": cells, "libraries": libraries}
+
+
+def library_cells(spec: dict, cells: list[tuple[str, str | None]]) -> list[str]:
+    """Names of the cells, of cells = [(subckt name, kit_cell or None)], in a library of `spec`:
+    those spec["cells"] names (all when it names none), and in an extracted library only those
+    with a kit_cell (a kit layout)."""
+    chosen = spec.get("cells")
+    return [name for name, kit_cell in cells
+            if (chosen is None or name in chosen) and (spec.get("view", "netlist") == "netlist" or kit_cell)]
 
 
 def model_corners(kit: Kit) -> list[str]:

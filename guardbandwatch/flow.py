@@ -250,6 +250,13 @@ def cell_area(cell: Cell, spec: dict, kit: Kit) -> tuple[float | None, str]:
     return area, f"estimated: {like} area x {len(cell.devices)}/{n_like} devices (no layout)"
 
 
+def members(spec: dict, cells) -> list:
+    """(cell, kit_cell) of a library: the cells its spec names (all by default); an extracted
+    one holds those with a kit layout (config.library_cells)."""
+    names = set(cfg.library_cells(spec, [(cell.name, kit) for cell, kit in cells]))
+    return [(cell, kit) for cell, kit in cells if cell.name in names]
+
+
 def no_layout(cells) -> list[str]:
     """Our cells with no kit layout: not in an extracted library, and said so in the report."""
     return [cell.name for cell, kit_cell in cells if kit_cell is None]
@@ -267,8 +274,9 @@ def _plan_indexes(libraries, cells, view_cells, ref_lib: Path, ctx: dict, runs: 
     (the cell's own kit cell, or the config's ranged_like for cells without one)."""
     ranging = []
     for lib in libraries:
+        names = {cell.name for cell, _ in members(lib.spec, cells)}
         for (cell, kit_cell), vcell in zip(cells, view_cells[lib.view]):
-            if vcell is None:
+            if vcell is None or cell.name not in names:
                 continue
             k1, k2 = _kit_index(ref_lib, kit_cell or ctx["ranged_like"])
             like = (midpoint_index(k1), midpoint_index(k2))
@@ -318,7 +326,7 @@ def _vtc(libraries, cells, ctx: dict, runs: Path, errors: list) -> dict:
     """Switching thresholds of every cell at each netlist library's supply and temperature: its
     VTC swept up and down by DC sweep (hysteresis.switching_thresholds); a Schmitt trigger's
     two thresholds differ (dissertation section 2.1.4), a static gate's do not."""
-    jobs = [(lb, cell) for lb in libraries if lb.view == "netlist" for cell, _ in cells]
+    jobs = [(lb, cell) for lb in libraries if lb.view == "netlist" for cell, _ in members(lb.spec, cells)]
     results = _parallel([(hysteresis.switching_thresholds, cell, ctx["kit"], ctx["corner"], lb.vdd_v, lb.temp_c,
                           runs / f"vtc_{lb.name}_{cell.name}", ctx["options"]) for lb, cell in jobs])
     out = {}
@@ -335,9 +343,8 @@ def _write_libraries(libraries, cells, timings: dict, ctx: dict, errors: list) -
     extracted library holds the cells with a kit layout."""
     kit, written = ctx["kit"], []
     for lb in libraries:
-        members = [(cell, kit_cell) for cell, kit_cell in cells
-                   if lb.view == "netlist" or kit_cell is not None]
-        if any((lb.name, cell.name) not in timings for cell, _ in members):
+        cells_of = members(lb.spec, cells)
+        if any((lb.name, cell.name) not in timings for cell, _ in cells_of):
             errors.append(f"{lb.name}: not written, a cell of it failed above")
             continue
         written.append(lb)
@@ -346,11 +353,11 @@ def _write_libraries(libraries, cells, timings: dict, ctx: dict, errors: list) -
         write_liberty(lb.path, name=lb.name, hdr=ctx["hdr"], corner=ctx["corner"], vdd_v=lb.vdd_v,
                       temp_c=lb.temp_c, comment=comment,
                       cells=[LibCell(cell, timings[(lb.name, cell.name)], *ctx["areas"][cell.name])
-                             for cell, kit_cell in members],
+                             for cell, kit_cell in cells_of],
                       provenance=[f"models: {pdk_path(kit, kit.models_lib)} {ctx['corner']}",
                                   f"header attributes: {kit.header_liberty.name}",
                                   f"simulator options: {ctx['options'] or 'ngspice defaults'}",
-                                  *[f"{c.name}: {lb.conditions[c.name].label}" for c, _ in members]])
+                                  *[f"{c.name}: {lb.conditions[c.name].label}" for c, _ in cells_of]])
     return written
 
 
@@ -372,8 +379,7 @@ def write_reports(res: JobResult, config: dict, ref_lib: Path, cells: list) -> N
     baseline.write_baseline(res.rows, out / "baseline.tsv")
     # every cell of each kit-index library; one without a kit counterpart is listed as such
     items = [(f"{lib.view} {lib.vdd_v:.2f} V", lib.path, cell.name, ref_lib, kit_cell)
-             for lib in res.libraries if lib.spec["index"] == "kit"
-             for cell, kit_cell in cells if kit_cell or lib.view == "netlist"]
+             for lib in res.libraries if lib.spec["index"] == "kit" for cell, kit_cell in members(lib.spec, cells)]
     medians = write_kit_comparison(items, out / "report", no_layout=no_layout(cells)) if items else {}
     (out / "report").mkdir(parents=True, exist_ok=True)
     vtc_lines = ["# VTC switching thresholds: the input swept up (0 -> vdd) and down (vdd -> 0) by DC sweep,"

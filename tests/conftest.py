@@ -1,4 +1,8 @@
-"""Shared fixtures: the main job, run once per test session on the embedded default.
+"""Shared fixtures: the main job, run once per test session on the CI sample of the default.
+
+JOB_CONFIG: tests/cases/config_ci.toml, the embedded default with its extracted library cut to the
+two cells the kit gate judges there (the main job, `python -m guardbandwatch run`, runs them all);
+GBW_TEST_CONFIG=default runs the tests on the embedded default itself.
 
 With pytest-xdist (`-n 2`, as .ci/run runs the tests) the job still runs once: the first worker
 to take the lock runs it into a folder shared by the session; every worker then resumes its own
@@ -21,10 +25,18 @@ import pytest
 
 from guardbandwatch.flow import load_config, run_job
 
+CASES = Path(__file__).resolve().parent / "cases"
+JOB_CONFIG = None if os.environ.get("GBW_TEST_CONFIG") == "default" else CASES / "config_ci.toml"
+
+
+def job_config() -> dict:
+    """The validated config the session job runs (test modules parametrize on its cells)."""
+    return load_config(JOB_CONFIG)
+
 
 @pytest.fixture(scope="session")
 def config():
-    return load_config()
+    return job_config()
 
 
 @contextmanager

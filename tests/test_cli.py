@@ -50,7 +50,7 @@ def _one_line(p: subprocess.CompletedProcess) -> str:
 
 # case file -> (key named, the valid choices that line must list)
 BAD_CONFIGS = {
-    "config_unknown_key": ("libraries[1].veiw", "valid: fanout, index, temp_c, vdd_v, view"),
+    "config_unknown_key": ("libraries[1].veiw", "valid: cells, fanout, index, temp_c, vdd_v, view"),
     # ranged_like: a top key since cells without kit_cell (issue 6)
     "config_unknown_top_key": ("coner", "valid: cells, corner, libraries, library_prefix, ranged_like, reference_corner, simulator"),
     "config_wrong_type": ("libraries[0].vdd_v", "valid: a finite number"),
@@ -526,3 +526,49 @@ def test_params_refuse_callables():
     assert _jsonable({("a", 1): (1, 2.5), "p": Path("/x")}) == {"a|1": [1, 2.5], "p": "/x"}
     assert tools.progress_line(dict(tool="ngspice", what="w", folder="f", status="ok", wall_s=1.0, points=1)) == \
         "  ngspice w [f]: 1.0 s, 1 point, ok"
+
+
+# ---------------------------------------------------------------- libraries[].cells and the CI sample
+
+def _two_cells(**kw) -> dict:
+    """A netlist library of gbw_inv_1 and gbw_nand2_1 with libraries[0] updated by kw."""
+    raw = _raw_small()
+    raw["cells"] = raw["cells"] + [{"netlist": "../../guardbandwatch/cells/gbw_nand2_1.spice",
+                                    "kit_cell": "sky130_fd_sc_hd__nand2_1"}]
+    raw["libraries"] = [dict(raw["libraries"][0], **kw)]
+    return raw
+
+
+@pytest.mark.parametrize("cells, ok", [
+    (["gbw_nand2_1"], True), (["gbw_inv_1", "gbw_nand2_1"], True),
+    ([], False), (["gbw_nand2_2"], False), (["gbw_inv_1", "gbw_inv_1"], False), ("gbw_inv_1", False),
+    ([1], False)])
+def test_library_cells_key(cells, ok):
+    """libraries[].cells: a non-empty list of distinct cells of the config; just past each side fails."""
+    raw = _two_cells(cells=cells)
+    if ok:
+        assert cfg.validate(raw, CASES)["libraries"][0]["cells"] == cells
+    else:
+        with pytest.raises(cfg.ConfigError, match=r"^libraries\[0\]\.cells: "):
+            cfg.validate(raw, CASES)
+
+
+def test_extracted_library_cells_without_layout_refused():
+    raw = _two_cells(view="extracted")
+    raw["cells"][1] = {"netlist": "../../guardbandwatch/cells/gbw_stbuf_1.spice", "area_like": "sky130_fd_sc_hd__buf_1"}
+    raw["libraries"][0]["cells"] = ["gbw_stbuf_1"]
+    with pytest.raises(cfg.ConfigError, match=r"^libraries\[0\]\.cells: .*none of them is in this library"):
+        cfg.validate(raw, CASES)
+    raw["libraries"][0]["cells"] = ["gbw_inv_1", "gbw_stbuf_1"]
+    assert cfg.library_cells(cfg.validate(raw, CASES)["libraries"][0],
+                             [("gbw_inv_1", "sky130_fd_sc_hd__inv_1"), ("gbw_stbuf_1", None)]) == ["gbw_inv_1"]
+
+
+def test_ci_sample_is_the_default_but_its_extracted_cells():
+    """tests/cases/config_ci.toml (what the tests run) is the embedded default but for the
+    extracted library's cells: the two the kit gate judges there."""
+    ci, default = cfg.load(CASES / "config_ci.toml"), cfg.load()
+    assert ci["cells"] == default["cells"]
+    assert {k: v for k, v in ci.items() if k != "libraries"} == {k: v for k, v in default.items() if k != "libraries"}
+    assert [{k: v for k, v in lb.items() if k != "cells"} for lb in ci["libraries"]] == default["libraries"]
+    assert [lb.get("cells") for lb in ci["libraries"]] == [None, None, ["gbw_inv_1", "gbw_nand2_1"]]

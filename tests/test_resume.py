@@ -1,6 +1,6 @@
 """Interrupt and resume: SIGINT after the first ngspice deck finished, then `run --resume`.
 
-The default job runs as a subprocess; as soon as its first ngspice run folder records "ok",
+The session job's config (the CI sample of the default, tests/conftest.py) runs as a subprocess; as soon as its first ngspice run folder records "ok",
 it gets SIGINT (and a second one, as an impatient user would send). It must exit 130 with no
 ngspice left running in its folder, keep the finished folders, and `run --resume` must reuse
 every finished folder (not rerun it), rerun what is stale (a tampered LVS report) or was ended by
@@ -24,6 +24,7 @@ import sys
 import time
 from pathlib import Path
 
+from conftest import JOB_CONFIG
 from guardbandwatch import tools
 
 REPO = Path(__file__).resolve().parent.parent
@@ -64,7 +65,9 @@ def _ngspice_under(folder: Path) -> list[str]:
 
 def test_interrupt_keeps_finished_runs_and_resume_is_byte_identical(job, tmp_path):
     out = tmp_path / "out"
-    proc = subprocess.Popen([sys.executable, "-m", "guardbandwatch", "run", "--out", str(out), "--no-baseline"],
+    # the session job's config (tests/conftest.py): its run folders seed this run's below
+    cfg_args = ["--config", str(JOB_CONFIG)] if JOB_CONFIG else []
+    proc = subprocess.Popen([sys.executable, "-m", "guardbandwatch", "run", *cfg_args, "--out", str(out), "--no-baseline"],
                             cwd=REPO, env=_env(), stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     first = None
     for _ in range(MAX_POLLS):

@@ -18,7 +18,8 @@ import pytest
 from guardbandwatch import COMMITTED_BASELINE, SAMPLES, baseline
 from guardbandwatch.checks import (kit_median_failures, off_grid_points, path_check, path_failures,
                                    playback, playback_failures, sense_failures)
-from guardbandwatch.flow import load_config, midpoint_index, run_job
+from conftest import job_config
+from guardbandwatch.flow import load_config, members, midpoint_index, run_job
 from guardbandwatch.kit import TABLE_NAMES, read_cell
 from guardbandwatch.measure import arcs_of, pin_pairs
 from guardbandwatch.report import median_abs, relative_errors
@@ -53,8 +54,21 @@ def _view_cell(job, view, name):
 
 
 def _members(job, view):
-    """(our cell, kit cell) of a library of this view: an extracted one holds the cells with a layout."""
-    return [(n, k) for n, k in _cells(job.config) if view == "netlist" or k is not None]
+    """(our cell, kit cell) of the job's library of this view (flow.members: the cells the config
+    puts in it; an extracted one holds cells with a layout)."""
+    lb = next(lb for lb in job.libraries if lb.view == view)
+    cells = [(c, k) for c, (_, k) in zip(job.view_cells["netlist"], _cells(job.config))]
+    return [(c.name, k) for c, k in members(lb.spec, cells)]
+
+
+JOB_CONFIG = job_config()
+
+
+def _config_members(view: str, vdd_v: float) -> list[str]:
+    """Cell names of a library of the session job's config, at collection time."""
+    spec = next(s for s in JOB_CONFIG["libraries"] if s["view"] == view and abs(s["vdd_v"] - vdd_v) < 1e-9)
+    from guardbandwatch.config import library_cells
+    return library_cells(spec, [(Path(c["netlist"]).stem, c["kit_cell"]) for c in JOB_CONFIG["cells"]])
 
 
 lib_params = pytest.mark.parametrize("view,vdd_v", LIB_SPECS, ids=[f"{v}-{d:.2f}V" for v, d in LIB_SPECS])
@@ -63,8 +77,10 @@ lib_params = pytest.mark.parametrize("view,vdd_v", LIB_SPECS, ids=[f"{v}-{d:.2f}
 # ---- cells and layout
 
 def test_default_config_is_the_issues_cell_set(config):
-    """Issue 6: the eight cells; the five with a kit counterpart name it."""
-    assert dict(_cells(config)) == {
+    """Issue 6: the eight cells; the five with a kit counterpart name it; the session job's config
+    (the CI sample) has the same cells."""
+    assert dict(_cells(config)) == dict(_cells(load_config()))
+    assert dict(_cells(load_config())) == {
         "gbw_inv_1": "sky130_fd_sc_hd__inv_1", "gbw_inv_2": "sky130_fd_sc_hd__inv_2",
         "gbw_nand2_1": "sky130_fd_sc_hd__nand2_1", "gbw_nor2_1": "sky130_fd_sc_hd__nor2_1",
         "gbw_and4_1": "sky130_fd_sc_hd__and4_1", "gbw_stbuf_1": None, "gbw_inv_1_xt": None,
@@ -79,7 +95,8 @@ def test_lvs_every_cell_with_a_kit_layout(job):
 
 def test_cells_without_layout_listed_not_skipped(job):
     ext = read_cell_names(_lib(job, "extracted", 1.8).path)
-    assert sorted(ext) == sorted(LAYOUT_CELLS)
+    assert sorted(ext) == sorted(n for n, _ in _members(job, "extracted"))
+    assert set(ext) <= set(LAYOUT_CELLS)
     summary = (job.out_dir / "report" / "summary.txt").read_text()
     report = (job.out_dir / "report" / "kit_compare.txt").read_text()
     for cell in NO_LAYOUT_CELLS:
@@ -226,8 +243,7 @@ def test_kit_comparison_of_every_counterpart_cell_reported(job):
 PLAYBACK_CASES = [pytest.param(view, vdd_v, cell, marks=[pytest.mark.xfail(
     strict=True, reason=f"GAPS.md: playback {view} {vdd_v:.2f} V {cell}")] if (view, vdd_v, cell) in PLAYBACK_GAPS else [],
     id=f"{view}-{vdd_v:.2f}V-{cell}")
-    for view, vdd_v in LIB_SPECS
-    for cell in (LAYOUT_CELLS + NO_LAYOUT_CELLS if view == "netlist" else LAYOUT_CELLS)]
+    for view, vdd_v in LIB_SPECS for cell in _config_members(view, vdd_v)]
 
 
 @pytest.mark.parametrize("view,vdd_v,cell", PLAYBACK_CASES)
@@ -373,5 +389,10 @@ def test_vtc_report_schmitt_hysteresis_and_static_cells(job):
 # ---- 7. baseline against the committed one
 
 def test_baseline_matches_committed(job):
-    flags = baseline.compare(baseline.load_rows(COMMITTED_BASELINE), job.rows, baseline.load_tolerances())
+    """The job's rows against the committed samples' rows of the same (library, cell): the CI
+    sample's extracted library holds two of the samples' five cells."""
+    ours = {(r.library, r.cell) for r in job.rows}
+    ref = [r for r in baseline.load_rows(COMMITTED_BASELINE) if (r.library, r.cell) in ours]
+    assert {(r.library, r.cell) for r in ref} == ours
+    flags = baseline.compare(ref, job.rows, baseline.load_tolerances())
     assert flags == [], "\n".join(map(str, flags))

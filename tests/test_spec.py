@@ -18,7 +18,8 @@ import pandas as pd
 import pytest
 from liberty.parser import parse_liberty
 
-from guardbandwatch.flow import load_config
+from conftest import job_config
+from guardbandwatch.config import library_cells
 
 KIT_LIB_DIR = Path(os.environ.get("PDK_ROOT", "$PDK_ROOT")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
 KIT_HEADER_LIB = KIT_LIB_DIR / "sky130_fd_sc_hd__tt_025C_1v80.lib"
@@ -31,8 +32,8 @@ RAILS_SUPPLY, RAILS_GROUND = ("VPWR", "VPB"), ("VGND", "VNB")
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 WRITER_REL = 1e-6       # 7 significant figures written: rounding <= 5e-7 of the value
 
-# The libraries of the embedded default (the job fixture's config), one test id each.
-CONFIG_LIBS = load_config()["libraries"]
+# The libraries of the job fixture's config (tests/conftest.py), one test id each.
+CONFIG_LIBS = job_config()["libraries"]
 LIB_IDS = [f"{s.get('view', 'netlist')}-{s['vdd_v']:.2f}V-{s['temp_c']}C" for s in CONFIG_LIBS]
 per_library = pytest.mark.parametrize("spec", CONFIG_LIBS, ids=LIB_IDS)
 
@@ -99,9 +100,10 @@ def _parsed(lb):
     return parse_liberty(lb.path.read_text())
 
 
-def _cells(config, view: str = "netlist"):
-    """Our cells in a library of this view: an extracted one holds those with a kit layout."""
-    return [Path(c["netlist"]).stem for c in config["cells"] if view == "netlist" or c["kit_cell"]]
+def _cells(config, spec: dict):
+    """Our cells in a library of this spec (config.library_cells: the cells it names; an extracted
+    one holds those with a kit layout)."""
+    return library_cells(spec, [(Path(c["netlist"]).stem, c["kit_cell"]) for c in config["cells"]])
 
 
 # ---------------------------------------------------------------- the kit's naming, from the kit
@@ -189,7 +191,7 @@ def test_output_max_transition_and_capacitance_are_index_ends(job, spec):
             assert pin.get("max_capacitance") is not None, where
             assert float(pin["max_transition"]) == min(floats(g["index_1"])[-1] for g in tabs), where
             assert float(pin["max_capacitance"]) == min(floats(g["index_2"])[-1] for g in tabs), where
-    assert outputs == len(_cells(job.config, spec.get("view", "netlist")))
+    assert outputs == len(_cells(job.config, spec))
 
 
 # ---------------------------------------------------------------- writer precision
@@ -213,7 +215,7 @@ def test_writer_round_trip_of_measurements(job, spec):
         if not abs(got - want) <= WRITER_REL * abs(want):
             bad.append(f"{what}: Liberty {float(got):.9g} vs measured {float(want):.9g} ({(got - want) / want:+.2e})")
 
-    for cname in _cells(job.config, lb.view):
+    for cname in _cells(job.config, lb.spec):
         m = pd.read_csv(job.out_dir / "runs" / f"nldm_{lb.view}_{cname}" / "measured.csv")
         m = m[np.isclose(m["vdd_v"], lb.vdd_v, rtol=1e-9, atol=0) & np.isclose(m["temp_c"], lb.temp_c, rtol=0, atol=1e-9)]
         assert len(m), f"{cname}: no measured point at {lb.vdd_v} V, {lb.temp_c} C"

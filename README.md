@@ -122,8 +122,10 @@ timing group per state (with `when`) and an unconditional one, the worst of them
 
 Figures not met yet: `GAPS.md`. Committed samples of one default run (Liberty and report): `guardbandwatch/samples/`.
 
-The tests run the main job once (on the embedded default) and share it between the two pytest
-workers (`tests/conftest.py`).
+The tests run the main job once and share it between the two pytest workers
+(`tests/conftest.py`), on its CI sample `tests/cases/config_ci.toml`: the embedded default but
+with the extracted library cut to the two cells the kit gate judges there (inv_1, nand2_1; LVS
+still runs on all five laid-out cells). `GBW_TEST_CONFIG=default` runs the tests on the default.
 
 ## Packages
 
