@@ -11,7 +11,8 @@ Liberty, baseline and report rewritten), so a worker's tests never see another's
 
 GBW_TEST_RESUME=DIR (developers only): resume the run folder DIR of an earlier
 `python -m guardbandwatch run --out DIR` of the same config and code instead of running the
-job afresh (runs whose hashes do not match are run again).
+job afresh (runs whose hashes do not match are run again); under xdist each worker resumes a
+copy of it.
 """
 from __future__ import annotations
 
@@ -53,21 +54,20 @@ def _locked(path: Path):
 def job(tmp_path_factory, config, worker_id):
     """The main job's result (Liberty files, run folders) in a session temp folder."""
     resume = os.environ.get("GBW_TEST_RESUME")
-    if resume:
-        res = run_job(Path(resume), config, resume=True)
-    elif worker_id == "master":                     # no xdist
-        res = run_job(tmp_path_factory.mktemp("job") / "out", config)
+    if worker_id == "master":                       # no xdist
+        res = (run_job(Path(resume), config, resume=True) if resume
+               else run_job(tmp_path_factory.mktemp("job") / "out", config))
     else:
         root = tmp_path_factory.getbasetemp().parent   # shared by the session's workers
-        shared = root / "job"
+        shared = Path(resume) if resume else root / "job"
         with _locked(root / "job.lock"):
-            if not (shared / "config.json").is_file():
+            if not resume and not (shared / "config.json").is_file():
                 try:
                     run_job(shared, config)
                 except Exception:   # noqa: BLE001 - each worker's resume below reports it
                     pass
-        mine = tmp_path_factory.mktemp("job") / "out"
-        shutil.copytree(shared, mine)
+            mine = tmp_path_factory.mktemp("job") / "out"
+            shutil.copytree(shared, mine)           # under the lock: no worker copies a folder being written
         res = run_job(mine, config, resume=True)
     res.config = config
     return res

@@ -146,8 +146,12 @@ def test_interrupt_keeps_finished_runs_and_resume_is_byte_identical(job, tmp_pat
         # finished before the interrupt, or seeded: reused; ended by the interrupt: run now
         want = "ok" if folder in ended else "reused (finished earlier)"
         assert folder in kept_folders | ended | seeded, folder
+        if folder in seeded and folder not in progress:
+            continue     # a folder of the session job this config does not use (GBW_TEST_RESUME)
         assert progress[folder] == want, (folder, r.stdout)
-    assert set(progress) == set(_records(out))                       # one progress line per folder
+    # one progress line per folder the job uses
+    assert set(progress) == set(_records(out)) - (seeded - set(progress))
+    assert set(progress) >= kept_folders | ended
 
     # The resumed Liberty files are the uninterrupted run's, byte for byte.
     ours = sorted(p.name for p in (out / "liberty").glob("*.lib"))
