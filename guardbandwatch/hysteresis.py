@@ -17,13 +17,13 @@ ramp, 231.6/113.8 (10 ms), 192.8/146.4 (0.1 s), 181.7/155.6 (1 s), 178.9/157.9 (
 """
 from __future__ import annotations
 
-import itertools
 from pathlib import Path
 
 import pandas as pd
 
-from .cells import POWER, Cell
+from .cells import Cell
 from .kit import Kit
+from .measure import Arc, arcs_of, port_nets
 from .runs import UNMEASURED, is_unmeasured, run_ngspice
 
 DC_STEPS = 2000        # DC sweep step vdd/2000: 0.9 mV at 1.80 V, 0.2 mV at 0.40 V. The output
@@ -42,42 +42,17 @@ class HysteresisError(RuntimeError):
 
 def sweep_arc(cell: Cell, related_pin: str | None = None, pin: str | None = None) -> tuple:
     """(related_pin, pin, side inputs {pin: 0|1}): the swept input (default the first), the
-    output (default the first that follows it) and the first side-input assignment, in counting
-    order of the truth table, under which the output follows the swept input."""
+    output (default the first that follows it) and the first arc state of measure.arcs_of (the
+    bench's own, from the switch-level truth table) on that pin pair."""
     related_pin = related_pin or cell.inputs[0]
     if related_pin not in cell.inputs:
         raise HysteresisError(f"cell {cell.name}: {related_pin} is not an input {cell.inputs}")
-    outs = [pin] if pin else list(cell.outputs)
-    others = [p for p in cell.inputs if p != related_pin]
-    for out in outs:
-        if out not in cell.outputs:
-            raise HysteresisError(f"cell {cell.name}: {out} is not an output {cell.outputs}")
-        tt = cell.truth_table(out)
-        for vals in itertools.product((0, 1), repeat=len(others)):
-            side = dict(zip(others, vals))
-            lo = tuple(0 if p == related_pin else side[p] for p in cell.inputs)
-            hi = tuple(1 if p == related_pin else side[p] for p in cell.inputs)
-            if tt[lo] != tt[hi]:
-                return related_pin, out, side
+    if pin is not None and pin not in cell.outputs:
+        raise HysteresisError(f"cell {cell.name}: {pin} is not an output {cell.outputs}")
+    for arc in arcs_of(cell):
+        if arc.related_pin == related_pin and pin in (None, arc.pin):
+            return related_pin, arc.pin, dict(arc.side_inputs)
     raise HysteresisError(f"cell {cell.name}: no output follows {related_pin}")
-
-
-def _nets(cell: Cell, related_pin: str, pin: str, side: dict) -> dict:
-    """Port -> net: supplies and bias on the rails, side inputs on the rail of their value,
-    the swept input on `in`, the output on `out`, other outputs open."""
-    nets = {}
-    for p in cell.ports:
-        if p in POWER:
-            nets[p] = "vpwr" if p in ("VPWR", "VPB") else "vgnd"
-        elif p == related_pin:
-            nets[p] = "in"
-        elif p == pin:
-            nets[p] = "out"
-        elif p in side:
-            nets[p] = "vpwr" if side[p] else "vgnd"
-        else:
-            nets[p] = f"nc_{p}"
-    return nets
 
 
 def switching_thresholds(cell: Cell, kit: Kit, corner: str, vdd_v: float, temp_c: float,
@@ -97,7 +72,8 @@ def switching_thresholds(cell: Cell, kit: Kit, corner: str, vdd_v: float, temp_c
             f"{temp_c:g} C, corner {corner}")
     params = dict(kit=kit, corner=corner, cell=cell, options=options or {}, vdd_v=float(vdd_v),
                   temp_c=float(temp_c), related_pin=related_pin, pin=pin, side=side,
-                  nets=_nets(cell, related_pin, pin, side), analysis=analysis,
+                  nets=port_nets(cell, Arc(related_pin, pin, "", tuple(side.items())), "in", "out", "nc"),
+                  analysis=analysis,
                   steps=DC_STEPS if analysis == "dc" else TRAN_STEPS,
                   ramp_s=float(ramp_s) if ramp_s else 0.0,
                   unmeasured=UNMEASURED)

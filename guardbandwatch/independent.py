@@ -73,17 +73,10 @@ def threshold_volts(hdr: LibertyHeader, vdd_v: float) -> dict:
 def sensitising(cell: Cell, related_pin: str, pin: str) -> dict:
     """Side-input values (pin -> 0|1) under which `pin` follows `related_pin`: the first such
     assignment in counting order, found here from the truth table."""
-    others = [p for p in cell.inputs if p != related_pin]
-    tt = cell.truth_table(pin)
-    i = cell.inputs.index(related_pin)
-    for vals in itertools.product((0, 1), repeat=len(others)):
-        side = dict(zip(others, vals))
-        lo = tuple(0 if p == related_pin else side[p] for p in cell.inputs)
-        hi = tuple(1 if p == related_pin else side[p] for p in cell.inputs)
-        assert lo[i] == 0 and hi[i] == 1
-        if tt[lo] != tt[hi]:
-            return side
-    raise IndependentError(f"cell {cell.name}: {pin} never follows {related_pin}")
+    states = sensitising_states(cell, related_pin, pin)
+    if not states:
+        raise IndependentError(f"cell {cell.name}: {pin} never follows {related_pin}")
+    return states[0][0]
 
 
 def sensitising_states(cell: Cell, related_pin: str, pin: str) -> list[tuple[dict, str]]:

@@ -861,11 +861,6 @@ def _yosys_diags(text: str) -> list[str]:
             if re.match(r"^\s*(?:ABC:\s*)?(Warning|ERROR|Error)\b", ln)]
 
 
-def _cell_area(lib: Path, cell: str) -> str | None:
-    """A cell's `area` attribute as written (None if it has none)."""
-    return cell_attribute(lib, cell, "area")
-
-
 def _dont_use(lib: Path, cell: str) -> bool:
     return (cell_attribute(lib, cell, "dont_use") or "false").strip('"').lower() == "true"
 
@@ -938,7 +933,7 @@ def yosys_abc_map(lib: Path, run_dir: Path) -> dict:
                          f"sequential, tri-state or multi-output cells)")
         elif not math.isfinite(abc_cells[cell]["delay_ps"]):
             notes.append(f"{cell}: ABC's delay estimate is {abc_cells[cell]['delay_ps']}")
-        if _cell_area(lib, cell) is None:
+        if cell_attribute(lib, cell, "area") is None:
             notes.append(f"{cell}: no area attribute; ABC takes area "
                          f"{abc_cells.get(cell, {}).get('area', '?')}")
     equiv = yosys_equiv(lib, design, mapped, run_dir / "equiv")

@@ -19,8 +19,9 @@ from guardbandwatch import COMMITTED_BASELINE, SAMPLES, baseline
 from guardbandwatch.checks import (kit_median_failures, off_grid_points, path_check, path_failures,
                                    playback, playback_failures, sense_failures)
 from conftest import job_config
+from guardbandwatch.config import library_cells
 from guardbandwatch.flow import load_config, members, midpoint_index, run_job
-from guardbandwatch.kit import TABLE_NAMES, read_cell
+from guardbandwatch.kit import TABLE_NAMES, cell_names, read_cell
 from guardbandwatch.measure import arcs_of, pin_pairs
 from guardbandwatch.report import median_abs, relative_errors
 from guardbandwatch.signoff import path_spec, sdf_round_trip_failures, sta_read_liberty, yosys_abc_map
@@ -67,7 +68,6 @@ JOB_CONFIG = job_config()
 def _config_members(view: str, vdd_v: float) -> list[str]:
     """Cell names of a library of the session job's config, at collection time."""
     spec = next(s for s in JOB_CONFIG["libraries"] if s["view"] == view and abs(s["vdd_v"] - vdd_v) < 1e-9)
-    from guardbandwatch.config import library_cells
     return library_cells(spec, [(Path(c["netlist"]).stem, c["kit_cell"]) for c in JOB_CONFIG["cells"]])
 
 
@@ -94,7 +94,7 @@ def test_lvs_every_cell_with_a_kit_layout(job):
 
 
 def test_cells_without_layout_listed_not_skipped(job):
-    ext = read_cell_names(_lib(job, "extracted", 1.8).path)
+    ext = cell_names(_lib(job, "extracted", 1.8).path)
     assert sorted(ext) == sorted(n for n, _ in _members(job, "extracted"))
     assert set(ext) <= set(LAYOUT_CELLS)
     summary = (job.out_dir / "report" / "summary.txt").read_text()
@@ -104,16 +104,12 @@ def test_cells_without_layout_listed_not_skipped(job):
         assert re.search(rf"{cell}.*no layout", report), cell
 
 
-def read_cell_names(lib: Path) -> list[str]:
-    return re.findall(r'^\s*cell\s*\(\s*"([^"]+)"\s*\)', lib.read_text(), re.M)
-
-
 # ---- Liberty contents: function, sense, indexes
 
 @lib_params
 def test_every_cell_and_arc_written_with_function_and_sense_from_netlist(job, view, vdd_v):
     lb = _lib(job, view, vdd_v)
-    assert sorted(read_cell_names(lb.path)) == sorted(n for n, _ in _members(job, view))
+    assert sorted(cell_names(lb.path)) == sorted(n for n, _ in _members(job, view))
     for name, _ in _members(job, view):
         cell = _view_cell(job, "netlist", name)
         ct = read_cell(lb.path, name)
