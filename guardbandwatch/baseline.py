@@ -29,6 +29,7 @@ from pathlib import Path
 from typing import NamedTuple
 
 from . import tolerances
+from .devices import report as device_report
 from .kit import TABLE_NAMES, _version, cell_names, gc_paused, library_name, read_cell
 
 DEFAULT_TOLERANCES = tolerances.TOLERANCES
@@ -39,8 +40,8 @@ PIN_CAP_TABLE = {"": "capacitance", "rise": "rise_capacitance", "fall": "fall_ca
 # An index value compares with the class of what it measures: index_1 is an input slew (transition),
 # index_2 an output load (pin_capacitance).
 INDEX_KLASS = {"index_1": ("transition", "s"), "index_2": ("pin_capacitance", "F")}
-QUANTITIES = ("index_1", "index_2", "values", "value")   # 'value': a pin capacitance
-UNITS = ("s", "F")
+QUANTITIES = ("index_1", "index_2", "values", "value")   # 'value': a pin capacitance or a device fit
+UNITS = ("s", "F", "A", "V", "1")                         # A, V, 1: a device fit's IS, VT0, n
 
 COLUMNS = ("library", "cell", "arc", "table", "quantity", "i", "j", "slew_s", "load_f", "klass", "value", "unit")
 _TABLE_ORDER = {t: n for n, t in enumerate(TABLE_NAMES + tuple(PIN_CAP_TABLE.values()))}
@@ -57,16 +58,17 @@ class Row(NamedTuple):
 
     library: str
     cell: str
-    arc: str               # TimingKey.arc ('A->Y negative_unate') for tables; the pin ('A') for pin capacitances
-    table: str             # cell_rise, ..., fall_transition; capacitance, rise_capacitance, fall_capacitance
+    arc: str               # TimingKey.arc ('A->Y negative_unate') for tables; the pin ('A') for pin capacitances;
+    #                        '27 C Vds 0.05 V' for a device fit (library devices__<corner>, cell the device)
+    table: str             # cell_rise, ..., fall_transition; capacitance, rise_capacitance, fall_capacitance; IS, VT0, n
     quantity: str          # 'values' | 'index_1' | 'index_2' of a table; 'value' of a pin capacitance
     i: int | None          # position in index_1 (values, index_1 rows)
     j: int | None          # position in index_2 (values, index_2 rows)
     slew_s: float | None   # index_1[i]: this point's input slew
     load_f: float | None   # index_2[j]: this point's output load
-    klass: str             # 'delay' | 'transition' | 'pin_capacitance': the tolerance class
+    klass: str             # 'delay' | 'transition' | 'pin_capacitance' | 'device_fit': the tolerance class
     value: float           # SI
-    unit: str              # 's' | 'F'
+    unit: str              # 's' | 'F' | 'A' | 'V' | '1'
 
     @property
     def key(self) -> tuple:
@@ -83,8 +85,8 @@ class Row(NamedTuple):
 @dataclass(frozen=True)
 class Tolerance:
     rel: float
-    abs: float      # SI, in `unit`
-    unit: str
+    abs: float          # SI, in `unit`; 0 for a relative-only class
+    unit: str | None    # None: a relative-only class (device_fit), any unit
 
 
 class Flag(NamedTuple):
@@ -248,19 +250,41 @@ def _finite(s: str) -> float:
     return x
 
 
+def device_rows(path: str | Path) -> list[Row]:
+    """The fitted parameters (IS, VT0, n) of a device report (devices.tsv), one row each:
+    library devices__<corner>, cell the device, arc '<temp> C Vds <vds> V', class device_fit."""
+    rows = []
+    for n, r in enumerate(device_report.read_tsv(Path(path)), start=1):
+        library, cell, arc = device_report.baseline_key(r)
+        for column, table, unit in device_report.FITTED:
+            try:
+                value = _finite(r[column])
+            except ValueError as e:
+                raise BaselineFormatError(f"{path}: row {n} ({cell} {arc}) {column}: {e}") from None
+            rows.append(Row(library, cell, arc, table, "value", None, None, None, None, "device_fit", value, unit))
+    return rows
+
+
 def load_rows(path: str | Path) -> list[Row]:
-    """A baseline .tsv, a Liberty, or a folder of Liberty files (every *.lib in it), whichever
-    `path` is. A missing file is a FileNotFoundError naming it; a bad file a LibertyInputError
-    or BaselineFormatError (both ValueError); a folder without a .lib a ValueError."""
+    """A baseline .tsv, a Liberty, a device report (devices.tsv), or a folder: a run's or the
+    samples' layout (liberty/*.lib, report/devices.tsv) or a flat folder of Liberty files,
+    whichever `path` is. A missing file is a FileNotFoundError naming it; a bad file a
+    LibertyInputError or BaselineFormatError (both ValueError); a folder without a .lib a
+    ValueError."""
     path = Path(path)
     if not path.exists():
         raise FileNotFoundError(f"{path}: no such file")
     if path.is_dir():
-        libs = sorted(path.glob("*.lib"))
+        libs = sorted(path.glob("*.lib")) + sorted(path.glob("liberty/*.lib"))
         if not libs:
-            raise ValueError(f"{path}: a folder with no Liberty (.lib) file")
-        return sorted((r for lib in libs for r in summarise(lib)), key=lambda r: r.sort_key)
-    return read_baseline(path) if is_baseline(path) else summarise(path)
+            raise ValueError(f"{path}: a folder with no Liberty (.lib) file (in it or in its liberty/)")
+        devices = [p for p in (path / device_report.DEVICES_TSV, path / "report" / device_report.DEVICES_TSV)
+                   if p.is_file()]
+        return sorted([r for lib in libs for r in summarise(lib)] + [r for p in devices for r in device_rows(p)],
+                      key=lambda r: r.sort_key)
+    if is_baseline(path):
+        return read_baseline(path)
+    return device_rows(path) if device_report.is_devices_tsv(path) else summarise(path)
 
 
 # ---------------------------------------------------------------- comparison
@@ -273,8 +297,12 @@ def load_tolerances(path: str | Path = DEFAULT_TOLERANCES) -> dict[str, Toleranc
     out = {}
     for klass, d in data.items():
         abs_keys = [k for k in d if k.startswith("abs_")]
-        if set(d) != {"rel", *abs_keys} or len(abs_keys) != 1 or abs_keys[0][4:] not in ("s", "f"):
-            raise ValueError(f"{path}: [baseline.{klass}] must hold rel and one of abs_s, abs_f; it holds {sorted(d)}")
+        if set(d) != {"rel", *abs_keys} or len(abs_keys) > 1 or any(k[4:] not in ("s", "f") for k in abs_keys):
+            raise ValueError(f"{path}: [baseline.{klass}] must hold rel and at most one of abs_s, abs_f; "
+                             f"it holds {sorted(d)}")
+        if not abs_keys:            # relative only, whatever the unit (device_fit: A, V and 1)
+            out[klass] = Tolerance(rel=float(d["rel"]), abs=0.0, unit=None)
+            continue
         out[klass] = Tolerance(rel=float(d["rel"]), abs=float(d[abs_keys[0]]),
                                unit={"s": "s", "f": "F"}[abs_keys[0][4:]])
     return out
@@ -358,7 +386,7 @@ def _point_flag(a: Row | None, b: Row | None, tolerances: dict[str, Tolerance], 
     if tol is None:
         raise ValueError(f"{a.library} {a.cell} {a.arc} {a.table}: no tolerance class {a.klass!r} "
                          f"(tolerances.toml [baseline.*] holds {sorted(tolerances)})")
-    if (a.klass, a.unit) != (b.klass, b.unit) or a.unit != tol.unit:
+    if (a.klass, a.unit) != (b.klass, b.unit) or tol.unit not in (None, a.unit):
         raise ValueError(f"{a.library} {a.cell} {a.arc} {a.table} {a.quantity}: class/unit {a.klass}/{a.unit} in REF, "
                          f"{b.klass}/{b.unit} in NEW, tolerance unit {tol.unit}")
     d = b.value - a.value
@@ -394,7 +422,10 @@ def by_arc(flags: list[Flag]) -> dict[tuple[str, str, str], set[str]]:
 # ---------------------------------------------------------------- per-arc summary
 
 _SCALES = {"s": ((1e-12, "ps"), (1e-9, "ns"), (1e-6, "us"), (1e-3, "ms")),
-           "F": ((1e-15, "fF"), (1e-12, "pF"))}
+           "F": ((1e-15, "fF"), (1e-12, "pF")),
+           "A": ((1e-15, "fA"), (1e-12, "pA"), (1e-9, "nA"), (1e-6, "uA"), (1e-3, "mA")),
+           "V": ((1e-3, "mV"), (1.0, "V")),
+           "1": ((1.0, ""),)}
 
 
 def _eng(x: float, unit: str, sign: str = "") -> str:
@@ -402,7 +433,7 @@ def _eng(x: float, unit: str, sign: str = "") -> str:
     0.40 V delays read as microseconds, 1.80 V ones as picoseconds."""
     scales = _SCALES[unit]
     scale, name = next(((k, n) for k, n in reversed(scales) if abs(x) >= k), scales[0])
-    return f"{x / scale:{sign}.4g} {name}"
+    return f"{x / scale:{sign}.4g} {name}".rstrip()
 
 
 def _amount(x: float, unit: str) -> str:

@@ -97,10 +97,12 @@ _KIND_NAME = {"number": "a finite number", str: "a string", dict: "a table", lis
 
 
 TOP = {"corner": str, "library_prefix": str, "reference_corner": str, "simulator": dict,
-       "cells": list, "libraries": list, "ranged_like": str}
+       "cells": list, "libraries": list, "ranged_like": str, "devices": dict}
 SIMULATOR = {"options": dict}
 CELL = {"netlist": str, "kit_cell": str, "area_like": str}
 LIBRARY = {"vdd_v": "number", "temp_c": "number", "index": str, "fanout": list, "view": str, "cells": list}
+DEVICES = {"temps_c": list, "temperatures": list}
+DEVICE_TEMPS = {"cell": str, "device": str, "temps_c": list}
 
 
 def load(path: str | Path | None = None) -> dict:
@@ -242,10 +244,45 @@ def validate(raw: dict, base_dir: Path) -> dict:
                               "one library per (supply, temperature, view)")
         seen[name] = i
         libraries.append(out)
-    return {"corner": raw["corner"], "library_prefix": raw["library_prefix"],
-            "reference_corner": raw["reference_corner"], "ranged_like": raw["ranged_like"],
-            "simulator": {"options": options},
-            "cells": cells, "libraries": libraries}
+    out = {"corner": raw["corner"], "library_prefix": raw["library_prefix"],
+           "reference_corner": raw["reference_corner"], "ranged_like": raw["ranged_like"],
+           "simulator": {"options": options},
+           "cells": cells, "libraries": libraries}
+    if raw.get("devices") is not None:        # config.json: null = no devices stage
+        out["devices"] = _devices(raw["devices"], {n: read_cell(c["netlist"]) for n, c in zip(names, cells)})
+    return out
+
+
+def _temps(v, key: str) -> list[float]:
+    valid = "a non-empty list of distinct temperatures in C, each > -273.15"
+    if (not isinstance(v, list) or not v or len(set(v)) != len(v)
+            or any(isinstance(t, bool) or not isinstance(t, (int, float)) or not math.isfinite(t) or not t > -273.15
+                   for t in v)):
+        raise ConfigError(key, f"{v!r} is no list of temperatures", valid)
+    return [float(t) for t in v]
+
+
+def _devices(dev: dict, cells: dict) -> dict:
+    """[devices]: temps_c for every distinct device of the cells; [[devices.temperatures]]: more
+    temperatures for the device of one cell instance (cell, device = the instance name)."""
+    _keys(dev, "devices.", DEVICES, ("temps_c",))
+    out = {"temps_c": _temps(dev["temps_c"], "devices.temps_c"), "temperatures": []}
+    for i, e in enumerate(dev.get("temperatures", [])):
+        where = f"devices.temperatures[{i}]."
+        if not isinstance(e, dict):
+            raise ConfigError(f"devices.temperatures[{i}]", f"{e!r} is not a table",
+                              "a [[devices.temperatures]] table (cell, device, temps_c)")
+        _keys(e, where, DEVICE_TEMPS, tuple(DEVICE_TEMPS))
+        if e["cell"] not in cells:
+            raise ConfigError(where + "cell", f"{e['cell']!r} is not a cell of this config"
+                              + _suggest(e["cell"], cells), list(cells))
+        instances = [d.name for d in cells[e["cell"]].devices]
+        if e["device"] not in instances:
+            raise ConfigError(where + "device", f"{e['device']!r} is not a device of {e['cell']}"
+                              + _suggest(e["device"], instances), instances)
+        out["temperatures"].append({"cell": e["cell"], "device": e["device"],
+                                    "temps_c": _temps(e["temps_c"], where + "temps_c")})
+    return out
 
 
 def library_cells(spec: dict, cells: list[tuple[str, str | None]]) -> list[str]:

@@ -22,6 +22,8 @@ import numpy as np
 
 from . import baseline, config as cfg, hysteresis, layout, tools
 from .cells import Cell, read_cell as read_netlist
+from .devices import report as device_report
+from .devices.stage import DeviceResult, run_devices
 from .kit import Kit, LibertyHeader, find_kit, lef_area_um2, read_cell, read_header
 from .liberty import LibCell, library_name, write_liberty
 from .measure import Chain, Condition, arcs_of, cell_timing, points_of, ramp_point, run_chains, run_nldm
@@ -60,6 +62,7 @@ class JobResult:
     summary: list = field(default_factory=list)   # report/summary.txt lines
     counts: dict = field(default_factory=dict)    # run folders: ok, failed, reused
     vtc: dict = field(default_factory=dict)       # (library name, cell) -> switching thresholds (V)
+    devices: DeviceResult | None = None           # the devices stage ([devices] in the config)
 
 
 def load_config(path: Path | None = None) -> dict:
@@ -179,9 +182,12 @@ def run_job(out_dir: Path, config: dict | None = None, pdk_root: str | None = No
         n_runs = _plan_indexes(libraries, cells, view_cells, ref_lib, ctx, runs, errors)
         timings, n = _characterise(libraries, cells, view_cells, ctx, runs, errors)
         vtc = _vtc(libraries, cells, ctx, runs, errors)
+        devices = _devices(config, cells, ctx, runs, errors)
     written = _write_libraries(libraries, cells, timings, ctx, errors)
-    res = JobResult(out_dir, written, n_runs + n + len(vtc), time.monotonic() - t0, lvs, view_cells, kit, hdr)
+    res = JobResult(out_dir, written, n_runs + n + len(vtc) + (devices.ngspice_runs if devices else 0),
+                    time.monotonic() - t0, lvs, view_cells, kit, hdr)
     res.vtc = vtc
+    res.devices = devices
     res.counts = dict(sess.counts)
     write_reports(res, config, ref_lib, cells)
     if errors:
@@ -338,6 +344,17 @@ def _vtc(libraries, cells, ctx: dict, runs: Path, errors: list) -> dict:
     return out
 
 
+def _devices(config: dict, cells, ctx: dict, runs: Path, errors: list) -> DeviceResult | None:
+    """The devices stage (devices/stage.py) on every distinct device of the cells, swept at the
+    kit's nominal supply (its Liberty header's nom_voltage); None without [devices]."""
+    if "devices" not in config:
+        return None
+    res = run_devices([cell for cell, _ in cells], config["devices"], ctx["kit"], ctx["corner"],
+                      float(ctx["hdr"].attrs["nom_voltage"]), runs, ctx["options"], _parallel)
+    errors.extend(res.errors)
+    return res
+
+
 def _write_libraries(libraries, cells, timings: dict, ctx: dict, errors: list) -> list:
     """One Liberty per library whose every cell was measured; returns those written. An
     extracted library holds the cells with a kit layout."""
@@ -376,6 +393,12 @@ def write_reports(res: JobResult, config: dict, ref_lib: Path, cells: list) -> N
     report/summary.txt."""
     out = res.out_dir
     res.rows = [r for lib in res.libraries for r in baseline.load_rows(lib.path)]
+    device_lines = []
+    if res.devices is not None:
+        written = device_report.write_outputs(res.devices, [cell for cell, _ in cells],
+                                              sorted({lb.vdd_v for lb in res.libraries}), out / "report")
+        res.rows += baseline.load_rows(out / "report" / device_report.DEVICES_TSV)
+        device_lines = device_report.summary_lines(res.devices, written)
     baseline.write_baseline(res.rows, out / "baseline.tsv")
     # every cell of each kit-index library; one without a kit counterpart is listed as such
     items = [(f"{lib.view} {lib.vdd_v:.2f} V", lib.path, cell.name, ref_lib, kit_cell)
@@ -401,5 +424,6 @@ def write_reports(res: JobResult, config: dict, ref_lib: Path, cells: list) -> N
     lines += [f"  VTC {lib} {cell}: up {1e3 * r['up_v']:.1f} mV, down {1e3 * r['down_v']:.1f} mV, hysteresis "
               f"{1e3 * r['hysteresis_v']:.1f} mV" for (lib, cell), r in res.vtc.items()
               if abs(r["hysteresis_v"]) > 1e-3]
+    lines += device_lines if res.devices is not None else ["  devices: not run (no [devices] in the config)"]
     res.summary = lines
     (out / "report" / "summary.txt").write_text("\n".join(lines) + "\n")

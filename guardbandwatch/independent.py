@@ -1,7 +1,8 @@
 """Independent simulations, to cross-check what the bench writes into its Liberty files.
 
 Each is a small plain deck of its own (decks/pin_charge.sp.j2, arc_point.sp.j2,
-fanout_chain.sp.j2, path_chain.sp.j2, output_edges.sp.j2, macros in decks/_independent.j2):
+fanout_chain.sp.j2, path_chain.sp.j2, output_edges.sp.j2, device_slope.sp.j2, macros in
+decks/_independent.j2):
 one analysis (a transient deck adds a .dc of its input source: the output's DC levels) and
 its meas, no loop in the deck, every time and threshold voltage a number computed here from
 the Liberty header's attributes. The output is settled by a loop here (hold x4 per run, at
@@ -484,3 +485,55 @@ def output_edges_of_states(cell: Cell, states: list, kit: Kit, corner: str, vdd_
                             timing_sense="positive_unate" if up_hi else "negative_unate",
                             out_in_low_v=lo, out_in_high_v=hi))
     return res
+
+
+
+SLOPE_WINDOW_V = 10e-3     # subthreshold_n: the slope of a least-squares line over 10 mV (11 points)
+
+
+def id_vg(model: str, w_um: float, l_um: float, kit: Kit, corner: str, temp_c: float, vds_v: float,
+          run_dir: Path, vg_from_v: float = -0.2, vg_to_v: float = 0.8) -> tuple[np.ndarray, np.ndarray]:
+    """(|VG|, |Id|) of one device from a deck of its own (decks/device_slope.sp.j2): the gate
+    swept in 1 mV steps at |Vds| = vds_v, bulk at source; a PMOS with negated voltages."""
+    sign = 1 if "nfet" in model else -1
+    what = f"independent Id-Vg deck {model} w={w_um} l={l_um} at {temp_c:g} C, |Vds| {vds_v:g} V"
+    out = run_ngspice("device_slope.sp.j2", dict(kit=kit, corner=corner, model=model, w_um=w_um, l_um=l_um,
+                                                 sign=sign, temp_c=float(temp_c), vds_v=float(vds_v),
+                                                 vg_from_v=float(vg_from_v), vg_to_v=float(vg_to_v)),
+                      Path(run_dir), what=what, results="id_vg.txt")
+    df = pd.read_csv(out, sep=r"\s+")
+    return sign * df.iloc[:, 0].to_numpy(), sign * df.iloc[:, 1].to_numpy()
+
+
+def _ut_codata(temp_c: float) -> float:
+    from scipy.constants import e as q_c, k as k_j
+    return k_j * (temp_c + 273.15) / q_c
+
+
+def subthreshold_n(vg_v, id_a, temp_c: float) -> float:
+    """The slope factor n from an Id-Vg curve (id_vg): in weak inversion ln Id rises as
+    VG / (n UT) ((1.10)), so n = 1 / (UT x the steepest d ln Id / dVG), the slope of a line
+    fitted over SLOPE_WINDOW_V where Id is at least 100x its gate-off floor (the first point).
+    UT from CODATA's k and e (scipy.constants), not the chapter's rounded ones."""
+    vg, i_d = np.asarray(vg_v, float), np.asarray(id_a, float)
+    step = float(np.median(np.diff(vg)))
+    m = round(SLOPE_WINDOW_V / step) + 1
+    best = 0.0
+    for a in range(len(vg) - m + 1):
+        y = i_d[a:a + m]
+        if (y > 100 * i_d[0]).all():
+            best = max(best, float(np.polyfit(vg[a:a + m], np.log(y), 1)[0]))
+    if best <= 0:
+        raise IndependentError(f"Id never rises 100x above its gate-off floor {i_d[0]:.3g} A")
+    return 1.0 / (_ut_codata(temp_c) * best)
+
+
+def dibl_eta(low: tuple, high: tuple, current_a: float, temp_c: float) -> float:
+    """DIBL coefficient from two Id-Vg curves low/high = (vds, vg, id): the gate-voltage shift
+    at one current, each current first divided by (1 - exp(-Vds/UT)), per volt of Vds."""
+    vgs = []
+    for vds, vg, i_d in (low, high):
+        y = np.log(np.asarray(i_d, float) / (1 - np.exp(-vds / _ut_codata(temp_c))))
+        k = int(np.flatnonzero(y >= np.log(current_a))[0])
+        vgs.append(vg[k - 1] + (np.log(current_a) - y[k - 1]) * (vg[k] - vg[k - 1]) / (y[k] - y[k - 1]))
+    return float((vgs[0] - vgs[1]) / (high[0] - low[0]))

@@ -44,10 +44,12 @@ def render(template: str, params: dict) -> str:
     return ENV.get_template(template).render(**params)
 
 
-def run_ngspice(template: str, params: dict, run_dir: Path, what: str, results: str) -> Path:
+def run_ngspice(template: str, params: dict, run_dir: Path, what: str, results: str,
+                points: int | None = None) -> Path:
     """Render `template` with `params` into run_dir/deck.sp, run ngspice, return the results file.
 
-    `what` names the cell and job for error messages; `results` is the file the deck writes.
+    `what` names the cell and job for error messages; `results` is the file the deck writes;
+    `points` what the run record counts (default: len(params["points"])).
     """
     tools.check_interrupt()
     run_dir = Path(run_dir)
@@ -57,7 +59,7 @@ def run_ngspice(template: str, params: dict, run_dir: Path, what: str, results: 
     sibling = str(run_dir.resolve().parent) + os.sep
     deck_text = render(template, {**params, "results_file": results}).replace(sibling, ".." + os.sep)
     params_json = json.dumps(_jsonable(params), indent=1).replace(sibling, ".." + os.sep)
-    npoints = len(params.get("points", ()))
+    npoints = points if points is not None else len(params.get("points", ()))
     inputs = {"deck.sp": tools.text_sha256(deck_text), "params.json": tools.text_sha256(params_json),
               **{str(f).replace(sibling, ".." + os.sep): tools.file_sha256(f) if f.is_file() else "missing"
                  for f in deck_inputs(deck_text, run_dir)}}

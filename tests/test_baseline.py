@@ -18,7 +18,7 @@ from pathlib import Path
 import pytest
 
 from guardbandwatch import COMMITTED_BASELINE, SAMPLES
-from guardbandwatch.baseline import (COLUMNS, BaselineFormatError, arc_summary, by_arc, compare,
+from guardbandwatch.baseline import (COLUMNS, BaselineFormatError, arc_summary, by_arc, compare, device_rows,
                                      load_rows, load_tolerances, main, read_baseline, summarise,
                                      write_baseline)
 from guardbandwatch.cells import read_cell as read_netlist
@@ -401,10 +401,12 @@ def test_baseline_file_is_si_with_10_significant_digits_and_deterministic(ref3, 
 
 
 def test_committed_baseline_is_the_samples_rows(ref3, tmp_path):
-    """The committed reference is the sample Liberty folder: its rows, written as a baseline, are
-    the three sample libraries' rows byte for byte."""
+    """The committed reference is the samples folder: its rows, written as a baseline, are the
+    three sample libraries' rows and the sample device report's fitted parameters, byte for byte."""
+    devices = device_rows(SAMPLES / "report" / "devices.tsv")
+    assert devices and {r.library for r in devices} == {"devices__tt"}
     assert write_baseline(load_rows(COMMITTED_BASELINE), tmp_path / "a.tsv").read_text() == \
-        write_baseline(ref3, tmp_path / "b.tsv").read_text()
+        write_baseline(ref3 + devices, tmp_path / "b.tsv").read_text()
 
 
 def test_write_cli_writes_every_library_given(ref3, tmp_path):
@@ -629,7 +631,8 @@ def test_point_on_one_side_only_inside_a_table_is_its_own_flag(ref3, tol, tmp_pa
 
 def test_tolerance_figures_are_the_specified_ones(tol):
     assert {k: (t.rel, t.abs, t.unit) for k, t in tol.items()} == {
-        "delay": (0.01, 0.5e-12, "s"), "transition": (0.02, 1e-12, "s"), "pin_capacitance": (0.01, 0.01e-15, "F")}
+        "delay": (0.01, 0.5e-12, "s"), "transition": (0.02, 1e-12, "s"), "pin_capacitance": (0.01, 0.01e-15, "F"),
+        "device_fit": (0.01, 0.0, None)}       # issue 7: relative only (IS in A, VT0 in V, n)
 
 
 # The gates are per tolerance class, not per cell: planted in gbw_inv_1 (A->Y, pin A) of the

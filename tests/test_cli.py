@@ -52,7 +52,7 @@ def _one_line(p: subprocess.CompletedProcess) -> str:
 BAD_CONFIGS = {
     "config_unknown_key": ("libraries[1].veiw", "valid: cells, fanout, index, temp_c, vdd_v, view"),
     # ranged_like: a top key since cells without kit_cell (issue 6)
-    "config_unknown_top_key": ("coner", "valid: cells, corner, libraries, library_prefix, ranged_like, reference_corner, simulator"),
+    "config_unknown_top_key": ("coner", "valid: cells, corner, devices, libraries, library_prefix, ranged_like, reference_corner, simulator"),
     "config_wrong_type": ("libraries[0].vdd_v", "valid: a finite number"),
     "config_unknown_index": ("libraries[0].index", "valid: kit, fanout"),
     "config_unknown_view": ("libraries[0].view", "valid: netlist, extracted"),
@@ -66,7 +66,7 @@ BAD_CONFIGS = {
     "config_option_typo": ("simulator.options.reltoll", "(did you mean reltol?); valid: absdv, abstol"),
     "config_not_toml": ("(file)", "not valid TOML"),
     # issue 6: cells without kit_cell
-    "config_ranged_like_missing": ("ranged_like", "missing; valid: cells, corner, libraries, library_prefix, ranged_like, reference_corner, simulator"),
+    "config_ranged_like_missing": ("ranged_like", "missing; valid: cells, corner, devices, libraries, library_prefix, ranged_like, reference_corner, simulator"),
     "config_unknown_ranged_like": ("ranged_like", "closest kit cells: sky130_fd_sc_hd__inv_8"),
     "config_no_kit_cell_fanout_missing": ("libraries[0].fanout",
                                           "missing (gbw_stbuf_1.spice has no kit_cell: its index is fanout-ranged); "
@@ -342,15 +342,20 @@ def test_resume_needs_a_run_folder(tmp_path):
 
 
 def test_default_baseline_is_inside_the_package():
-    """The default reference is the committed sample Liberty folder, read as baseline rows."""
-    assert COMMITTED_BASELINE.is_dir() and sorted(p.name for p in COMMITTED_BASELINE.glob("*.lib")) == [
+    """The default reference is the committed samples folder, read as baseline rows: its sample
+    Liberty files and its device report (report/devices.tsv)."""
+    libs = sorted(COMMITTED_BASELINE.glob("liberty/*.lib"))
+    assert COMMITTED_BASELINE.is_dir() and [p.name for p in libs] == [
         "gbw__tt_025C_0v40.lib", "gbw__tt_025C_1v80.lib", "gbw__tt_025C_1v80_extracted.lib"]
-    assert COMMITTED_BASELINE.parent.parent == Path(cli.__file__).resolve().parent
-    assert cli._shown(COMMITTED_BASELINE) == "guardbandwatch/samples/liberty"
+    assert COMMITTED_BASELINE.parent == Path(cli.__file__).resolve().parent
+    assert cli._shown(COMMITTED_BASELINE) == "guardbandwatch/samples"
     rows = baseline.load_rows(COMMITTED_BASELINE)
-    assert {r.library for r in rows} == {"gbw__tt_025C_0v40", "gbw__tt_025C_1v80", "gbw__tt_025C_1v80_extracted"}
-    assert rows == sorted((r for p in sorted(COMMITTED_BASELINE.glob("*.lib")) for r in baseline.summarise(p)),
+    assert {r.library for r in rows} == {"gbw__tt_025C_0v40", "gbw__tt_025C_1v80", "gbw__tt_025C_1v80_extracted",
+                                         "devices__tt"}
+    devices = COMMITTED_BASELINE / "report" / "devices.tsv"
+    assert rows == sorted([r for p in libs for r in baseline.summarise(p)] + baseline.device_rows(devices),
                           key=lambda r: r.sort_key)
+    assert {r.klass for r in baseline.device_rows(devices)} == {"device_fit"}
 
 
 def test_baseline_folder_without_liberty_is_refused(tmp_path):

@@ -69,3 +69,13 @@ temp_c = 25
 index = "kit"
 view = "extracted"            # the kit layout, Magic-extracted with C parasitics, LVS-clean
 cells = ["gbw_inv_1", "gbw_nand2_1"]
+
+# The devices stage (guardbandwatch/devices/): every distinct device (model, W, L) of the cells,
+# Id-Vg and Id-Vd swept at the kit's nominal supply, EKV (1.1) fitted per Vds and played back.
+[devices]
+temps_c = [27]                # every device (the chapter's and issue 7's temperature)
+
+[[devices.temperatures]]      # inv_1's NMOS also at the mission's extremes: outside -40..125 C the
+cell = "gbw_inv_1"            # kit's models extrapolate, and the reports say so
+device = "XMN"
+temps_c = [-55, 27, 150]

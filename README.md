@@ -22,7 +22,8 @@ Tests (what `.ci/run` calls, before printing GAPS.md):
 The main job writes a new folder `results/run-DATE-TIME/` (or `--out DIR`): `liberty/*.lib`,
 `baseline.tsv`, `config.json` (the validated config), `report/summary.txt`,
 `report/kit_compare.{txt,png}`, `report/vtc.txt` (switching thresholds of every cell, DC sweep up and
-down), `report/baseline_flags.tsv`, and `runs/`, one folder per ngspice,
+down), `report/devices.tsv`, `devices_idvd.tsv`, `devices_snm.tsv` and `devices_<class>.png` (the
+devices stage, below), `report/baseline_flags.tsv`, and `runs/`, one folder per ngspice,
 Magic or Netgen run with its rendered deck or script, `params.json`, log, `run.json` (status, wall
 time, points, hashes of the deck and of every file it reads) and a one-line `summary.txt`. It
 prints one line per finished run (`--quiet` drops them). It compares its baseline point by point
@@ -84,6 +85,7 @@ timing group per state (with `when`) and an unconditional one, the worst of them
 | checks against fresh ngspice runs: playback of every arc, the mixed path, timing_sense by re-simulation, and their gates | `guardbandwatch/checks.py` |
 | independent simulations for cross-checks (their own decks: pin charge from DC states, one arc point, fanout chain, a path of mixed cells, output edges) | `guardbandwatch/independent.py`, `decks/pin_charge.sp.j2`, `arc_point.sp.j2`, `fanout_chain.sp.j2`, `path_chain.sp.j2`, `output_edges.sp.j2` |
 | Schmitt hysteresis: VTC by DC sweep up and down | `guardbandwatch/hysteresis.py`, `decks/vtc_dc.sp.j2` |
+| devices: the distinct devices of the cells, Id-Vg/Id-Vd sweeps, EKV fits, S_min, eta, playback, analytic SNM, gates | `guardbandwatch/devices/` (`sweeps`, `ekv`, `fit`, `playback`, `stage`, `report`, `checks`), `decks/device_sweeps.sp.j2`; independent: `independent.id_vg`, `decks/device_slope.sp.j2` |
 
 ## Method, in short
 
@@ -114,8 +116,23 @@ timing group per state (with `when`) and an unconditional one, the worst of them
   parasitics, LVS-matched by Netgen to our netlist (parasitic C ignored in LVS), characterised as
   its own Liberty; the cells without a layout are listed in the report as "no layout".
 
+- Devices (`[devices]` in the config; reference 001, equations cited in the code): every distinct
+  (model, W, L) of the cells, one deck per device class with every device on its own drain and
+  bulk sources, looping over temperatures and sweeps: Id-Vg from 0.2 V beyond off to the kit's
+  nom_voltage in 5 mV steps at Vds 0.05, 0.1, 0.2, 0.4, 0.7, 1.0, 1.4 and 1.8 V, Id-Vd at nine Vg;
+  PMOS with negated voltages, magnitudes reported. abstol 1e-18 unless the config sets it (the
+  default 1e-12 A read S_min 81.2 instead of 85.8 mV/dec). Per (device, temperature, Vds) an lmfit
+  fit of (1.1) with VP = (VG - VT0)/n (1.8) in ln Id, on the domain from where the bulk current
+  (junction, GIDL and ngspice's gmin, which dominates at 27 C) is at most 1 % of Id up to IF <= 1
+  by the fit's own parameters, iterated (at most 20 fits). S_min read from Id-Vg, n_S = S_min /
+  (2.3 UT) with the chapter's k and q; eta from the shift at one weak-inversion current between
+  0.05 and 0.4 V (currents / (1 - exp(-Vds/UT))). Playback: a second run on the 2.5 mV offset points
+  of every Id-Vg, and one Id-Vd curve at a gate no sweep used, against (1.1) with the fits'
+  parameters interpolated in Vds (the Vds ladder: DIBL is not linear in Vds; below 50 mV the model
+  is not defined). Analytic SNM0 (1.74)-(1.76) of the inverters at the supplies <= 0.40 V from the
+  fitted n and eta. IS, VT0 and n are in the baseline (class device_fit, 1 % relative).
 - Baseline: every table value, every index value and every pin capacitance of every library,
-  keyed by library (corner, supply, temperature, view), cell, arc (related_pin->pin and
+  keyed by library (corner, supply, temperature, view; `devices__<corner>` for the device fits), cell, arc (related_pin->pin and
   timing_sense, plus timing_type and when where a Liberty has them), table and point. A point is
   flagged when both its relative and its absolute change exceed its class's figures; a library,
   cell or arc on one side only is one flag.
@@ -129,8 +146,8 @@ still runs on all five laid-out cells). `GBW_TEST_CONFIG=default` runs the tests
 
 ## Packages
 
-numpy, pandas, matplotlib, jinja2. Liberty files (header and tables) are read by our own strict
+numpy, pandas, matplotlib, jinja2, lmfit (the EKV fits) and scipy (lmfit's own dependency; CODATA
+constants for the independent slope check). Liberty files (header and tables) are read by our own strict
 reader, which names file, line, cell and table of a malformed input. For the tests: pytest,
 pytest-xdist (two workers), and liberty-parser, with which the spec test reads our Liberty
 through a parser that is not ours.
-scipy and lmfit join with the EKV device fits, when the package first imports them.
