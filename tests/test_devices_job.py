@@ -107,8 +107,8 @@ def test_domain_reaches_moderate_inversion_and_stops_at_if_1(dev):
 def test_n_flag_is_what_n_says(dev, job):
     """n outside [1, 1.5] is flagged on its row (and in the summary), never clipped."""
     for r in dev["rows"]:
-        assert r["n_in_1_1.5"] == ("yes" if G["n_min"] <= r["n"] <= G["n_max"] else "NO"), r
-    flagged = [r for r in dev["rows"] if r["n_in_1_1.5"] == "NO"]
+        assert r["n_in_range"] == ("yes" if G["n_min"] <= r["n"] <= G["n_max"] else "NO"), r
+    flagged = [r for r in dev["rows"] if r["n_in_range"] == "NO"]
     for r in flagged:
         assert any(ln.strip().startswith(f"{r['device']} {r['temp_c']:g} C Vds {r['vds_v']:g} V: n {r['n']:.4f}")
                    and "n OUTSIDE [1, 1.5]" in ln for ln in job.summary), r

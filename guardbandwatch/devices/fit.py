@@ -96,7 +96,8 @@ def fit_curve(vg_v, id_a, ib_a, vds_v: float, temp_c: float, what: str) -> Fit:
                        f"(bulk current <= {LEAK_FRAC:.0%} of Id)")
     s_mv, vg_s = steepest_slope(vg[ok], i_d[ok])
     n0 = s_mv * 1e-3 / (np.log(10) * ut)
-    # start: weak inversion at the steepest point, VT0 where the channel would reach IF = 1 there
+    # start: n from the steepest slope, VT0 4 n UT above the steepest point (IF 0.016 there, weak
+    # inversion), IS from the current there by (1.10); the first domain ends at that VT0
     i_s = float(np.interp(vg_s, vg, i_d))
     vt0 = vg_s + 4 * n0 * ut
     is0 = i_s / max(1e-300, float(np.exp((vg_s - vt0) / (n0 * ut)) * (1 - np.exp(-vds_v / ut))))

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from ..tolerances import gates
 from . import ekv, sweeps as sw
 from .fit import IF_MAX, leak_ok
 from .stage import BASE_TEMP_C, DeviceResult, extrapolated, n_s
@@ -17,14 +18,13 @@ DEVICES_TSV = "devices.tsv"
 IDVD_TSV = "devices_idvd.tsv"
 SNM_TSV = "devices_snm.tsv"
 COLUMNS = ("device", "model", "w_um", "l_um", "corner", "temp_c", "model_temp", "vds_v", "IS_a", "VT0_v", "n",
-           "n_S", "n_vs_n_S_pct", "n_in_1_1.5", "S_min_mV_dec", "vg_S_min_v", "eta", "eta_at_a", "domain_vg_v",
+           "n_S", "n_vs_n_S_pct", "n_in_range", "S_min_mV_dec", "vg_S_min_v", "eta", "eta_at_a", "domain_vg_v",
            "domain_points", "IF_top", "IR_top", "worst_err_fit", "worst_err_unseen", "worst_err_unseen_weak",
            "worst_err_unseen_moderate", "unseen_points", "used_by")
 IDVD_COLUMNS = ("device", "corner", "temp_c", "vg_v", "domain_vds_v", "points", "worst_err_unseen",
                 "worst_err_unseen_weak", "worst_err_unseen_moderate", "points_weak", "points_moderate")
 SNM_COLUMNS = ("cell", "corner", "temp_c", "vdd_v", "nmos", "pmos", "n_nmos", "n_pmos", "eta_nmos", "eta_pmos",
                "n", "eta", "D", "SNM0_v", "SNM0_crude_v", "bench_SNM_v")
-N_RANGE = (1.0, 1.5)            # reference 001, line 100: n "usually between 1 and 1.5"
 SNM_MAX_VDD_V = 0.40            # the analytic SNM at the supplies the bench characterises in subthreshold
 # baseline rows: (column, table name, unit)
 FITTED = (("IS_a", "IS", "A"), ("VT0_v", "VT0", "V"), ("n", "n", "1"))
@@ -35,7 +35,9 @@ def _g(x, fmt: str = ".6g") -> str:
 
 
 def device_rows(res: DeviceResult) -> list[dict]:
-    """One row per (device, temperature, Vds) that has a fit."""
+    """One row per (device, temperature, Vds) that has a fit; n_in_range by [gates.devices] n_min,
+    n_max (reference 001, line 100: n "usually between 1 and 1.5")."""
+    g = gates()["devices"]
     rows = []
     for k in res.kinds:
         for t in res.temps[k]:
@@ -50,7 +52,7 @@ def device_rows(res: DeviceResult) -> list[dict]:
                     device=k.name, model=k.model, w_um=k.w_um, l_um=k.l_um, corner=res.corner, temp_c=t,
                     model_temp="extrapolated" if extrapolated(t) else "in range", vds_v=vds, IS_a=f.is_a,
                     VT0_v=f.vt0_v, n=f.n, n_S=ns, n_vs_n_S_pct=100 * (f.n - ns) / ns,
-                    **{"n_in_1_1.5": "yes" if N_RANGE[0] <= f.n <= N_RANGE[1] else "NO"},
+                    n_in_range="yes" if g["n_min"] <= f.n <= g["n_max"] else "NO",
                     S_min_mV_dec=res.slopes[(k, t, vds)][0], vg_S_min_v=res.slopes[(k, t, vds)][1],
                     eta=eta[0], eta_at_a=eta[1], domain_vg_v=f"{f.vg_lo_v:.4f}..{f.vg_hi_v:.4f}",
                     domain_points=f.points, IF_top=f.if_top, IR_top=f.ir_top, worst_err_fit=f.worst_err_fit,
@@ -171,16 +173,16 @@ def write_outputs(res: DeviceResult, cells, supplies_v: list[float], report_dir:
 
 
 def summary_lines(res: DeviceResult, out: dict) -> list[str]:
-    rows = out["devices"]
+    rows, g = out["devices"], gates()["devices"]
     lines = [f"  devices: {len(res.kinds)} distinct devices, {len(rows)} fits (device, temperature, Vds), "
              f"{res.ngspice_runs} ngspice processes, wall {res.wall_s:.1f} s"]
     for r in rows:
-        if r["vds_v"] in (sw.VDS_LOW_V, res.vdd_v) or r["n_in_1_1.5"] != "yes":
+        if r["vds_v"] in (sw.VDS_LOW_V, res.vdd_v) or r["n_in_range"] != "yes":
             lines.append(f"    {r['device']} {r['temp_c']:g} C Vds {r['vds_v']:g} V: n {r['n']:.4f}, n_S {r['n_S']:.4f} "
                          f"({r['n_vs_n_S_pct']:+.2f} %), S_min {r['S_min_mV_dec']:.2f} mV/dec, eta {r['eta']:.4f}, "
                          f"IF top {r['IF_top']:.3f}, worst fit {100 * r['worst_err_fit']:+.2f} %, unseen "
                          f"{100 * r['worst_err_unseen']:+.2f} %"
-                         + ("" if r["n_in_1_1.5"] == "yes" else "  n OUTSIDE [1, 1.5]")
+                         + ("" if r["n_in_range"] == "yes" else f"  n OUTSIDE [{g['n_min']:g}, {g['n_max']:g}]")
                          + (f"  ({r['model_temp']}: outside -40..125 C)" if r["model_temp"] != "in range" else ""))
     for r in out["idvd"]:
         lines.append(f"    {r['device']} {r['temp_c']:g} C Id-Vd at Vg {r['vg_v']:g} V: worst unseen "
