@@ -233,8 +233,8 @@ def plot_class(res: DeviceResult, model: str, df, path: Path) -> Path:
             top.set_ylabel("|Id| (A)")
             bot.set_ylabel("fit / data - 1 (%)")
             top.legend(fontsize=7, loc="lower right")
-    fig.suptitle(f"{model}, corner {res.corner}: Id-Vg and EKV (1.1) fits, domain shaded "
-                 f"(bulk current <= 1 % of Id, IF <= 1)", fontsize=10)
+    fig.suptitle(f"{model}, corner {res.corner}: Id-Vg (dots) and EKV (1.1) fits (lines)\n"
+                 f"domain shaded: bulk current <= 1 % of Id, IF <= 1", fontsize=10)
     fig.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(path, dpi=90)
