@@ -55,10 +55,10 @@ def row_of(f, vg_unseen=None, id_unseen=None, ib_unseen=None, vds_v=0.05) -> dic
 
 def test_ut_from_the_chapters_constants():
     """UT = kT/q with k = 1.3806504e-23 J/K and q = 1.602e-19 C (reference 001, lines 113-114)."""
-    assert ekv.ut_v(27.0) * 1e3 == pytest.approx(1.3806504e-23 * 300.15 / 1.602e-19 * 1e3, rel=1e-12)
+    assert ekv.ut_v(27.0) * 1e3 == pytest.approx(1.3806504e-23 * 300.15 / 1.602e-19 * 1e3, rel=1e-12, abs=0)
     assert 25.86 < ekv.ut_v(27.0) * 1e3 < 25.88
-    assert ekv.slope_mv_dec(1.0, ekv.ut_v(27.0)) == pytest.approx(2.3 * 25.8676, rel=1e-4)   # (1.52)
-    assert ekv.n_from_slope(ekv.slope_mv_dec(1.37, 0.0259), 0.0259) == pytest.approx(1.37, rel=1e-12)
+    assert ekv.slope_mv_dec(1.0, ekv.ut_v(27.0)) == pytest.approx(2.3 * 25.8676, rel=1e-4, abs=0)   # (1.52)
+    assert ekv.n_from_slope(ekv.slope_mv_dec(1.37, 0.0259), 0.0259) == pytest.approx(1.37, rel=1e-12, abs=0)
 
 
 def test_ekv_weak_inversion_is_1_10():
@@ -92,9 +92,9 @@ def test_snm0_is_the_unity_gain_noise_margin_of_1_69(vdd_v, n, eta):
 def test_fit_recovers_the_parameters_of_1_1():
     vg, i_d, ib = synthetic()
     f = fit_curve(vg, i_d, ib, 0.05, TEMP_C, "synthetic")
-    assert f.n == pytest.approx(TRUE["n"], rel=2e-3)
+    assert f.n == pytest.approx(TRUE["n"], rel=2e-3, abs=0)
     assert f.vt0_v == pytest.approx(TRUE["vt0_v"], abs=2e-3)
-    assert f.is_a / TRUE["is_a"] == pytest.approx(1, rel=1e-2)
+    assert f.is_a / TRUE["is_a"] == pytest.approx(1, rel=1e-2, abs=0)
     # the domain: from where the floor is <= 1 % of Id, up to IF <= 1 by the fit's parameters
     chan = i_d - LEAK_A
     first = vg[np.flatnonzero(LEAK_A <= LEAK_FRAC * i_d)[0]]
@@ -103,7 +103,7 @@ def test_fit_recovers_the_parameters_of_1_1():
     assert f.vg_hi_v == pytest.approx(vg[np.flatnonzero(i_f <= IF_MAX)[-1]], abs=5e-3 + 1e-9)
     assert 0.9 < f.if_top <= IF_MAX
     _, ir_true = ekv.forward_reverse(f.vg_hi_v, 0.05, TRUE["vt0_v"], TRUE["n"], ekv.ut_v(TEMP_C))
-    assert f.ir_top == pytest.approx(ir_true, rel=2e-2)
+    assert f.ir_top == pytest.approx(ir_true, rel=2e-2, abs=0)
     assert abs(f.worst_err_fit) < 0.01
     assert (chan > 0).all()
 
@@ -118,8 +118,8 @@ def test_steepest_slope_reads_n_back():
     """S_min of a (1.1) curve is the weak-inversion slope ln(10) n UT; n_S uses the chapter's 2.3."""
     vg, i_d, _ = synthetic()
     s_mv, at = steepest_slope(vg, i_d - LEAK_A)
-    assert s_mv == pytest.approx(np.log(10) * TRUE["n"] * ekv.ut_v(TEMP_C) * 1e3, rel=1e-3)
-    assert ekv.n_from_slope(s_mv, ekv.ut_v(TEMP_C)) == pytest.approx(TRUE["n"] * np.log(10) / 2.3, rel=1e-3)
+    assert s_mv == pytest.approx(np.log(10) * TRUE["n"] * ekv.ut_v(TEMP_C) * 1e3, rel=1e-3, abs=0)
+    assert ekv.n_from_slope(s_mv, ekv.ut_v(TEMP_C)) == pytest.approx(TRUE["n"] * np.log(10) / 2.3, rel=1e-3, abs=0)
 
 
 # ---------------------------------------------------------------- gates, just past and just inside
@@ -137,7 +137,7 @@ def test_n_range_gate_on_synthetic_curves(n, ok):
     just past either end, and one just inside passes. The fitted n is never clipped."""
     vg, i_d, ib = synthetic(n=n)
     f = fit_curve(vg, i_d, ib, 0.05, TEMP_C, f"synthetic n {n}")
-    assert f.n == pytest.approx(n, rel=2e-3)
+    assert f.n == pytest.approx(n, rel=2e-3, abs=0)
     msgs = checks.n_range_failures([row_of(f)], G["n_min"], G["n_max"])
     assert (msgs == []) == ok, msgs
     if not ok:

@@ -123,7 +123,7 @@ def test_n_in_range_at_low_vds(dev, device):
 def test_n_agrees_with_the_steepest_slope(dev, device):
     assert checks.n_vs_n_s_failures(_rows(dev, device, 27.0), G["n_vs_n_S_rel"]) == []
     for r in _rows(dev, device):
-        assert r["n_S"] == pytest.approx(r["S_min_mV_dec"] * 1e-3 / (2.3 * ekv.ut_v(r["temp_c"])), rel=1e-5)
+        assert r["n_S"] == pytest.approx(r["S_min_mV_dec"] * 1e-3 / (2.3 * ekv.ut_v(r["temp_c"])), rel=1e-5, abs=0)
 
 
 @pytest.mark.parametrize("device, temp_c", DEVICE_TEMPS)
@@ -177,8 +177,8 @@ def test_analytic_snm(dev, job):
         assert r["vdd_v"] == 0.40 and r["temp_c"] == 27.0
         nn, pp = _rows(dev, r["nmos"], 27.0, 0.05)[0], _rows(dev, r["pmos"], 27.0, 0.05)[0]
         n, eta = (nn["n"] + pp["n"]) / 2, (nn["eta"] + pp["eta"]) / 2
-        assert r["SNM0_v"] == pytest.approx(ekv.snm0_v(0.40, n, eta, ekv.ut_v(27.0)), rel=1e-5)
-        assert r["SNM0_crude_v"] == pytest.approx(0.20 * (1 - eta), rel=1e-5)
+        assert r["SNM0_v"] == pytest.approx(ekv.snm0_v(0.40, n, eta, ekv.ut_v(27.0)), rel=1e-5, abs=0)
+        assert r["SNM0_crude_v"] == pytest.approx(0.20 * (1 - eta), rel=1e-5, abs=0)
         assert 0.10 < r["SNM0_v"] < r["SNM0_crude_v"] < 0.20
         assert any(f"SNM0 (1.74) {r['cell']} at 0.4 V: {1e3 * r['SNM0_v']:.1f} mV" in ln for ln in job.summary)
 
@@ -207,7 +207,7 @@ def test_fitted_n_against_an_independent_slope(dev, independent_curves, device):
     n_ind = independent.subthreshold_n(*independent_curves[(device, sw.VDS_LOW_V)], 27.0)
     assert checks.independent_n_failures(device, r["n"], n_ind, G["independent_n_rel"]) == []
     # n_S reads the same slope with the chapter's 2.3 (ln 10 = 2.3026: 0.11 % apart)
-    assert r["n_S"] * 2.3 / np.log(10) == pytest.approx(n_ind, rel=0.01)
+    assert r["n_S"] * 2.3 / np.log(10) == pytest.approx(n_ind, rel=0.01, abs=0)
     other = next(d for d in INDEPENDENT if d != device)
     n_other = independent.subthreshold_n(*independent_curves[(other, sw.VDS_LOW_V)], 27.0)
     assert checks.independent_n_failures(device, r["n"], n_other, G["independent_n_rel"]) != []
@@ -221,6 +221,6 @@ def test_eta_against_an_independent_deck(dev, independent_curves, device):
     r = _rows(dev, device, 27.0, sw.VDS_LOW_V)[0]
     eta = independent.dibl_eta((sw.VDS_LOW_V, *independent_curves[(device, sw.VDS_LOW_V)]),
                                (sw.VDS_DIBL_V, *independent_curves[(device, sw.VDS_DIBL_V)]), r["eta_at_a"], 27.0)
-    assert r["eta"] == pytest.approx(eta, rel=0.05)
+    assert r["eta"] == pytest.approx(eta, rel=0.05, abs=0)
     other = _rows(dev, next(d for d in INDEPENDENT if d != device), 27.0, sw.VDS_LOW_V)[0]["eta"]
-    assert other != pytest.approx(eta, rel=0.05)
+    assert other != pytest.approx(eta, rel=0.05, abs=0)
