@@ -149,7 +149,7 @@ def validate(raw: dict, base_dir: Path) -> dict:
 
     if not raw["cells"]:
         raise ConfigError("cells", "empty", "one or more [[cells]] tables (netlist, kit_cell)")
-    cells, names, names_by_subckt = [], {}, {}
+    cells, names, cells_by_name = [], {}, {}
     for i, c in enumerate(raw["cells"]):
         where = f"cells[{i}]."
         if not isinstance(c, dict):
@@ -174,7 +174,7 @@ def validate(raw: dict, base_dir: Path) -> dict:
             raise ConfigError(where + "netlist", f".subckt {cell.name} is also cells[{names[cell.name]}]",
                               "one [[cells]] table per cell")
         names[cell.name] = i
-        names_by_subckt[cell.name] = i
+        cells_by_name[cell.name] = cell
         if "area_like" in c and "kit_cell" in c:
             raise ConfigError(where + "area_like", "given with kit_cell (whose layout gives the area)",
                               "area_like only for a cell without kit_cell")
@@ -204,9 +204,9 @@ def validate(raw: dict, base_dir: Path) -> dict:
         if "cells" in lib:
             out["cells"] = list(lib["cells"])
         valid = "[lo, hi]: the fewest and most copies of the cell it drives, integers, 1 <= lo < hi"
-        subckts = list(names_by_subckt)
+        subckts = list(cells_by_name)
         if "cells" in lib:
-            bad = [n for n in lib["cells"] if not isinstance(n, str) or n not in names_by_subckt]
+            bad = [n for n in lib["cells"] if not isinstance(n, str) or n not in cells_by_name]
             if bad or not lib["cells"] or len(set(lib["cells"])) != len(lib["cells"]):
                 raise ConfigError(where + "cells", f"{lib['cells']!r}: not a list of distinct cells of this "
                                   f"config" + (f" ({bad[0]!r} is none)" if bad else ""), subckts)
@@ -249,7 +249,7 @@ def validate(raw: dict, base_dir: Path) -> dict:
            "simulator": {"options": options},
            "cells": cells, "libraries": libraries}
     if raw.get("devices") is not None:        # config.json: null = no devices stage
-        out["devices"] = _devices(raw["devices"], {n: read_cell(c["netlist"]) for n, c in zip(names, cells)})
+        out["devices"] = _devices(raw["devices"], cells_by_name)
     return out
 
 
