@@ -241,7 +241,8 @@ def test_unmeasured_marker_names_the_arc_state(kit, hdr, tmp_path, monkeypatch, 
 
 
 def test_failed_view_keeps_what_was_computed(tmp_path):
-    """A cell whose layout fails LVS fails its extracted Liberty only; the rest is written."""
+    """A cell whose layout fails LVS fails its extracted Liberty only; the rest is written, the
+    devices stage's report too."""
     from guardbandwatch.flow import JobError, load_config, run_job
 
     config = load_config()
@@ -249,6 +250,7 @@ def test_failed_view_keeps_what_was_computed(tmp_path):
     config["cells"] = [dict(config["cells"][0], netlist=str(wide))]
     config["libraries"] = [dict(vdd_v=1.8, temp_c=25, index="fanout", fanout=[1, 2]),
                            dict(vdd_v=1.8, temp_c=25, index="fanout", fanout=[1, 2], view="extracted")]
+    config["devices"]["temperatures"] = []          # they name gbw_inv_1, not in this config
     with pytest.raises(JobError) as exc:
         run_job(tmp_path / "out", config)
     res, msg = exc.value.result, str(exc.value)
@@ -257,6 +259,9 @@ def test_failed_view_keeps_what_was_computed(tmp_path):
     assert res.libraries[0].path.is_file()
     assert not (tmp_path / "out" / "liberty" / "gbw__tt_025C_1v80_extracted.lib").exists()
     assert (tmp_path / "out" / "baseline.tsv").read_text().count("gbw__tt_025C_1v80\t") > 0
+    assert res.devices.errors == [] and len(res.devices.fits) == 2 * 8      # 2 devices, 27 C, 8 Vds
+    assert (tmp_path / "out" / "report" / "devices.tsv").is_file()
+    assert (tmp_path / "out" / "baseline.tsv").read_text().count("devices__tt\t") == 3 * 2 * 8
 
 
 def test_pin_capacitance_per_edge_written_from_its_own_charge(kit, hdr, tmp_path, monkeypatch):
