@@ -224,3 +224,23 @@ def test_eta_against_an_independent_deck(dev, independent_curves, device):
     assert r["eta"] == pytest.approx(eta, rel=0.05, abs=0)
     other = _rows(dev, next(d for d in INDEPENDENT if d != device), 27.0, sw.VDS_LOW_V)[0]["eta"]
     assert other != pytest.approx(eta, rel=0.05, abs=0)
+
+
+@pytest.mark.parametrize("vds_v", (sw.VDS_LOW_V, sw.VDS_DIBL_V))
+@pytest.mark.parametrize("device", INDEPENDENT)
+def test_fitted_model_against_an_independent_deck(dev, independent_curves, device, vds_v):
+    """IS, VT0 and n together: (1.1) with the written parameters against the separate deck's
+    1 mV Id-Vg inside the written domain (IF <= 1), within the playback bound; the other
+    polarity's parameters miss it by far more."""
+    def worst(r, vg, i_d):
+        lo, hi = (float(x) for x in r["domain_vg_v"].split(".."))
+        i_f, _ = ekv.forward_reverse(vg, vds_v, r["VT0_v"], r["n"], ekv.ut_v(27.0))
+        m = (vg >= lo) & (vg <= hi) & (i_f <= 1.0)
+        err = ekv.drain_current_a(vg[m], vds_v, r["IS_a"], r["VT0_v"], r["n"], ekv.ut_v(27.0)) / i_d[m] - 1
+        return m.sum(), float(np.abs(err).max())
+
+    vg, i_d = independent_curves[(device, vds_v)]
+    points, err = worst(_rows(dev, device, 27.0, vds_v)[0], vg, i_d)
+    assert points > 100 and err <= G["playback_rel"], (points, err)
+    other = _rows(dev, next(d for d in INDEPENDENT if d != device), 27.0, vds_v)[0]
+    assert worst(other, vg, i_d)[1] > 10 * G["playback_rel"]
