@@ -12,6 +12,7 @@ import numpy as np
 from ..tolerances import gates
 from . import ekv, sweeps as sw
 from .fit import IF_MAX, leak_ok
+from .playback import curve
 from .stage import BASE_TEMP_C, DeviceResult, extrapolated, n_s
 
 DEVICES_TSV = "devices.tsv"
@@ -209,8 +210,7 @@ def plot_class(res: DeviceResult, model: str, df, path: Path) -> Path:
         top, bot = axes[0, c], axes[1, c]
         for vds in shown:
             f = res.fits.get((k, t, vds))
-            g = df[(df["device"] == k.name) & (df["temp_c"] == t) & (df["kind"] == "id_vg")
-                   & np.isclose(df["bias_v"], vds, rtol=0, atol=1e-9)]
+            g = curve(df, k.name, t, "id_vg", vds)
             vg, i_d = g["vg_v"].to_numpy(), g["id_a"].to_numpy()
             top.semilogy(vg, np.maximum(i_d, 1e-18), ".", ms=2, color=colors[vds], label=f"Vds {vds:g} V")
             if f is None:
