@@ -43,9 +43,8 @@ def synthetic(vds_v: float = 0.05, step_v: float = 5e-3, offset_v: float = 0.0, 
 
 def row_of(f, vg_unseen=None, id_unseen=None, ib_unseen=None, vds_v=0.05) -> dict:
     """A devices.tsv row (the columns the gates read) for a fit and its playback."""
-    s_mv, _ = steepest_slope(*synthetic(vds_v, n=f.n)[:2])
-    r = dict(device="synthetic", temp_c=TEMP_C, vds_v=vds_v, n=f.n, S_min_mV_dec=s_mv,
-             n_S=ekv.n_from_slope(s_mv, f.ut_v))
+    r = dict(device="synthetic", temp_c=TEMP_C, vds_v=vds_v, n=f.n, S_min_mV_dec=f.s_min_mv_dec,
+             n_S=ekv.n_from_slope(f.s_min_mv_dec, f.ut_v))
     if vg_unseen is not None:
         r["worst_err_unseen"] = playback.unseen_id_vg(f, vg_unseen, id_unseen, ib_unseen)["worst"]
     return r

@@ -9,7 +9,6 @@ and on one unseen Id-Vd curve. At Vds = VDD n is reported and flagged, not asser
 from __future__ import annotations
 
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -45,10 +44,8 @@ DEVICE_TEMPS = [(k.name, t) for k in KINDS for t in sorted(TEMPS[k])]
 def dev(job):
     rep = job.out_dir / "report"
     rows = [{c: _num(v) for c, v in r.items()} for r in report.read_tsv(rep / report.DEVICES_TSV)]
-    idvd = [{c: _num(v) for c, v in zip(report.IDVD_COLUMNS, ln.split("\t"))}
-            for ln in (rep / report.IDVD_TSV).read_text().splitlines()[2:]]
-    snm = [{c: _num(v) for c, v in zip(report.SNM_COLUMNS, ln.split("\t"))}
-           for ln in (rep / report.SNM_TSV).read_text().splitlines()[2:]]
+    idvd = [{c: _num(v) for c, v in r.items()} for r in report.read_tsv(rep / report.IDVD_TSV, report.IDVD_COLUMNS)]
+    snm = [{c: _num(v) for c, v in r.items()} for r in report.read_tsv(rep / report.SNM_TSV, report.SNM_COLUMNS)]
     return dict(rows=rows, idvd=idvd, snm=snm, job=job)
 
 
@@ -164,7 +161,7 @@ def test_fitted_parameters_are_in_the_baseline(dev, job):
 
 def test_one_png_per_device_class(job):
     for model in {k.model for k in KINDS}:
-        p = job.out_dir / "report" / f"devices_{model.split('__', 1)[-1]}.png"
+        p = job.out_dir / "report" / f"devices_{sw.short_model(model)}.png"
         assert p.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n" and p.stat().st_size > 20_000
 
 

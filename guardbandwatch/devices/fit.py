@@ -42,6 +42,8 @@ class Fit:
     ir_top: float
     worst_err_fit: float       # signed relative error (model/measured - 1) of largest magnitude
     iterations: int
+    s_min_mv_dec: float        # S_min read directly from the curve (steepest_slope), and its Vg
+    vg_s_min_v: float
 
     def current_a(self, vg_v, vds_v=None):
         """(1.1) with these parameters at (VG, VDS) (VDS default: the fit's own)."""
@@ -50,6 +52,14 @@ class Fit:
 
     def forward_reverse(self, vg_v, vds_v=None):
         return ekv.forward_reverse(vg_v, self.vds_v if vds_v is None else vds_v, self.vt0_v, self.n, self.ut_v)
+
+    def inside(self, vg_v, id_a, ib_a) -> np.ndarray:
+        """Points of an Id-Vg curve at this fit's Vds inside its domain: the fitted Vg range,
+        bulk current <= LEAK_FRAC of Id, IF <= IF_MAX (the fit's own points, or unseen ones)."""
+        vg = np.asarray(vg_v, float)
+        i_f, _ = self.forward_reverse(vg)
+        return (leak_ok(id_a, ib_a) & (vg >= self.vg_lo_v - 1e-9) & (vg <= self.vg_hi_v + 1e-9)
+                & (i_f <= IF_MAX))
 
 
 def leak_ok(id_a, ib_a) -> np.ndarray:
@@ -94,7 +104,8 @@ def fit_curve(vg_v, id_a, ib_a, vds_v: float, temp_c: float, what: str) -> Fit:
     if ok.sum() < 5:
         raise FitError(f"{what}: fewer than 5 points where the channel current dominates "
                        f"(bulk current <= {LEAK_FRAC:.0%} of Id)")
-    s_mv, vg_s = steepest_slope(vg[ok], i_d[ok])
+    s_min = steepest_slope(vg, i_d)                 # S_min as reported: the whole curve
+    s_mv, vg_s = steepest_slope(vg[ok], i_d[ok])    # the start: where the channel dominates
     n0 = s_mv * 1e-3 / (np.log(10) * ut)
     # start: n from the steepest slope, VT0 4 n UT above the steepest point (IF 0.016 there, weak
     # inversion), IS from the current there by (1.10); the first domain ends at that VT0
@@ -131,7 +142,7 @@ def fit_curve(vg_v, id_a, ib_a, vds_v: float, temp_c: float, what: str) -> Fit:
     err = ekv.drain_current_a(x, vds_v, is_a, vt0_v, n, ut) / i_d[domain] - 1
     i_f, i_r = ekv.forward_reverse(x[-1], vds_v, vt0_v, n, ut)
     return Fit(is_a, vt0_v, n, float(vds_v), ut, float(x[0]), float(x[-1]), int(domain.sum()), float(i_f),
-               float(i_r), float(err[np.argmax(np.abs(err))]), it)
+               float(i_r), float(err[np.argmax(np.abs(err))]), it, *s_min)
 
 
 def vg_at_current(vg_v, i_norm_a, target_a: float) -> float:
@@ -144,16 +155,18 @@ def vg_at_current(vg_v, i_norm_a, target_a: float) -> float:
     return float(vg[k] + (np.log(target_a) - lg[k]) * (vg[k + 1] - vg[k]) / (lg[k + 1] - lg[k]))
 
 
-def dibl_eta(low: tuple, high: tuple, fit_low: Fit) -> tuple[float, float]:
+def dibl_eta(low: tuple, high: tuple) -> tuple[float, float]:
     """(eta, the current it is read at): the Id-Vg shift at fixed current between two Vds,
     eta = (Vg_low - Vg_high) / (Vds_high - Vds_low), each current first divided by
-    (1 - exp(-Vds/UT)) (the IR term of (1.10)). low/high = (vds, vg, id, domain mask). The
+    (1 - exp(-Vds/UT)) (the IR term of (1.10)). low/high = (vds, vg, id, ib, fit) of each curve. The
     current: the geometric middle of the normalised currents that both domains hold in weak
     inversion (below IF = IF_WEAK on the low-Vds fit)."""
+    fit_low = low[4]
     ut = fit_low.ut_v
     curves = []
-    for vds, vg, i_d, dom in (low, high):
-        vg, i_d = np.asarray(vg)[dom], np.asarray(i_d)[dom]
+    for vds, vg, i_d, ib, f in (low, high):
+        dom = f.inside(vg, i_d, ib)
+        vg, i_d = np.asarray(vg, float)[dom], np.asarray(i_d, float)[dom]
         curves.append((vds, vg, i_d / (1 - np.exp(-vds / ut))))
     lo = max(c[2][0] for c in curves)
     hi = min(min(c[2][-1] for c in curves), fit_low.is_a * IF_WEAK)

@@ -16,7 +16,6 @@ parameters there misses by up to -25 % at 2.5 mV; carrying VT0 along its first s
 from __future__ import annotations
 
 import numpy as np
-import pandas as pd
 
 from . import ekv
 from .fit import IF_MAX, IF_WEAK, Fit, leak_ok
@@ -45,9 +44,8 @@ def _worst(err) -> float:
 def unseen_id_vg(fit: Fit, vg_v, id_a, ib_a) -> dict:
     """Playback of one fit on an Id-Vg sweep at its Vds, on the offset points inside its domain."""
     vg, i_d = np.asarray(vg_v, float), np.asarray(id_a, float)
-    i_f, _ = fit.forward_reverse(vg)
-    inside = leak_ok(i_d, ib_a) & (vg > fit.vg_lo_v) & (vg < fit.vg_hi_v) & (i_f <= IF_MAX)
-    return errors_of(fit.current_a(vg[inside]), i_d[inside], i_f[inside])
+    inside = fit.inside(vg, i_d, ib_a)
+    return errors_of(fit.current_a(vg[inside]), i_d[inside], fit.forward_reverse(vg[inside])[0])
 
 
 def vg_for_idvd(fit_vdd: Fit) -> float:
@@ -83,10 +81,3 @@ def unseen_id_vd(fits: list[Fit], vg_v: float, vds_v, id_a, ib_a) -> dict:
     out = errors_of(model, i_d[inside], i_f[inside])
     out["vds_lo_v"], out["vds_hi_v"] = (float(vds[inside][0]), float(vds[inside][-1])) if inside.any() else (np.nan, np.nan)
     return out
-
-
-def curve(df: pd.DataFrame, device: str, temp_c: float, kind: str, bias_v: float) -> pd.DataFrame:
-    """One sweep of one device from a deck's long-form rows."""
-    g = df[(df["device"] == device) & (df["temp_c"] == temp_c) & (df["kind"] == kind)
-           & np.isclose(df["bias_v"], bias_v, rtol=0, atol=1e-9)]
-    return g.sort_values("v")

@@ -11,8 +11,6 @@ import numpy as np
 
 from ..tolerances import gates
 from . import ekv, sweeps as sw
-from .fit import IF_MAX, leak_ok
-from .playback import curve
 from .stage import BASE_TEMP_C, DeviceResult, extrapolated, n_s
 
 DEVICES_TSV = "devices.tsv"
@@ -54,7 +52,7 @@ def device_rows(res: DeviceResult) -> list[dict]:
                     model_temp="extrapolated" if extrapolated(t) else "in range", vds_v=vds, IS_a=f.is_a,
                     VT0_v=f.vt0_v, n=f.n, n_S=ns, n_vs_n_S_pct=100 * (f.n - ns) / ns,
                     n_in_range="yes" if g["n_min"] <= f.n <= g["n_max"] else "NO",
-                    S_min_mV_dec=res.slopes[(k, t, vds)][0], vg_S_min_v=res.slopes[(k, t, vds)][1],
+                    S_min_mV_dec=f.s_min_mv_dec, vg_S_min_v=f.vg_s_min_v,
                     eta=eta[0], eta_at_a=eta[1], domain_vg_v=f"{f.vg_lo_v:.4f}..{f.vg_hi_v:.4f}",
                     domain_points=f.points, IF_top=f.if_top, IR_top=f.ir_top, worst_err_fit=f.worst_err_fit,
                     worst_err_unseen=p.get("worst", float("nan")),
@@ -122,19 +120,20 @@ def write_tsv(rows: list[dict], columns: tuple, path: Path, header: str) -> Path
     return path
 
 
-def read_tsv(path: Path) -> list[dict]:
-    """The rows of a devices.tsv as text by column (comment lines skipped); ValueError naming
-    file and line for a row with the wrong field count or a header that is not COLUMNS."""
+def read_tsv(path: Path, columns: tuple = COLUMNS) -> list[dict]:
+    """The rows of one of these tables (devices.tsv by default) as text by column, comment lines
+    skipped; ValueError naming file and line for a row with the wrong field count or a header
+    that is not `columns`."""
     lines = [(n, ln) for n, ln in enumerate(Path(path).read_text().splitlines(), 1) if not ln.startswith("#")]
-    if not lines or tuple(lines[0][1].split("\t")) != COLUMNS:
-        raise ValueError(f"{path}:{lines[0][0] if lines else 1}: not a {DEVICES_TSV}: its columns must be "
-                         f"{' '.join(COLUMNS)}")
+    if not lines or tuple(lines[0][1].split("\t")) != columns:
+        raise ValueError(f"{path}:{lines[0][0] if lines else 1}: not a {Path(path).name} of this version: its "
+                         f"columns must be {' '.join(columns)}")
     out = []
     for n, ln in lines[1:]:
         f = ln.split("\t")
-        if len(f) != len(COLUMNS):
-            raise ValueError(f"{path}:{n}: expected {len(COLUMNS)} tab-separated fields, got {len(f)}")
-        out.append(dict(zip(COLUMNS, f)))
+        if len(f) != len(columns):
+            raise ValueError(f"{path}:{n}: expected {len(columns)} tab-separated fields, got {len(f)}")
+        out.append(dict(zip(columns, f)))
     return out
 
 
@@ -169,7 +168,7 @@ def write_outputs(res: DeviceResult, cells, supplies_v: list[float], report_dir:
               "analytic SNM of the inverters in subthreshold, reference 001 (1.74)-(1.75) and (1.76), from the "
               "fitted n (Vds 50 mV) and eta")
     for model, df in res.measured.items():
-        plot_class(res, model, df, report_dir / f"devices_{model.split('__', 1)[-1]}.png")
+        plot_class(res, model, df, report_dir / f"devices_{sw.short_model(model)}.png")
     return {"devices": rows, "idvd": idvd, "snm": snm}
 
 
@@ -210,7 +209,7 @@ def plot_class(res: DeviceResult, model: str, df, path: Path) -> Path:
         top, bot = axes[0, c], axes[1, c]
         for vds in shown:
             f = res.fits.get((k, t, vds))
-            g = curve(df, k.name, t, "id_vg", vds)
+            g = sw.curve(df, k.name, t, "id_vg", vds)
             vg, i_d = g["vg_v"].to_numpy(), g["id_a"].to_numpy()
             top.semilogy(vg, np.maximum(i_d, 1e-18), ".", ms=2, color=colors[vds], label=f"Vds {vds:g} V")
             if f is None:
@@ -219,9 +218,7 @@ def plot_class(res: DeviceResult, model: str, df, path: Path) -> Path:
             bot.axvspan(f.vg_lo_v, f.vg_hi_v, color=colors[vds], alpha=0.08)
             x = np.linspace(vg[0], vg[-1], 600)
             top.semilogy(x, np.maximum(f.current_a(x), 1e-18), "-", lw=0.9, color=colors[vds])
-            dom = (vg >= f.vg_lo_v - 1e-9) & (vg <= f.vg_hi_v + 1e-9) & leak_ok(i_d, g["ib_a"].to_numpy())
-            i_f, _ = f.forward_reverse(vg)
-            dom &= i_f <= IF_MAX
+            dom = f.inside(vg, i_d, g["ib_a"].to_numpy())
             bot.plot(vg[dom], 100 * (f.current_a(vg[dom]) / i_d[dom] - 1), ".-", ms=2, lw=0.6, color=colors[vds])
         top.set_ylim(1e-15, None)
         top.set_title(f"{k.name}, {t:g} C" + (" (extrapolated)" if extrapolated(t) else ""), fontsize=9)

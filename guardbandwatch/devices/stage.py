@@ -18,7 +18,7 @@ import pandas as pd
 from ..cells import Cell
 from ..kit import Kit
 from . import ekv, playback, sweeps as sw
-from .fit import Fit, FitError, dibl_eta, fit_curve, steepest_slope
+from .fit import FitError, dibl_eta, fit_curve
 
 BASE_TEMP_C = 27.0                 # the chapter's and the issue's temperature (every device)
 MODEL_TEMP_RANGE_C = (-40.0, 125.0)   # sky130 models are characterised here; outside is extrapolation
@@ -33,7 +33,6 @@ class DeviceResult:
     measured: dict = field(default_factory=dict)  # model -> DataFrame (long form, sweeps.read_sweeps)
     unseen: dict = field(default_factory=dict)    # model -> DataFrame of the playback deck
     fits: dict = field(default_factory=dict)      # (kind, temp_c, vds_v) -> Fit
-    slopes: dict = field(default_factory=dict)    # (kind, temp_c, vds_v) -> (S_min mV/dec, Vg)
     eta: dict = field(default_factory=dict)       # (kind, temp_c) -> (eta, current A)
     played: dict = field(default_factory=dict)    # (kind, temp_c, vds_v) -> playback.errors_of dict
     idvd: dict = field(default_factory=dict)      # (kind, temp_c) -> (vg_v, errors dict)
@@ -69,9 +68,9 @@ def run_devices(cells: list[Cell], spec: dict, kit: Kit, corner: str, vdd_v: flo
     kinds, errors = sw.device_set(cells, sw.kit_models(kit.models_lib, corner))
     res = DeviceResult(kinds, temperatures(kinds, spec), float(vdd_v), corner, errors=errors)
     by_class = classes(kinds)
-    what = {m: f"devices {m.split('__', 1)[-1]} ({len(ks)} devices), corner {corner}" for m, ks in by_class.items()}
+    what = {m: f"devices {sw.short_model(m)} ({len(ks)} devices), corner {corner}" for m, ks in by_class.items()}
     plans = {m: sw.plan(ks, res.temps, vdd_v) for m, ks in by_class.items()}
-    done = parallel([(sw.run_sweeps, ks, plans[m], kit, corner, Path(run_dir) / f"devices_{_short(m)}", options,
+    done = parallel([(sw.run_sweeps, ks, plans[m], kit, corner, Path(run_dir) / f"devices_{sw.short_model(m)}", options,
                       f"{what[m]} sweeps") for m, ks in by_class.items()])
     res.ngspice_runs += len(done)
     for m, r in zip(by_class, done):
@@ -89,7 +88,7 @@ def run_devices(cells: list[Cell], spec: dict, kit: Kit, corner: str, vdd_v: flo
                  for k in ks for t in res.temps[k] if (k, t, res.vdd_v) in res.fits}
         idvd.update(gates)
         runs.append((m, sw.plan(ks, res.temps, vdd_v, offset_v=playback.OFFSET_V, idvd=gates)))
-    done = parallel([(sw.run_sweeps, by_class[m], p, kit, corner, Path(run_dir) / f"devices_{_short(m)}_playback",
+    done = parallel([(sw.run_sweeps, by_class[m], p, kit, corner, Path(run_dir) / f"devices_{sw.short_model(m)}_playback",
                       options, f"{what[m]} playback") for m, p in runs])
     res.ngspice_runs += len(done)
     for (m, _), r in zip(runs, done):
@@ -104,47 +103,40 @@ def run_devices(cells: list[Cell], spec: dict, kit: Kit, corner: str, vdd_v: flo
     return res
 
 
-def _short(model: str) -> str:
-    return model.split("__", 1)[-1]
-
-
 def _fit_class(res: DeviceResult, kinds: list, df: pd.DataFrame) -> None:
     for k in kinds:
         for t in res.temps[k]:
             for vds in sw.vds_list(res.vdd_v):
                 what = f"device {k.name} ({', '.join(k.used_by[:2])}{', ...' if len(k.used_by) > 2 else ''}) " \
                        f"at {t:g} C, Vds {vds:g} V"
-                c = playback.curve(df, k.name, t, "id_vg", vds)
+                c = sw.curve(df, k.name, t, "id_vg", vds)
                 try:
                     res.fits[(k, t, vds)] = fit_curve(c["vg_v"], c["id_a"], c["ib_a"], vds, t, what)
-                    res.slopes[(k, t, vds)] = steepest_slope(c["vg_v"], c["id_a"])
                 except FitError as e:
-                    res.errors.append(f"{what}: {e}" if what not in str(e) else str(e))
+                    res.errors.append(str(e))
             low, high = (k, t, sw.VDS_LOW_V), (k, t, sw.VDS_DIBL_V)
             if low in res.fits and high in res.fits:
                 try:
-                    res.eta[(k, t)] = dibl_eta(*(_dom(df, res.fits[key], k, t) for key in (low, high)),
-                                               res.fits[low])
+                    res.eta[(k, t)] = dibl_eta(*(_curve_of(df, res.fits[key], k, t) for key in (low, high)))
                 except FitError as e:
                     res.errors.append(f"device {k.name} at {t:g} C: {e}")
 
 
-def _dom(df: pd.DataFrame, f: Fit, k, t: float) -> tuple:
-    """(vds, vg, id, domain mask) of the measured Id-Vg curve behind fit f."""
-    c = playback.curve(df, k.name, t, "id_vg", f.vds_v)
-    vg = c["vg_v"].to_numpy()
-    return f.vds_v, vg, c["id_a"].to_numpy(), (vg >= f.vg_lo_v - 1e-9) & (vg <= f.vg_hi_v + 1e-9)
+def _curve_of(df: pd.DataFrame, f, k, t: float) -> tuple:
+    """(vds, vg, id, ib, fit) of the measured Id-Vg curve behind fit f."""
+    c = sw.curve(df, k.name, t, "id_vg", f.vds_v)
+    return f.vds_v, c["vg_v"].to_numpy(), c["id_a"].to_numpy(), c["ib_a"].to_numpy(), f
 
 
 def _play(res: DeviceResult, k, t: float, df: pd.DataFrame, vg_idvd: float | None) -> None:
     for vds in sw.vds_list(res.vdd_v):
         f = res.fits.get((k, t, vds))
         if f is not None:
-            c = playback.curve(df, k.name, t, "id_vg", vds)
+            c = sw.curve(df, k.name, t, "id_vg", vds)
             res.played[(k, t, vds)] = playback.unseen_id_vg(f, c["vg_v"], c["id_a"], c["ib_a"])
     fits = [res.fits[(k, t, v)] for v in sw.vds_list(res.vdd_v) if (k, t, v) in res.fits]
     if vg_idvd is not None and len(fits) >= 2:
-        c = playback.curve(df, k.name, t, "id_vd", vg_idvd)
+        c = sw.curve(df, k.name, t, "id_vd", vg_idvd)
         res.idvd[(k, t)] = (vg_idvd, playback.unseen_id_vd(fits, vg_idvd, c["vds_v"], c["id_a"], c["ib_a"]))
 
 
@@ -155,4 +147,4 @@ def extrapolated(temp_c: float) -> bool:
 
 def n_s(res: DeviceResult, key: tuple) -> float:
     """n_S = S_min / (2.3 UT) (1.52) of the curve behind fit `key`."""
-    return ekv.n_from_slope(res.slopes[key][0], ekv.ut_v(key[1]))
+    return ekv.n_from_slope(res.fits[key].s_min_mv_dec, ekv.ut_v(key[1]))

@@ -62,7 +62,7 @@ class DeviceKind:
     @property
     def name(self) -> str:
         """nfet_01v8_w0.65_l0.15: the model without the kit prefix, W and L in um."""
-        return f"{self.model.split('__', 1)[-1]}_w{self.w_um:g}_l{self.l_um:g}"
+        return f"{short_model(self.model)}_w{self.w_um:g}_l{self.l_um:g}"
 
 
 @dataclass(frozen=True)
@@ -84,6 +84,11 @@ class Sweep:
 
 
 @lru_cache(maxsize=4)
+def short_model(model: str) -> str:
+    """The model without the kit prefix: sky130_fd_pr__nfet_01v8 -> nfet_01v8 (names files and rows)."""
+    return model.split("__", 1)[-1]
+
+
 def kit_models(models_lib: Path, corner: str) -> frozenset:
     """Names of the subcircuits (the sky130_fd_pr devices) that the corner section of the kit's
     model library defines, through every file it includes."""
@@ -186,6 +191,13 @@ def read_sweeps(path: Path, kinds: list[DeviceKind], sweeps: list[Sweep], what: 
                 "vg_v": v if s.kind == "id_vg" else s.bias_v, "vds_v": s.bias_v if s.kind == "id_vg" else v,
                 "id_a": sign * a[:, 1 + 2 * c], "ib_a": np.abs(a[:, 2 + 2 * c])}))
     return pd.concat(frames, ignore_index=True)
+
+
+def curve(df: pd.DataFrame, device: str, temp_c: float, kind: str, bias_v: float) -> pd.DataFrame:
+    """One sweep of one device from a deck's long-form rows."""
+    g = df[(df["device"] == device) & (df["temp_c"] == temp_c) & (df["kind"] == kind)
+           & np.isclose(df["bias_v"], bias_v, rtol=0, atol=1e-9)]
+    return g.sort_values("v")
 
 
 def _is_number(s: str) -> bool:
