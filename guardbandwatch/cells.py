@@ -246,7 +246,8 @@ def device_mismatches(ours: Cell, ref: Cell) -> list[str]:
 
 def nmos_scaled(cell: Cell, factor: float) -> Cell:
     """The cell with every NMOS W and L multiplied by `factor`, PMOS unchanged (the extreme-
-    temperature practice of reference 002, section 3.2, is factor 2)."""
+    temperature practice of "Ultra-low Voltage Digital Circuits and Extreme Temperature Electronics
+    Design", section 3.2, is factor 2)."""
     devs = tuple(replace(d, w_um=d.w_um * factor, l_um=d.l_um * factor) if d.is_nmos else d
                  for d in cell.devices)
     return replace(cell, devices=devs)

@@ -2,9 +2,10 @@
 
 The input of one arc is swept up (0 -> vdd) and down (vdd -> 0) in one ngspice session
 (decks/vtc_dc.sp.j2); per direction the switching threshold is the input voltage where the
-output crosses vdd/2, and hysteresis_v = up_v - down_v. A Schmitt-trigger gate (reference 002,
-section 2.1.4, Figure 12) keeps its state by positive output feedback, so its up threshold lies
-above its down threshold; a static CMOS gate has one threshold (hysteresis ~0).
+output crosses vdd/2, and hysteresis_v = up_v - down_v. A Schmitt-trigger gate ("Ultra-low Voltage
+Digital Circuits and Extreme Temperature Electronics Design", section 2.1.4, Figure 12) keeps its
+state by positive output feedback, so its up threshold lies above its down threshold; a static
+CMOS gate has one threshold (hysteresis ~0).
 
 analysis="dc" (the figure): two DC sweeps; each point starts from the previous solution, so
 the bistable cell follows its branch (measured: gbw_stbuf_1 keeps its state this way, no .ic or

@@ -4,8 +4,8 @@
   tests/cases/xor2_1.spice, mux2_1.spice) is the kit's sky130_fd_sc_hd cell as a transistor
   netlist: model, W, L and connectivity up to device order (cells.device_mismatches), read from
   $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice.
-- The _xt cells are their parents with every NMOS W and L x2, PMOS unchanged (reference 002,
-  section 3.2).
+- The _xt cells are their parents with every NMOS W and L x2, PMOS unchanged ("Ultra-low Voltage
+  Digital Circuits and Extreme Temperature Electronics Design", section 3.2).
 - The logic each netlist computes (switch-level, cells.Cell.truth_table) is the kit Liberty's
   function of the counterpart cell, both evaluated as truth tables.
 - Planted faults (a swapped gate, one W off, one model off, one L off, a PMOS doubled in an _xt
@@ -93,7 +93,7 @@ def test_every_cell_netlist_parses():
     ("gbw_nand2_1_xt", lambda a: 1 - (a["A"] & a["B"])),
 ])
 def test_switch_level_function_by_hand(name, expected):
-    """The truth tables against the functions written out by hand (the brief's list)."""
+    """The truth tables against the functions written out by hand (the specification's list)."""
     c = _ours(name)
     out = c.outputs[0]
     for vals, y in c.truth_table(out).items():

@@ -53,7 +53,8 @@ def row_of(f, vg_unseen=None, id_unseen=None, ib_unseen=None, vds_v=0.05) -> dic
 # ---------------------------------------------------------------- the chapter's equations
 
 def test_ut_from_the_chapters_constants():
-    """UT = kT/q with k = 1.3806504e-23 J/K and q = 1.602e-19 C (reference 001, lines 113-114)."""
+    """UT = kT/q with k = 1.3806504e-23 J/K and q = 1.602e-19 C ("Subthreshold MOS for Ultra-Low Power",
+    section 1.2.1)."""
     assert ekv.ut_v(27.0) * 1e3 == pytest.approx(1.3806504e-23 * 300.15 / 1.602e-19 * 1e3, rel=1e-12, abs=0)
     assert 25.86 < ekv.ut_v(27.0) * 1e3 < 25.88
     assert ekv.slope_mv_dec(1.0, ekv.ut_v(27.0)) == pytest.approx(2.3 * 25.8676, rel=1e-4, abs=0)   # (1.52)

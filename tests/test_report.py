@@ -38,7 +38,7 @@ CASES = Path(__file__).parent / "cases"
 OURS, KIT = CASES / "report_ours.lib", CASES / "report_kit.lib"
 LABEL, XLABEL = "netlist 1.80 V", "extracted 1.80 V"
 BOUNDS = gates()["kit_median"]
-RTOL = 1e-6    # the brief's match of our index values to the kit's (report.KIT_POINT_RTOL)
+RTOL = 1e-6    # the specification's match of our index values to the kit's (report.KIT_POINT_RTOL)
 
 # (ours - kit) / kit in %, per point, as written into report_ours.lib our_inv (ours = kit x (1 + err / 100)).
 ERR_PCT = {

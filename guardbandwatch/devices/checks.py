@@ -22,7 +22,8 @@ def _low_vds(rows: list[dict]) -> list[dict]:
 
 
 def n_range_failures(rows: list[dict], n_min: float, n_max: float) -> list[str]:
-    """n at Vds = 50 mV within [n_min, n_max] (reference 001, line 100); never clipped."""
+    """n at Vds = 50 mV within [n_min, n_max] ("Subthreshold MOS for Ultra-Low Power", section 1.2.1,
+    below (1.1)); never clipped."""
     return [f"{_where(r)}: fitted n {_f(r['n']):.4f} outside [{n_min:g}, {n_max:g}]"
             for r in _low_vds(rows) if not n_min <= _f(r["n"]) <= n_max]
 

@@ -1,21 +1,22 @@
-"""The EKV interpolation and what the reference chapter derives from it (reference 001).
+"""The EKV interpolation and what the reference chapter, "Subthreshold MOS for Ultra-Low Power",
+derives from it.
 
-Constants k and q as the chapter states them (its lines 113-114): UT = kT/q. Every voltage is
-referred to the source, which sits at the bulk (VS = 0): a PMOS is described by the magnitudes
-of its voltages and current.
+Constants k and q as the chapter states them (section 1.2.1, below (1.1)): UT = kT/q. Every
+voltage is referred to the source, which sits at the bulk (VS = 0): a PMOS is described by the
+magnitudes of its voltages and current.
 """
 from __future__ import annotations
 
 import numpy as np
 
-K_BOLTZMANN_J_K = 1.3806504e-23     # reference 001, line 113
-Q_ELECTRON_C = 1.602e-19            # reference 001, line 114
+K_BOLTZMANN_J_K = 1.3806504e-23     # "Subthreshold MOS for Ultra-Low Power", section 1.2.1
+Q_ELECTRON_C = 1.602e-19            # "Subthreshold MOS for Ultra-Low Power", section 1.2.1
 ZERO_C_K = 273.15
 S_FACTOR = 2.3                      # (1.52): S = 2.3 n UT (2.3 for ln 10 = 2.3026, as the chapter writes it)
 
 
 def ut_v(temp_c: float) -> float:
-    """Thermal voltage UT = kT/q (reference 001, line 113)."""
+    """Thermal voltage UT = kT/q ("Subthreshold MOS for Ultra-Low Power", section 1.2.1)."""
     return K_BOLTZMANN_J_K * (temp_c + ZERO_C_K) / Q_ELECTRON_C
 
 
