@@ -1,8 +1,12 @@
 """guardbandwatch command line.
 
-    python -m guardbandwatch run [--out DIR] [--config FILE] [--baseline FILE | --no-baseline] [--quiet]
+    python -m guardbandwatch run [--out DIR] [--config FILE] [--set KEY=VALUE ...]
+                                 [--baseline FILE | --no-baseline] [--quiet]
     python -m guardbandwatch run --resume DIR [--baseline FILE | --no-baseline] [--quiet]
-    python -m guardbandwatch compare REF NEW       (baseline or Liberty files)
+    python -m guardbandwatch compare REF NEW       (baselines, Liberty files or folders)
+
+`run --set simulator.options.reltol=1e-4` runs the job with that one change (any config key,
+validated as in the file) and compares it with the committed baseline: what moved, and why.
 
 Everything `run` is given (config, kit, tools on PATH, baseline file, output folder) is
 checked before anything is created; see EXIT_CODES.
@@ -21,11 +25,13 @@ from . import COMMITTED_BASELINE, PACKAGE, baseline, tools
 from .config import ConfigError, check_kit, missing_tools
 from .flow import CONFIG_SAVED, JobError, load_config, load_saved_config, run_job
 from .kit import KitMissing, find_kit
+from .provenance import causes
 
 EXIT_OK, EXIT_MOVED, EXIT_INPUT, EXIT_SIMULATION, EXIT_INTERNAL, EXIT_INTERRUPTED = 0, 1, 2, 3, 4, 130
 EXIT_CODES = """exit codes:
   0    ok: no table point moved beyond its tolerance (or --no-baseline)
-  1    table points moved beyond tolerance against the baseline (report/baseline_flags.tsv)
+  1    table points moved beyond tolerance against the baseline (report/baseline_flags.tsv;
+       report/whatmoved.txt names the provenance difference behind each, or "unexplained")
   2    bad input: config, baseline file, output folder, a tool missing from PATH, or no kit
   3    simulation failure: what did not depend on it is written; the failures are named
   4    internal error: a crash, with its traceback
@@ -81,15 +87,15 @@ def cmd_run(args) -> int:
     try:
         if resume:
             where = "run --resume"
-            if args.config or args.out:
-                raise ConfigError("--config/--out", "not with --resume: DIR holds the config and the "
-                                  "outputs; drop --config and --out")
+            if args.config or args.out or args.set:
+                raise ConfigError("--config/--out/--set", "not with --resume: DIR holds the config and the "
+                                  "outputs; drop --config, --out and --set")
             out = Path(args.resume)
             where = str(out / CONFIG_SAVED)
             config = load_saved_config(out)
         else:
             where = args.config or "default_run.toml"
-            config = load_config(args.config)
+            config = load_config(args.config, args.set or ())
             out = Path(args.out or time.strftime("results/run-%Y%m%d-%H%M%S"))
         # 2. the kit, and what the config names in it
         kit = find_kit()
@@ -111,11 +117,11 @@ def cmd_run(args) -> int:
         _err(f"{out} exists; runs never overwrite one another (continue one with --resume {out})")
         return EXIT_INPUT
     # 5. the baseline to compare against
-    ref, ref_rows = None, None
+    ref, ref_side = None, None
     if not args.no_baseline:
         ref = Path(args.baseline) if args.baseline else COMMITTED_BASELINE
         try:
-            ref_rows = baseline.load_rows(ref)
+            ref_side = causes.load_side(ref)
         except (OSError, ValueError) as e:
             _err(f"--baseline {args.baseline or _shown(ref)}: {e}; nothing was run or written")
             return EXIT_INPUT
@@ -151,12 +157,16 @@ def cmd_run(args) -> int:
         lines.append("  baseline: not compared (--no-baseline)")
     else:
         shown = args.baseline or _shown(ref)
-        flags = baseline.compare(ref_rows, res.rows, baseline.load_tolerances())
+        verdict = causes.explain(ref_side, causes.Side(str(out), res.rows, res.provenance),
+                                 baseline.load_tolerances())
+        flags = verdict.flags
         (out / "report" / "baseline_flags.tsv").write_text(
             f"# table points beyond tolerance against {shown}, one per line\n"
             + "".join(f"{f}\n" for f in flags))
+        (out / "report" / "whatmoved.txt").write_text(
+            "\n".join(baseline.compare_lines(verdict, shown, str(out))) + "\n")
         lines.append(f"  baseline {shown}: {len(flags)} point(s) beyond tolerance")
-        lines += [f"    {ln}" for ln in baseline.arc_summary(flags)]
+        lines += [f"    {ln}" for ln in verdict.lines()]
     (out / "report" / "summary.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines), flush=True)
     return EXIT_MOVED if flags else EXIT_OK
@@ -178,11 +188,16 @@ def parser() -> argparse.ArgumentParser:
                    help=f"baseline, Liberty, or folder of Liberty files to compare against "
                         f"(default: {_shown(COMMITTED_BASELINE)}, the committed samples)")
     b.add_argument("--no-baseline", action="store_true", help="do not compare (said so in the summary)")
+    r.add_argument("--set", action="append", metavar="KEY=VALUE",
+                   help="one change to the config (repeatable), e.g. simulator.options.reltol=1e-4, corner=ss, "
+                        "models=FILE, libraries[0].vdd_v=1.6: validated as in the file; the run is compared "
+                        "with the baseline and every moved arc named with its cause")
     r.add_argument("--quiet", action="store_true", help="no line per finished run (CI); the summary is still printed")
-    c = sub.add_parser("compare", help="flag every table point that moved beyond its tolerance",
+    c = sub.add_parser("compare", help="flag every table point that moved beyond its tolerance, with its cause "
+                                       "(the provenance difference behind it, or 'unexplained')",
                        epilog=EXIT_CODES, formatter_class=argparse.RawDescriptionHelpFormatter)
-    c.add_argument("ref", help="reference: a baseline .tsv or a Liberty file")
-    c.add_argument("new", help="new side: a baseline .tsv or a Liberty file")
+    c.add_argument("ref", help="reference: a baseline .tsv, a Liberty file, or a run's or samples' folder")
+    c.add_argument("new", help="new side: a baseline .tsv, a Liberty file, or a run's or samples' folder")
     c.add_argument("--pair-libraries", action="store_true",
                    help="compare one library against one library of another name (e.g. two kit corners)")
     c.add_argument("--tolerances", default=None, help="tolerance file (default: guardbandwatch/tolerances.toml)")

@@ -15,8 +15,11 @@ condenses the flags into one line per (library, cell, arc, table).
     python -m guardbandwatch.baseline compare REF NEW [--tolerances TOML] [--pair-libraries]
     python -m guardbandwatch.baseline write OUT.tsv LIBERTY [LIBERTY ...]
 
-REF, NEW: a baseline .tsv or a Liberty, whichever each is. Exit 0: no flags; 1: flags; 2: bad
-input (one line on stderr naming the file, and the cell and table where known).
+REF, NEW: a baseline .tsv, a Liberty or a folder, whichever each is. `compare` prints what differs
+in the two sides' provenance records first, then the flags grouped by the difference that explains
+them, or as "unexplained" (provenance/causes.py). A baseline carries each library's record as
+#provenance lines after its header. Exit 0: no flags; 1: flags; 2: bad input (one line on stderr
+naming the file, and the cell and table where known).
 """
 from __future__ import annotations
 
@@ -30,6 +33,7 @@ from typing import NamedTuple
 
 from . import tolerances
 from .devices import report as device_report
+from .provenance import record
 from .kit import TABLE_NAMES, _version, cell_names, gc_paused, library_name, read_cell
 
 DEFAULT_TOLERANCES = tolerances.TOLERANCES
@@ -185,13 +189,15 @@ def _cell(x) -> str:
     return "-" if x is None else x if isinstance(x, str) else str(x) if isinstance(x, int) else f"{x:.10g}"
 
 
-def write_baseline(rows: list[Row], path: str | Path) -> Path:
-    """TSV: a header line, then one row per number in a deterministic order; SI, 10 significant digits."""
+def write_baseline(rows: list[Row], path: str | Path, provenance: dict[str, dict] | None = None) -> Path:
+    """TSV: a header line, each library's provenance record (record.tsv_lines, comment lines),
+    then one row per number in a deterministic order; SI, 10 significant digits."""
     rows = sorted(rows, key=lambda r: r.sort_key)
     _check_unique(rows, "rows to write")
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     lines = ["\t".join(COLUMNS)]
+    lines += [ln for lib, rec in sorted((provenance or {}).items()) if rec for ln in record.tsv_lines(lib, rec)]
     lines += ["\t".join(_cell(getattr(r, c)) for c in COLUMNS) for r in rows]
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -219,6 +225,8 @@ def read_baseline(path: str | Path) -> list[Row]:
                                   f"{' '.join(COLUMNS)}; found {lines[0].split(chr(9)) if lines else 'an empty file'}")
     rows, seen = [], {}
     for n, line in enumerate(lines[1:], start=2):
+        if line.startswith("#"):           # provenance (record.from_tsv reads it)
+            continue
         f = line.split("\t")
         if len(f) != len(COLUMNS):
             raise BaselineFormatError(f"{path}:{n}: expected {len(COLUMNS)} tab-separated fields, got {len(f)}")
@@ -436,7 +444,7 @@ def _eng(x: float, unit: str, sign: str = "") -> str:
     return f"{x / scale:{sign}.4g} {name}".rstrip()
 
 
-def _amount(x: float, unit: str) -> str:
+def amount(x: float, unit: str) -> str:
     """A signed SI amount (see _eng)."""
     return _eng(x, unit, "+")
 
@@ -450,7 +458,7 @@ def _segment(label: str, moved: list[Flag]) -> str:
     direction = "up" if up == len(moved) else "down" if up == 0 else f"mixed ({up} up, {len(moved) - up} down)"
     return (f"{label}{len(moved)}/{worst.n_points} {'moved' if label else 'points moved'}"
             + (f", worst at {', '.join(at)}" if at else "")
-            + f": {_amount(worst.new - worst.ref, worst.unit)} ({worst.rel_change * 100:+.2f} %), {direction}")
+            + f": {amount(worst.new - worst.ref, worst.unit)} ({worst.rel_change * 100:+.2f} %), {direction}")
 
 
 def arc_summary(flags: list[Flag]) -> list[str]:
@@ -490,6 +498,20 @@ def arc_summary(flags: list[Flag]) -> list[str]:
 
 # ---------------------------------------------------------------- CLI
 
+def compare_lines(verdict, ref_label: str, new_label: str) -> list[str]:
+    """What `compare` prints: provenance differences, moved arcs by cause, changes that moved
+    nothing (causes.Verdict.lines), then every flagged point, then the verdict and the count."""
+    body = verdict.lines()
+    out = body[:-1]
+    if verdict.flags:
+        out += ["points beyond tolerance (library, cell, arc, table, point, kind, REF, NEW, relative change):"]
+        out += [f"  {f}" for f in verdict.flags]
+    out.append(body[-1])
+    if verdict.flags:
+        out.append(f"{len(verdict.flags)} flag(s): {new_label} against {ref_label}")
+    return out
+
+
 USAGE = ("usage: python -m guardbandwatch.baseline compare REF NEW [--tolerances TOML] [--pair-libraries]\n"
          "       python -m guardbandwatch.baseline write OUT.tsv LIBERTY [LIBERTY ...]\n"
          "exit: 0 no flags, 1 flags, 2 bad input")
@@ -510,19 +532,16 @@ def main(argv: list[str] | None = None) -> int:
         del args[i:i + 2]
     try:
         if len(args) == 3 and args[0] == "compare":
-            ref, new = load_rows(args[1]), load_rows(args[2])
-            if pair:
-                new = pair_libraries(ref, new)
-            flags = compare(ref, new, load_tolerances(tol_path))
-            if flags:
-                print("\n".join(str(f) for f in flags))
-                print()
-                print("\n".join(arc_summary(flags)))
-                print(f"{len(flags)} flag(s): {args[2]} against {args[1]}")
-            return 1 if flags else 0
+            from .provenance import causes          # causes builds on this module
+            verdict = causes.explain(causes.load_side(args[1]), causes.load_side(args[2]),
+                                     load_tolerances(tol_path), pair_libraries=pair)
+            print("\n".join(compare_lines(verdict, args[1], args[2])))
+            return 1 if verdict.flags else 0
         if len(args) >= 3 and args[0] == "write" and not pair:
-            rows = [r for p in args[2:] for r in load_rows(p)]    # every input read before anything is written
-            write_baseline(rows, args[1])
+            from .provenance import causes
+            sides = [causes.load_side(p) for p in args[2:]]     # every input read before anything is written
+            write_baseline([r for s in sides for r in s.rows], args[1],
+                           {lib: rec for s in sides for lib, rec in s.provenance.items()})
             return 0
     except (OSError, ValueError) as e:
         print(f"guardbandwatch: {' '.join(str(e).split())}", file=sys.stderr)

@@ -2,14 +2,19 @@
 is created: every bad input is one ConfigError naming the key and, where there is a list, the
 valid choices. Relative netlist paths resolve against the config file's folder.
 
-    load(path)            -> the validated config (plain data: it is saved as config.json)
+    load(path, sets)      -> the validated config (plain data: it is saved as config.json); sets:
+                             `run --set KEY=VALUE` changes, each applied before validation
     check_kit(cfg, kit)   -> kit cells, model corner and reference corner exist in the kit
+    kit_for(cfg, kit)     -> the kit with the config's model library (`models`, default the kit's)
     missing_tools(cfg)    -> tools this config needs that are not on PATH
 """
 from __future__ import annotations
 
+import copy
+import dataclasses
 import difflib
 import math
+import os
 import re
 import shutil
 import tomllib
@@ -17,6 +22,7 @@ from pathlib import Path
 
 from .cells import read_cell
 from .kit import Kit, cell_names, corner_name
+from .measure import STEPS_PER_RUN
 
 PACKAGE = Path(__file__).parent
 DEFAULT_CONFIG = PACKAGE / "default_run.toml"
@@ -97,16 +103,20 @@ _KIND_NAME = {"number": "a finite number", str: "a string", dict: "a table", lis
 
 
 TOP = {"corner": str, "library_prefix": str, "reference_corner": str, "simulator": dict,
-       "cells": list, "libraries": list, "ranged_like": str, "devices": dict}
-SIMULATOR = {"options": dict}
+       "cells": list, "libraries": list, "ranged_like": str, "devices": dict, "models": str,
+       "sensitivity": dict}
+SIMULATOR = {"options": dict, "steps_per_run": int}
+MIN_STEPS_PER_RUN = 500   # no coarser than the settling search's own runs (measure.SEARCH_STEPS)
+SENSITIVITY = {"changes": list, "cells": list}
 CELL = {"netlist": str, "kit_cell": str, "area_like": str}
 LIBRARY = {"vdd_v": "number", "temp_c": "number", "index": str, "fanout": list, "view": str, "cells": list}
 DEVICES = {"temps_c": list, "temperatures": list}
 DEVICE_TEMPS = {"cell": str, "device": str, "temps_c": list}
 
 
-def load(path: str | Path | None = None) -> dict:
-    """Read and validate a config file (default: the embedded default_run.toml)."""
+def load(path: str | Path | None = None, sets: list[str] | tuple = ()) -> dict:
+    """Read and validate a config file (default: the embedded default_run.toml), with each
+    `KEY=VALUE` of `sets` (run --set) applied first."""
     path = Path(path) if path is not None else DEFAULT_CONFIG
     try:
         with open(path, "rb") as f:
@@ -117,12 +127,86 @@ def load(path: str | Path | None = None) -> dict:
         raise ConfigError("--config", f"{path} is a folder", "a TOML run config") from None
     except tomllib.TOMLDecodeError as e:
         raise ConfigError("(file)", f"not valid TOML: {e}", "TOML (toml.io), keys as in default_run.toml") from None
+    for s in sets:
+        raw = apply_set(raw, s, Path.cwd())
     return validate(raw, path.resolve().parent)
+
+
+# ---------------------------------------------------------------- run --set KEY=VALUE
+
+_SEGMENT = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)((?:\[\d+\])*)")
+# Keys whose value is a file: given on the command line, a relative one is taken from the
+# current folder (in the config file, from the file's folder).
+_PATH_KEY = re.compile(r"^(models|cells\[\d+\]\.netlist)$")
+SET_FORM = "KEY=VALUE, KEY a config key as dotted names with [i] for an array element (" \
+           "simulator.options.reltol=1e-4, corner=ss, models=FILE, libraries[0].vdd_v=1.6)"
+
+
+def parse_set(assignment: str) -> tuple[str, list, object]:
+    """(key as written, path [name | index, ...], value) of one KEY=VALUE. The value is read as
+    a TOML value (1e-4, 8000, [1, 16], "ss"), else taken as the text given (ss, a file)."""
+    key, sep, text = assignment.partition("=")
+    key = key.strip()
+    if not sep or not key:
+        raise ConfigError("--set", f"{assignment!r} is not KEY=VALUE", SET_FORM)
+    path = []
+    for part in key.split("."):
+        m = _SEGMENT.fullmatch(part)
+        if not m:
+            raise ConfigError(f"--set {key}", f"{part!r} is not a key name", SET_FORM)
+        path.append(m.group(1))
+        path += [int(i) for i in re.findall(r"\d+", m.group(2))]
+    try:
+        value = tomllib.loads(f"v = {text.strip()}")["v"]
+    except tomllib.TOMLDecodeError:
+        value = text.strip()
+    return key, path, value
+
+
+def apply_set(raw: dict, assignment: str, cwd: Path) -> dict:
+    """A copy of the raw config with one KEY=VALUE set (validate() judges the result: an unknown
+    key or a bad value is the ConfigError it would be in the file, named by its key)."""
+    key, path, value = parse_set(assignment)
+    if _PATH_KEY.match(re.sub(r"\[(\d+)\]", r"[\1]", key)) and isinstance(value, str):
+        p = Path(os.path.expandvars(value)).expanduser()
+        value = str(p if p.is_absolute() else (cwd / p).resolve())
+    out = copy.deepcopy(raw)
+    node = out
+    for n, (step, nxt) in enumerate(zip(path, path[1:] + [None])):
+        where = key if nxt is None else _key_text(path[:n + 1])
+        if isinstance(step, int):
+            if not isinstance(node, list) or not 0 <= step < len(node):
+                size = len(node) if isinstance(node, list) else 0
+                raise ConfigError(f"--set {where}", f"no element {step}" + (
+                    f" (the config has {size})" if isinstance(node, list) else " (not an array)"),
+                    [f"0..{size - 1}"] if size else None)
+        elif not isinstance(node, dict):
+            raise ConfigError(f"--set {where}", "not a table, so it has no keys")
+        if nxt is None:
+            node[step] = value
+        else:
+            if isinstance(node, dict) and step not in node:
+                node[step] = [] if isinstance(nxt, int) else {}
+            node = node[step]
+    return out
+
+
+def _key_text(path: list) -> str:
+    return "".join(f"[{p}]" if isinstance(p, int) else (f".{p}" if i else p) for i, p in enumerate(path))
 
 
 def validate(raw: dict, base_dir: Path) -> dict:
     """The config with defaults filled in and netlists resolved, or ConfigError (first problem)."""
+    raw = {k: v for k, v in raw.items() if v is not None}        # config.json: null = not given
     _keys(raw, "", TOP, ("corner", "library_prefix", "reference_corner", "cells", "libraries", "ranged_like"))
+    models = None
+    if raw.get("models") is not None:        # config.json: null = the kit's
+        models = Path(os.path.expandvars(raw["models"])).expanduser()
+        models = (models if models.is_absolute() else base_dir / models).resolve()
+        if not models.is_file():
+            raise ConfigError("models", f"no such file {models}", "an ngspice model library (.lib sections "
+                              f"per corner), absolute, relative to the config file's folder {base_dir}, or "
+                              "with $PDK_ROOT; default: the kit's libs.tech/combined/sky130.lib.spice")
     if not _IDENT.fullmatch(raw["library_prefix"]):
         raise ConfigError("library_prefix", f"{raw['library_prefix']!r} is not a name (it names Liberty "
                           "libraries and files)", "a letter, then letters, digits or _")
@@ -146,6 +230,11 @@ def validate(raw: dict, base_dir: Path) -> dict:
         if isinstance(value, str) and not _OPTION_TEXT.fullmatch(value):
             raise ConfigError(key, f"{value!r} is not one word", "a number, or one word (letters, digits, _ . + -)")
         options[name.lower()] = value
+    steps = sim.get("steps_per_run", STEPS_PER_RUN)
+    if isinstance(steps, bool) or not isinstance(steps, int) or steps < MIN_STEPS_PER_RUN:
+        raise ConfigError("simulator.steps_per_run", f"{steps!r} is no step count",
+                          f"an integer >= {MIN_STEPS_PER_RUN} (maximum time step of a measured run = its "
+                          f"length / steps_per_run; default {STEPS_PER_RUN})")
 
     if not raw["cells"]:
         raise ConfigError("cells", "empty", "one or more [[cells]] tables (netlist, kit_cell)")
@@ -246,11 +335,49 @@ def validate(raw: dict, base_dir: Path) -> dict:
         libraries.append(out)
     out = {"corner": raw["corner"], "library_prefix": raw["library_prefix"],
            "reference_corner": raw["reference_corner"], "ranged_like": raw["ranged_like"],
-           "simulator": {"options": options},
+           "models": None if models is None else str(models),
+           "simulator": {"options": options, "steps_per_run": steps},
            "cells": cells, "libraries": libraries}
     if raw.get("devices") is not None:        # config.json: null = no devices stage
         out["devices"] = _devices(raw["devices"], cells_by_name)
+    if raw.get("sensitivity") is not None:    # config.json: null = none
+        out["sensitivity"] = _sensitivity(raw, base_dir, list(cells_by_name))
     return out
+
+
+def _sensitivity(raw: dict, base_dir: Path, cells: list[str]) -> dict:
+    """[sensitivity]: changes, each a simulator setting as `run --set` takes it (the NLDM decks run
+    again at the same points with that one change); cells: the cells it runs on (default all)."""
+    sens = raw["sensitivity"]
+    _keys(sens, "sensitivity.", SENSITIVITY, ("changes",))
+    changes = []
+    for i, s in enumerate(sens["changes"]):
+        where = f"sensitivity.changes[{i}]"
+        if not isinstance(s, str):
+            raise ConfigError(where, f"{s!r} is not a string", "KEY=VALUE of a simulator.* key")
+        key, path, _ = parse_set(s)
+        if path[0] != "simulator":
+            raise ConfigError(where, f"{key}: not a simulator setting (the table measures the simulator's "
+                              "own drift at fixed points)", "simulator.options.NAME=VALUE, simulator.steps_per_run=N")
+        try:
+            validate(apply_set({**raw, "sensitivity": None}, s, base_dir), base_dir)
+        except ConfigError as e:
+            raise ConfigError(where, f"{s!r}: {e}") from None
+        changes.append(s)
+    if not changes or len(set(changes)) != len(changes):
+        raise ConfigError("sensitivity.changes", f"{sens['changes']!r}: not a list of distinct changes",
+                          "a non-empty list of KEY=VALUE")
+    chosen = sens.get("cells", cells)
+    if not chosen or any(c not in cells for c in chosen) or len(set(chosen)) != len(chosen):
+        raise ConfigError("sensitivity.cells", f"{chosen!r}: not a list of distinct cells of this config", cells)
+    return {"changes": changes, "cells": list(chosen)}
+
+
+def variant(cfg: dict, change: str) -> dict:
+    """The validated config `cfg` with one more `run --set` change (a sensitivity variant): its
+    simulator settings are what the variant's decks run with."""
+    raw = copy.deepcopy({k: v for k, v in cfg.items() if k != "sensitivity"})
+    return validate(apply_set(raw, change, Path.cwd()), Path.cwd())
 
 
 def _temps(v, key: str) -> list[float]:
@@ -295,9 +422,15 @@ def library_cells(spec: dict, cells: list[tuple[str, str | None]]) -> list[str]:
 
 
 def model_corners(kit: Kit) -> list[str]:
-    """Section names of the kit's combined model file (.lib tt ... .endl tt)."""
+    """Section names of the kit's model library (.lib tt ... .endl tt)."""
     text = kit.models_lib.read_text(errors="replace")
     return re.findall(r"^\s*\.lib\s+(\S+)\s*$", text, re.M | re.I)
+
+
+def kit_for(cfg: dict, kit: Kit) -> Kit:
+    """The kit whose model library is the config's `models` (default: the kit's combined one):
+    every deck reads kit.models_lib."""
+    return dataclasses.replace(kit, models_lib=Path(cfg["models"])) if cfg.get("models") else kit
 
 
 def reference_corners(kit: Kit) -> list[str]:
@@ -313,9 +446,10 @@ def _kit_spice_cells(kit: Kit) -> set[str]:
 
 def check_kit(cfg: dict, kit: Kit) -> None:
     """What the config names in the kit exists there: model corner, reference corner, kit cells."""
-    corners = model_corners(kit)
+    models = kit_for(cfg, kit)
+    corners = model_corners(models)
     if cfg["corner"] not in corners:
-        raise ConfigError("corner", f"{cfg['corner']!r} is not a section of {kit.models_lib.name}"
+        raise ConfigError("corner", f"{cfg['corner']!r} is not a section of {models.models_lib.name}"
                           + _suggest(cfg["corner"], corners), corners)
     refs = reference_corners(kit)
     if cfg["reference_corner"] not in refs:

@@ -10,8 +10,10 @@ interrupt the running ones are ended, the queued ones cancelled (see tools).
 """
 from __future__ import annotations
 
+import dataclasses
 import json
 import os
+import re
 import shutil
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -24,9 +26,12 @@ from . import baseline, config as cfg, hysteresis, layout, tools
 from .cells import Cell, read_cell as read_netlist
 from .devices import report as device_report
 from .devices.stage import DeviceResult, run_devices
+from .devices.sweeps import DEVICE_OPTIONS
 from .kit import Kit, LibertyHeader, find_kit, lef_area_um2, read_cell, read_header
 from .liberty import LibCell, library_name, write_liberty
 from .measure import Chain, Condition, arcs_of, cell_timing, points_of, ramp_point, run_chains, run_nldm
+from .measure import settings as measure_settings
+from .provenance import record, sensitivity
 from .report import write_kit_comparison
 
 PACKAGE = Path(__file__).parent
@@ -63,11 +68,14 @@ class JobResult:
     counts: dict = field(default_factory=dict)    # run folders: ok, failed, reused
     vtc: dict = field(default_factory=dict)       # (library name, cell) -> switching thresholds (V)
     devices: DeviceResult | None = None           # the devices stage ([devices] in the config)
+    provenance: dict = field(default_factory=dict)   # library name -> its provenance record
+    sensitivity: list = field(default_factory=list)  # [(change, [Library written])] of [sensitivity]
 
 
-def load_config(path: Path | None = None) -> dict:
-    """The validated config (default: the embedded default_run.toml); ConfigError if bad."""
-    return cfg.load(path)
+def load_config(path: Path | None = None, sets: list[str] | tuple = ()) -> dict:
+    """The validated config (default: the embedded default_run.toml) with each `run --set`
+    KEY=VALUE of `sets` applied; ConfigError if bad."""
+    return cfg.load(path, sets)
 
 
 def load_saved_config(out_dir: Path) -> dict:
@@ -80,11 +88,6 @@ def load_saved_config(out_dir: Path) -> dict:
     except ValueError as e:
         raise cfg.ConfigError("--resume", f"{path} is not JSON: {e}") from None
     return cfg.validate(saved, Path(out_dir))
-
-
-def pdk_path(kit: Kit, path: Path) -> str:
-    """A kit file as $PDK_ROOT/...: no machine's path in what we commit."""
-    return "$PDK_ROOT/" + str(Path(path).relative_to(kit.root.parent))
 
 
 def cores() -> int:
@@ -114,7 +117,8 @@ def geometric_index(lo: float, hi: float, like: np.ndarray) -> np.ndarray:
 
 
 def fanout_index(cell: Cell, kit: Kit, hdr: LibertyHeader, corner: str, vdd_v: float,
-                 temp_c: float, fanout: list[int], like: tuple, run_dir: Path, options: dict):
+                 temp_c: float, fanout: list[int], like: tuple, run_dir: Path, options: dict,
+                 steps_per_run: int):
     """Indexes that cover the cell driving fanout[0]..fanout[-1] copies of itself, on every arc.
 
     Per arc state, chains of RANGING_STAGES stages at the lowest and highest fanout (one deck)
@@ -127,7 +131,7 @@ def fanout_index(cell: Cell, kit: Kit, hdr: LibertyHeader, corner: str, vdd_v: f
     arcs = arcs_of(cell)
     chains = [Chain(f"a{a}_fo{n}", RANGING_STAGES, n, arc=arc) for a, arc in enumerate(arcs) for n in (lo, hi)]
     pts = [ramp_point(hdr, 0, vdd_v, temp_c, 1e-9)]   # a sharp edge; stages 1-2 shape it
-    m = run_chains(cell, chains, pts, kit, hdr, run_dir, corner, options)
+    m = run_chains(cell, chains, pts, kit, hdr, run_dir, corner, options, steps_per_run)
     # Cin of each arc's related pin: the charge into its chains' first stage (one cell input)
     cin = {arc.name: float(np.mean(np.abs(m[m["arc"] == arc.name]["qin_c"]))) / vdd_v for arc in arcs}
     # The last stage's transitions only: stage 1 is driven by the sharp edge, not by a copy of
@@ -151,9 +155,10 @@ def run_job(out_dir: Path, config: dict | None = None, pdk_root: str | None = No
     config = cfg.validate(config if config is not None else load_config(), PACKAGE)
     kit = find_kit(pdk_root)                      # raises KitMissing before anything is written
     cfg.check_kit(config, kit)
+    kit = cfg.kit_for(config, kit)                # the config's model library, if it names one
     hdr = read_header(kit.header_liberty)
     ctx = dict(kit=kit, hdr=hdr, corner=config["corner"], options=config["simulator"]["options"],
-               ranged_like=config["ranged_like"])
+               steps_per_run=config["simulator"]["steps_per_run"], ranged_like=config["ranged_like"])
     ref_lib = kit.liberty(config["reference_corner"], 25, 1.8)
     cells = [(read_netlist(c["netlist"]), c["kit_cell"]) for c in config["cells"]]
     ctx["areas"] = {cell.name: cell_area(cell, c, kit) for (cell, _), c in zip(cells, config["cells"])}
@@ -180,14 +185,26 @@ def run_job(out_dir: Path, config: dict | None = None, pdk_root: str | None = No
     with tools.session(resume, progress) as sess:
         view_cells, lvs = _views(cells, sorted({lb.view for lb in libraries}), kit, runs, errors)
         n_runs = _plan_indexes(libraries, cells, view_cells, ref_lib, ctx, runs, errors)
-        timings, n = _characterise(libraries, cells, view_cells, ctx, runs, errors)
+        variants = _sensitivity(config, libraries, cells, view_cells, ctx, out_dir)
+        only = set(config["sensitivity"]["cells"]) if variants else None
+        timings, n = _characterise(libraries, cells, view_cells,
+                                   [(ctx, runs, None)] + [(vctx, vruns, only) for _, vctx, vruns, _ in variants],
+                                   errors)
         vtc = _vtc(libraries, cells, ctx, runs, errors)
         devices = _devices(config, cells, ctx, runs, errors)
-    written = _write_libraries(libraries, cells, timings, ctx, errors)
+    written = _write_libraries(libraries, cells, view_cells, timings[0], ctx, errors)
     res = JobResult(out_dir, written, n_runs + n + len(vtc) + (devices.ngspice_runs if devices else 0),
                     time.monotonic() - t0, lvs, view_cells, kit, hdr)
     res.vtc = vtc
     res.devices = devices
+    res.provenance = {lb.name: record.from_liberty(lb.path) for lb in written}
+    if devices is not None:
+        res.provenance[f"devices__{ctx['corner']}"] = devices_record(devices, ctx)
+    for (change, vctx, _, folder), vtimings in zip(variants, timings[1:]):
+        if folder.exists():                  # resume: written again from the runs
+            shutil.rmtree(folder)
+        res.sensitivity.append((change, _write_libraries(libraries, cells, view_cells, vtimings, vctx, errors,
+                                                         folder, only)))
     res.counts = dict(sess.counts)
     write_reports(res, config, ref_lib, cells)
     if errors:
@@ -292,7 +309,8 @@ def _plan_indexes(libraries, cells, view_cells, ref_lib: Path, ctx: dict, runs: 
             else:
                 ranging.append((lib, cell, vcell, like, kit_cell or ctx["ranged_like"]))
     results = _parallel([(fanout_index, vcell, ctx["kit"], ctx["hdr"], ctx["corner"], lib.vdd_v, lib.temp_c,
-                          lib.spec["fanout"], like, runs / f"ranging_{lib.name}_{cell.name}", ctx["options"])
+                          lib.spec["fanout"], like, runs / f"ranging_{lib.name}_{cell.name}", ctx["options"],
+                          ctx["steps_per_run"])
                          for lib, cell, vcell, like, _ in ranging])
     for r, (lib, cell, _, _, like_cell) in zip(results, ranging):
         if isinstance(r, Exception):
@@ -306,25 +324,31 @@ def _plan_indexes(libraries, cells, view_cells, ref_lib: Path, ctx: dict, runs: 
     return len(ranging)
 
 
-def _characterise(libraries, cells, view_cells, ctx: dict, runs: Path, errors: list) -> tuple[dict, int]:
-    """One NLDM deck per (view, cell), looping over every supply and temperature of that view."""
+def _characterise(libraries, cells, view_cells, runs_of: list[tuple[dict, Path, set | None]],
+                  errors: list) -> tuple[list[dict], int]:
+    """One NLDM deck per (view, cell), looping over every supply and temperature of that view; per
+    (ctx, runs folder, cells or None for all) of runs_of: the main job's, and each sensitivity
+    variant's (its simulator settings in ctx). Every deck of every entry runs in one pool (longest
+    jobs do not wait for a stage to drain). Returns per entry {(library name, cell name): timing}."""
     jobs = []
-    for view in view_cells:
-        for (cell, _), vcell in zip(cells, view_cells[view]):
-            libs = [lb for lb in libraries if lb.view == view and cell.name in lb.conditions]
-            if vcell is not None and libs:
-                jobs.append((view, cell, vcell, libs))
-    timings = {}
+    for n, (ctx, runs, only) in enumerate(runs_of):
+        for view in view_cells:
+            for (cell, _), vcell in zip(cells, view_cells[view]):
+                libs = [lb for lb in libraries if lb.view == view and cell.name in lb.conditions]
+                if vcell is not None and libs and (only is None or cell.name in only):
+                    jobs.append((n, ctx, runs, view, cell, vcell, libs))
+    timings: list[dict] = [{} for _ in runs_of]
     results = _parallel([(run_nldm, vcell, points_of([lb.conditions[cell.name] for lb in libs], ctx["hdr"]),
-                          ctx["kit"], ctx["hdr"], runs / f"nldm_{view}_{cell.name}", ctx["corner"], ctx["options"])
-                         for view, cell, vcell, libs in jobs])
-    for measured, (view, cell, vcell, libs) in zip(results, jobs):
+                          ctx["kit"], ctx["hdr"], runs / f"nldm_{view}_{cell.name}", ctx["corner"], ctx["options"],
+                          ctx["steps_per_run"])
+                         for _, ctx, runs, view, cell, vcell, libs in jobs])
+    for measured, (n, _, _, view, cell, vcell, libs) in zip(results, jobs):
         if isinstance(measured, Exception):
             errors.append(str(measured))
             continue
         for i, lb in enumerate(libs):
             # the extracted view keeps our cell's name
-            timings[(lb.name, cell.name)] = cell_timing(vcell, measured, i, cell.name)
+            timings[n][(lb.name, cell.name)] = cell_timing(vcell, measured, i, cell.name)
     return timings, len(jobs)
 
 
@@ -355,15 +379,21 @@ def _devices(config: dict, cells, ctx: dict, runs: Path, errors: list) -> Device
     return res
 
 
-def _write_libraries(libraries, cells, timings: dict, ctx: dict, errors: list) -> list:
-    """One Liberty per library whose every cell was measured; returns those written. An
-    extracted library holds the cells with a kit layout."""
-    kit, written = ctx["kit"], []
+def _write_libraries(libraries, cells, view_cells, timings: dict, ctx: dict, errors: list,
+                     folder: Path | None = None, only: set | None = None) -> list:
+    """One Liberty per library whose every cell was measured (of `only`, if given); returns
+    those written. An extracted library holds the cells with a kit layout. folder: write there
+    instead of each library's own path (a sensitivity variant)."""
+    written = []
     for lb in libraries:
-        cells_of = members(lb.spec, cells)
+        cells_of = [(c, k) for c, k in members(lb.spec, cells) if only is None or c.name in only]
+        if not cells_of:
+            continue
         if any((lb.name, cell.name) not in timings for cell, _ in cells_of):
             errors.append(f"{lb.name}: not written, a cell of it failed above")
             continue
+        if folder is not None:
+            lb = dataclasses.replace(lb, path=folder / lb.path.name)
         written.append(lb)
         comment = ("extracted: kit layout, Magic C parasitics, LVS-matched to our netlist"
                    if lb.view == "extracted" else "transistor netlist, no parasitics")
@@ -371,11 +401,44 @@ def _write_libraries(libraries, cells, timings: dict, ctx: dict, errors: list) -
                       temp_c=lb.temp_c, comment=comment,
                       cells=[LibCell(cell, timings[(lb.name, cell.name)], *ctx["areas"][cell.name])
                              for cell, kit_cell in cells_of],
-                      provenance=[f"models: {pdk_path(kit, kit.models_lib)} {ctx['corner']}",
-                                  f"header attributes: {kit.header_liberty.name}",
-                                  f"simulator options: {ctx['options'] or 'ngspice defaults'}",
-                                  *[f"{c.name}: {lb.conditions[c.name].label}" for c, _ in cells_of]])
+                      provenance=library_record(lb, cells_of, cells, view_cells, ctx),
+                      notes=[f"{c.name}: {lb.conditions[c.name].label}" for c, _ in cells_of])
     return written
+
+
+def library_record(lb: Library, cells_of, cells, view_cells, ctx: dict) -> dict:
+    """The provenance record of one library (provenance/record.py): its corner, supply,
+    temperature and view, the models, simulator, bench settings, kit header, the deck templates
+    its cells went through, and each cell's netlist as simulated."""
+    simulated = {cell.name: vcell for (cell, _), vcell in zip(cells, view_cells[lb.view])}
+    return record.library(view=lb.view, corner=ctx["corner"], vdd_v=lb.vdd_v, temp_c=lb.temp_c,
+                          models_lib=ctx["kit"].models_lib, options=ctx["options"],
+                          settings=measure_settings(ctx["steps_per_run"]), header=ctx["kit"].header_liberty,
+                          decks=["nldm.sp.j2"], netlists={c.name: simulated[c.name].netlist for c, _ in cells_of},
+                          cell_decks={c.name: ["chain.sp.j2"] for c, kit_cell in cells_of   # fanout-ranged
+                                      if lb.spec["index"] == "fanout" or kit_cell is None})
+
+
+def devices_record(devices: DeviceResult, ctx: dict) -> dict:
+    """The provenance record of the devices stage (library devices__<corner>)."""
+    return record.library(view="devices", corner=ctx["corner"], vdd_v=devices.vdd_v,
+                          temp_c=sorted({t for ts in devices.temps.values() for t in ts}),
+                          models_lib=ctx["kit"].models_lib, options={**DEVICE_OPTIONS, **ctx["options"]},
+                          settings={}, header=ctx["kit"].header_liberty, decks=["device_sweeps.sp.j2"],
+                          netlists={})
+
+
+def _sensitivity(config: dict, libraries, cells, view_cells, ctx: dict, out_dir: Path) -> list[tuple]:
+    """[(change, variant ctx, runs folder, folder of its Liberty files)] of the config's
+    [sensitivity]: each change is one variant of the simulator settings, run on its cells at the
+    main job's points."""
+    out = []
+    for k, change in enumerate(config.get("sensitivity", {}).get("changes", []), start=1):
+        sim = cfg.variant(config, change)["simulator"]
+        slug = f"{k}_" + re.sub(r"[^A-Za-z0-9.+-]+", "_", change.split("simulator.", 1)[-1])
+        out.append((change, {**ctx, "options": sim["options"], "steps_per_run": sim["steps_per_run"]},
+                    out_dir / "runs" / f"sensitivity_{slug}", out_dir / "sensitivity" / slug))
+    return out
 
 
 class JobError(RuntimeError):
@@ -396,10 +459,18 @@ def write_reports(res: JobResult, config: dict, ref_lib: Path, cells: list) -> N
     device_lines = []
     if res.devices is not None:
         written = device_report.write_outputs(res.devices, [cell for cell, _ in cells],
-                                              sorted({lb.vdd_v for lb in res.libraries}), out / "report")
+                                              sorted({lb.vdd_v for lb in res.libraries}), out / "report",
+                                              res.provenance.get(f"devices__{res.devices.corner}"))
         res.rows += baseline.load_rows(out / "report" / device_report.DEVICES_TSV)
         device_lines = device_report.summary_lines(res.devices, written)
-    baseline.write_baseline(res.rows, out / "baseline.tsv")
+    baseline.write_baseline(res.rows, out / "baseline.tsv", res.provenance)
+    sensitivity_lines = []
+    if res.sensitivity:
+        tol = baseline.load_tolerances()
+        drifts = [d for change, libs in res.sensitivity
+                  for d in sensitivity.drifts(change, res.rows, [r for lb in libs for r in baseline.load_rows(lb.path)],
+                                              tol)]
+        sensitivity_lines = sensitivity.write(drifts, config["sensitivity"]["cells"], out / "report")
     # every cell of each kit-index library; one without a kit counterpart is listed as such
     items = [(f"{lib.view} {lib.vdd_v:.2f} V", lib.path, cell.name, ref_lib, kit_cell)
              for lib in res.libraries if lib.spec["index"] == "kit" for cell, kit_cell in members(lib.spec, cells)]
@@ -425,5 +496,6 @@ def write_reports(res: JobResult, config: dict, ref_lib: Path, cells: list) -> N
               f"{1e3 * r['hysteresis_v']:.1f} mV" for (lib, cell), r in res.vtc.items()
               if abs(r["hysteresis_v"]) > 1e-3]
     lines += device_lines if res.devices is not None else ["  devices: not run (no [devices] in the config)"]
+    lines += [f"  {ln}" for ln in sensitivity_lines]
     res.summary = lines
     (out / "report" / "summary.txt").write_text("\n".join(lines) + "\n")

@@ -13,6 +13,7 @@ import numpy as np
 
 from .cells import POWER, Cell
 from .kit import TABLE_NAMES, CellTiming, LibertyHeader, corner_name
+from .provenance import record
 from .tools import ENV
 
 
@@ -45,7 +46,11 @@ def library_name(prefix: str, corner: str, temp_c: float, vdd_v: float, suffix: 
 
 
 def render_liberty(name: str, hdr: LibertyHeader, corner: str, vdd_v: float, temp_c: float,
-                   cells: list[LibCell], comment: str, provenance: list[str]) -> str:
+                   cells: list[LibCell], comment: str, provenance: dict[str, str],
+                   notes: list[str] = ()) -> str:
+    """The Liberty text. provenance: the library's record (provenance/record.library), written
+    into the header comment where `compare` reads it back; notes: more comment lines (each
+    cell's index)."""
     t_unit, c_unit = hdr.time_s, hdr.cap_f
     templates: dict[tuple, str] = {}
     cell_ctx = []
@@ -84,7 +89,8 @@ def render_liberty(name: str, hdr: LibertyHeader, corner: str, vdd_v: float, tem
                              pg_pins=[(p, POWER[p]) for p in c.ports if p in POWER],
                              inputs=inputs, outputs=outputs))
     return ENV.get_template("library.lib.j2").render(
-        name=name, hdr=hdr, comment=comment, provenance=provenance,
+        name=name, hdr=hdr, comment=comment, provenance=record.lines(provenance), notes=list(notes),
+        provenance_title=record.TITLE,
         q=lambda s: f'"{str(s).strip(chr(34))}"',
         threshold_attrs=THRESHOLD_ATTRS,
         temp_c=_fmt(temp_c), vdd_v=_fmt(vdd_v),

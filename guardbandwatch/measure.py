@@ -23,7 +23,8 @@ QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
 SETTLE_FRAC = 0.01        # output within 1 % of its rail before the input turns
 MAX_SETTLE_TRIES = 24     # runs per point: coarse search runs (plateau x4 each: 4^15 ~ 1e9 x the
 #                           first guess) and full-resolution runs (one, or more if one is not settled)
-STEPS_PER_RUN = 4000      # maximum time step = run length / this, in the run that is measured
+STEPS_PER_RUN = 4000      # maximum time step = run length / this, in the run that is measured (the
+#                           default of the config's simulator.steps_per_run)
 SEARCH_STEPS = 500        # ... in the coarse runs that search for a settling plateau
 
 
@@ -127,12 +128,18 @@ def port_nets(cell: Cell, arc: Arc, in_net: str, out_net: str, nc_prefix: str) -
     return nets
 
 
-def _transient_params(hdr: LibertyHeader) -> dict:
+def settings(steps_per_run: int = STEPS_PER_RUN) -> dict:
+    """The bench's own step and settling limits, as a provenance record names them."""
+    return {"simulator.steps_per_run": steps_per_run, "measure.search_steps": SEARCH_STEPS,
+            "measure.settle_frac": SETTLE_FRAC, "measure.max_settle_tries": MAX_SETTLE_TRIES}
+
+
+def _transient_params(hdr: LibertyHeader, steps_per_run: int = STEPS_PER_RUN) -> dict:
     """What every transient deck needs: the kit header's thresholds and derate, settling limits."""
     return dict(
         pct={k: hdr.pct(k) for k in hdr.attrs if k.endswith("_pct_rise") or k.endswith("_pct_fall")},
         derate=hdr.slew_derate, unmeasured=UNMEASURED, settle_frac=SETTLE_FRAC,
-        max_settle_tries=MAX_SETTLE_TRIES, steps_per_run=STEPS_PER_RUN, search_steps=SEARCH_STEPS)
+        max_settle_tries=MAX_SETTLE_TRIES, steps_per_run=steps_per_run, search_steps=SEARCH_STEPS)
 
 
 def ramp_point(hdr: LibertyHeader, cond: int, vdd_v: float, temp_c: float, slew_s: float,
@@ -169,19 +176,20 @@ def dut_nets(cell: Cell) -> dict:
 
 
 def nldm_params(cell: Cell, points: list[dict], kit: Kit, hdr: LibertyHeader, corner: str,
-                options: dict | None = None) -> dict:
+                options: dict | None = None, steps_per_run: int = STEPS_PER_RUN) -> dict:
     """Everything nldm.sp.j2 is rendered from, as plain data (params.json)."""
     return dict(
         kit=kit, corner=corner, cell=cell, arcs=arcs_of(cell), options=options or {},
-        nets=dut_nets(cell), points=points, quantities=QUANTITIES, **_transient_params(hdr),
+        nets=dut_nets(cell), points=points, quantities=QUANTITIES, **_transient_params(hdr, steps_per_run),
     )
 
 
 def run_nldm(cell: Cell, points: list[dict], kit: Kit, hdr: LibertyHeader,
-             run_dir: Path, corner: str, options: dict | None = None) -> pd.DataFrame:
+             run_dir: Path, corner: str, options: dict | None = None,
+             steps_per_run: int = STEPS_PER_RUN) -> pd.DataFrame:
     """One ngspice process over every arc and point (see points_of, ramp_point);
     returns the checked measurements (SI)."""
-    params = nldm_params(cell, points, kit, hdr, corner, options)
+    params = nldm_params(cell, points, kit, hdr, corner, options, steps_per_run)
     arcs = params["arcs"]
     out = run_ngspice("nldm.sp.j2", params, run_dir, what=f"cell {cell.name} NLDM", results="nldm.txt")
     df = read_wrdata(out, len(points))
@@ -284,7 +292,7 @@ def chain_nets(cell: Cell, chains: list[Chain]) -> list[list[dict]]:
 
 
 def chain_params(cell: Cell, chains: list[Chain], points: list[dict], kit: Kit, hdr: LibertyHeader,
-                 corner: str, options: dict | None = None) -> dict:
+                 corner: str, options: dict | None = None, steps_per_run: int = STEPS_PER_RUN) -> dict:
     """Everything chain.sp.j2 is rendered from, as plain data (params.json)."""
     out_edge, settle_nodes, quantities, arcs = {}, [], [], []
     for c, ch in enumerate(chains):
@@ -306,18 +314,19 @@ def chain_params(cell: Cell, chains: list[Chain], points: list[dict], kit: Kit, 
         kit=kit, corner=corner, cell=cell, arcs=arcs, chains=chains,
         stage_nets=chain_nets(cell, chains), options=options or {},
         points=points, quantities=quantities, out_edge=out_edge, settle_nodes=settle_nodes,
-        **_transient_params(hdr),
+        **_transient_params(hdr, steps_per_run),
     )
 
 
 def run_chains(cell: Cell, chains: list[Chain], points: list[dict], kit: Kit, hdr: LibertyHeader,
-               run_dir: Path, corner: str, options: dict | None = None) -> pd.DataFrame:
+               run_dir: Path, corner: str, options: dict | None = None,
+               steps_per_run: int = STEPS_PER_RUN) -> pd.DataFrame:
     """One ngspice process: every chain at every point (cond, vdd_v, temp_c, trise/tfall_full_s).
 
     Returns one row per (point, chain, stage, input edge) with delay_s (from the chain input),
     transition_s (stage output) and the input charge of the chain, all checked.
     """
-    params = chain_params(cell, chains, points, kit, hdr, corner, options)
+    params = chain_params(cell, chains, points, kit, hdr, corner, options, steps_per_run)
     out_edge = params["out_edge"]
     out = run_ngspice("chain.sp.j2", params, run_dir, what=f"cell {cell.name} chains", results="chains.txt")
     df = read_wrdata(out, len(points))

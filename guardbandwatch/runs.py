@@ -3,7 +3,8 @@
 Every run keeps its folder: the rendered deck, the resolved parameters (params.json),
 the simulator log, and when it ends its record (run.json: status, reason, wall time,
 points, and the sha256 of the deck, of params.json, of every file the deck reads through
-.lib/.include and of its results) with a one-line summary.txt. One thread per ngspice
+.lib/.include and of its results) with a one-line summary.txt. params.json holds the run's
+provenance (provenance/record.of_run: template, simulator, options, every file read). One thread per ngspice
 process. On `run --resume`, a folder whose record is ok and whose hashes all match is
 reused as it is; any other is removed and run again.
 """
@@ -19,6 +20,8 @@ import numpy as np
 import pandas as pd
 
 from . import tools
+from .provenance import record
+from .provenance.record import deck_inputs
 from .tools import ENV
 
 # Marker for "no successful meas wrote here"; never a value, always an error in Python.
@@ -58,11 +61,14 @@ def run_ngspice(template: str, params: dict, run_dir: Path, what: str, results: 
     # matching (tests/conftest.py gives each pytest worker its own copy of the job).
     sibling = str(run_dir.resolve().parent) + os.sep
     deck_text = render(template, {**params, "results_file": results}).replace(sibling, ".." + os.sep)
-    params_json = json.dumps(_jsonable(params), indent=1).replace(sibling, ".." + os.sep)
+    read = {str(f).replace(sibling, ".." + os.sep): tools.file_sha256(f) if f.is_file() else "missing"
+            for f in deck_inputs(deck_text, run_dir)}
+    plain = _jsonable(params)
+    plain["provenance"] = record.of_run(template, plain, {
+        (k if k.startswith("..") else record.shown(k)): v for k, v in read.items()})
+    params_json = json.dumps(plain, indent=1).replace(sibling, ".." + os.sep)
     npoints = points if points is not None else len(params.get("points", ()))
-    inputs = {"deck.sp": tools.text_sha256(deck_text), "params.json": tools.text_sha256(params_json),
-              **{str(f).replace(sibling, ".." + os.sep): tools.file_sha256(f) if f.is_file() else "missing"
-                 for f in deck_inputs(deck_text, run_dir)}}
+    inputs = {"deck.sp": tools.text_sha256(deck_text), "params.json": tools.text_sha256(params_json), **read}
     out = run_dir / results
     if tools.reuse_or_clear(run_dir, inputs):
         return out
@@ -92,43 +98,6 @@ def run_ngspice(template: str, params: dict, run_dir: Path, what: str, results: 
         return out, {results: out}, "ok", ""
 
     return tools.recorded(run_dir, what, "ngspice", inputs, body, points=npoints)
-
-
-# .lib FILE SECTION / .include FILE (quoted or not), as ngspice reads them; a path is relative
-# to the file that names it.
-_DIRECTIVE = re.compile(r"""^\s*\.(lib|include|inc)\s+("[^"]+"|'[^']+'|\S+)(?:\s+(\S+))?""", re.I)
-_SECTION = re.compile(r"^\s*\.(lib|endl)\b\s*(\S*)\s*$", re.I)
-
-
-def deck_inputs(deck_text: str, deck_dir: Path) -> list[Path]:
-    """Every file a deck reads through .lib/.include, followed recursively (model file,
-    its corner section's includes, cell netlists), sorted."""
-    seen: dict[tuple, None] = {}
-    _follow(deck_text.splitlines(), Path(deck_dir), None, seen)
-    return sorted({p for p, _ in seen})
-
-
-def _follow(lines: list[str], base: Path, section: str | None, seen: dict) -> None:
-    inside = section is None
-    for ln in lines:
-        if section is not None:
-            m = _SECTION.match(ln)
-            if m and m.group(1).lower() == "lib" and m.group(2).lower() == section.lower():
-                inside = True
-                continue
-            if m and m.group(1).lower() == "endl" and inside:
-                inside = False
-                continue
-        d = _DIRECTIVE.match(ln) if inside else None
-        if not d or (d.group(1).lower() == "lib" and d.group(3) is None):   # a section header
-            continue
-        path = (base / d.group(2).strip("\"'")).resolve()
-        sec = d.group(3) if d.group(1).lower() == "lib" else None
-        if (path, sec) in seen:
-            continue
-        seen[(path, sec)] = None
-        if path.is_file():       # a missing one is left to ngspice to report (hashed as "missing")
-            _follow(path.read_text(errors="replace").splitlines(), path.parent, sec, seen)
 
 
 def _jsonable(x):

@@ -19,6 +19,8 @@ from __future__ import annotations
 import fcntl
 import os
 import shutil
+import subprocess
+import sys
 from contextlib import contextmanager
 from pathlib import Path
 
@@ -27,6 +29,7 @@ import pytest
 from guardbandwatch.flow import load_config, run_job
 
 CASES = Path(__file__).resolve().parent / "cases"
+REPO = Path(__file__).resolve().parent.parent
 JOB_CONFIG = None if os.environ.get("GBW_TEST_CONFIG") == "default" else CASES / "config_ci.toml"
 
 
@@ -71,3 +74,12 @@ def job(tmp_path_factory, config, worker_id):
         res = run_job(mine, config, resume=True)
     res.config = config
     return res
+
+
+def cli_run(*args: str, cwd: Path = REPO, path: str | None = None, timeout: int = 300) -> subprocess.CompletedProcess:
+    """`python -m guardbandwatch ARGS` in a process of its own (PATH replaced if `path` is given)."""
+    env = dict(os.environ, PYTHONPATH=str(REPO))
+    if path is not None:
+        env["PATH"] = path
+    return subprocess.run([sys.executable, "-m", "guardbandwatch", *args], cwd=cwd, env=env,
+                          capture_output=True, text=True, timeout=timeout)

@@ -24,6 +24,7 @@ from guardbandwatch.baseline import (COLUMNS, BaselineFormatError, arc_summary, 
 from guardbandwatch.cells import read_cell as read_netlist
 from guardbandwatch.config import load as load_config
 from guardbandwatch.kit import TABLE_NAMES
+from guardbandwatch.provenance import record
 
 LIBS = {v: SAMPLES / "liberty" / f"gbw__tt_025C_{v}.lib" for v in ("0v40", "1v80", "1v80_extracted")}
 NAME = {v: f"gbw__tt_025C_{v}" for v in LIBS}
@@ -412,7 +413,11 @@ def test_committed_baseline_is_the_samples_rows(ref3, tmp_path):
 def test_write_cli_writes_every_library_given(ref3, tmp_path):
     out = tmp_path / "b.tsv"
     assert main(["write", str(out), *map(str, LIBS.values())]) == 0
-    assert out.read_text() == write_baseline(ref3, tmp_path / "direct.tsv").read_text()
+    # each library's provenance record from its Liberty header, as #provenance lines
+    records = {NAME[v]: record.from_liberty(p) for v, p in LIBS.items()}
+    assert all(records.values())
+    assert out.read_text() == write_baseline(ref3, tmp_path / "direct.tsv", records).read_text()
+    assert record.from_tsv(out) == records
     assert main(["compare", str(out), str(out)]) == 0
     assert main(["write", str(out)]) == 2          # no Liberty given
 
@@ -430,7 +435,10 @@ def test_identical_libraries_have_no_flags(ref3, tol, tmp_path, capsys):
     new_tsv = write_baseline(same, tmp_path / "new.tsv")
     capsys.readouterr()
     assert main(["compare", str(ref_tsv), str(new_tsv)]) == 0
-    assert capsys.readouterr().out == ""
+    out = capsys.readouterr().out.splitlines()
+    # a baseline written from bare Liberty rows carries no provenance: nothing moved, no cause named
+    assert out[-1] == "provenance not recorded on either side; nothing moved beyond tolerance", out
+    assert not any("flag" in ln or "moved beyond tolerance, by cause" in ln for ln in out), out
 
 
 # ---------------------------------------------------------------- issue 5 item 1: keyed by library
@@ -468,7 +476,8 @@ def test_one_library_against_three_gives_missing_libraries_only(ref3, tol, tmp_p
     capsys.readouterr()
     assert main(["compare", str(ref_tsv), str(LIBS["1v80"])]) == 1
     out = capsys.readouterr().out
-    assert "changed" not in out and NAME["0v40"] in out and NAME["1v80_extracted"] in out
+    assert "\tchanged\t" not in out and NAME["0v40"] in out and NAME["1v80_extracted"] in out
+    assert f"{NAME['0v40']}: library missing (in REF only" in out
 
 
 # ---------------------------------------------------------------- issue 5 item 2: per point

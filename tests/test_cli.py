@@ -22,20 +22,13 @@ import pytest
 from guardbandwatch import COMMITTED_BASELINE, baseline, config as cfg, tools
 from guardbandwatch import __main__ as cli
 from guardbandwatch.kit import find_kit, read_cell
+from conftest import cli_run
 
 REPO = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 SMALL = CASES / "config_small.toml"
 EXIT_CODES = {"0": "ok", "1": "moved", "2": "bad input", "3": "simulation failure", "4": "internal error",
               "130": "interrupted"}
-
-
-def cli_run(*args: str, cwd: Path = REPO, path: str | None = None, timeout: int = 300) -> subprocess.CompletedProcess:
-    env = dict(os.environ, PYTHONPATH=str(REPO))
-    if path is not None:
-        env["PATH"] = path
-    return subprocess.run([sys.executable, "-m", "guardbandwatch", *args], cwd=cwd, env=env,
-                          capture_output=True, text=True, timeout=timeout)
 
 
 def _one_line(p: subprocess.CompletedProcess) -> str:
@@ -52,7 +45,7 @@ def _one_line(p: subprocess.CompletedProcess) -> str:
 BAD_CONFIGS = {
     "config_unknown_key": ("libraries[1].veiw", "valid: cells, fanout, index, temp_c, vdd_v, view"),
     # ranged_like: a top key since cells without kit_cell (issue 6)
-    "config_unknown_top_key": ("coner", "valid: cells, corner, devices, libraries, library_prefix, ranged_like, reference_corner, simulator"),
+    "config_unknown_top_key": ("coner", "valid: cells, corner, devices, libraries, library_prefix, models, ranged_like, reference_corner, sensitivity, simulator"),
     "config_wrong_type": ("libraries[0].vdd_v", "valid: a finite number"),
     "config_unknown_index": ("libraries[0].index", "valid: kit, fanout"),
     "config_unknown_view": ("libraries[0].view", "valid: netlist, extracted"),

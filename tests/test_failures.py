@@ -279,6 +279,6 @@ def test_pin_capacitance_per_edge_written_from_its_own_charge(kit, hdr, tmp_path
     m = run_nldm(cell, one_point(), kit, hdr, tmp_path / "run", "tt")
     ct = cell_timing(cell, m, 0, cell.name)
     lib = write_liberty(tmp_path / "x.lib", name="x", hdr=hdr, corner="tt", vdd_v=1.8, temp_c=25.0,
-                        comment="test", cells=[LibCell(cell, ct, 1.0)], provenance=["test"])
+                        comment="test", cells=[LibCell(cell, ct, 1.0)], provenance={})
     caps_ff = {k: round(v * 1e15, 9) for k, v in read_lib_cell(lib, cell.name).pin_cap_f.items()}
     assert caps_ff == {("A", "rise"): 2.0, ("A", "fall"): 2.1, ("A", ""): 2.05}

@@ -250,7 +250,9 @@ def test_kit_cells_read_for_current_callers():
 
 def test_kit_against_itself_is_exit_0(kit_tt_rows, tmp_path, capsys):
     code, out, err = _cli(capsys, "compare", KIT_TT, KIT_TT)
-    assert (code, out, err) == (0, "", "")
+    assert (code, err) == (0, "")
+    assert out.splitlines() == ["provenance, REF -> NEW:", "  not recorded on either side: sky130_fd_sc_hd__tt_025C_1v80",
+                                "provenance not recorded on either side; nothing moved beyond tolerance"]
     # through a baseline file: 10 significant digits keep every kit value (7 to 10 digits written)
     tsv = write_baseline(kit_tt_rows, tmp_path / "kit.tsv")
     assert compare(read_baseline(tsv), kit_tt_rows, load_tolerances()) == []
@@ -293,16 +295,21 @@ def test_kit_with_one_value_changed_5pct_is_exactly_that_flag(kit_tt_rows, tmp_p
     assert flags[0].ref / 1e-12 == pytest.approx(x * 1e3, rel=1e-12, abs=0)
     assert flags[0].rel_change == pytest.approx(0.05, rel=1e-8, abs=0)
     code, out, _ = _cli(capsys, "compare", KIT_TT, p)
-    assert code == 1 and out.splitlines()[0] == str(flags[0])
+    lines = out.splitlines()
+    assert code == 1 and f"  {flags[0]}" in lines
+    # a kit Liberty records no provenance: the flag's cause is that, never "unexplained"
+    assert "  cause: provenance: not recorded -> not recorded  [sky130_fd_sc_hd__tt_025C_1v80]" in lines
+    assert lines[-2:] == ["1 flag(s) in 1 group(s) by cause, none unexplained", f"1 flag(s): {p} against {KIT_TT}"]
 
 
 def test_kit_tt_against_ss_corner(kit_tt_rows, capsys):
     """Two corners are two libraries (2 flags); paired with --pair-libraries, every value moves."""
     code, out, _ = _cli(capsys, "compare", KIT_TT, KIT_SS)
     assert code == 1
-    assert out.splitlines()[:2] == [
-        "sky130_fd_sc_hd__ss_100C_1v60\t-\t-\t-\t-\tadded library (340518 rows)",
-        "sky130_fd_sc_hd__tt_025C_1v80\t-\t-\t-\t-\tmissing library (340518 rows)"]
+    # corner, temperature and supply all differ: not one change, so not paired by name
+    assert [ln for ln in out.splitlines() if ln.startswith("  sky130") and "\t" in ln] == [
+        "  sky130_fd_sc_hd__ss_100C_1v60\t-\t-\t-\t-\tadded library (340518 rows)",
+        "  sky130_fd_sc_hd__tt_025C_1v80\t-\t-\t-\t-\tmissing library (340518 rows)"]
     code, out, _ = _cli(capsys, "compare", KIT_TT, KIT_SS, "--pair-libraries")
     assert code == 1
     n_flags = int(out.splitlines()[-1].split()[0])

@@ -65,7 +65,7 @@ def xor2(tmp_path_factory):
     m = run_nldm(cell, pts, kit, hdr, d / "nldm", "tt")
     ct = cell_timing(cell, m, 0, cell.name)
     lib = write_liberty(d / "xor2.lib", name="gbw_when_test", hdr=hdr, corner="tt", vdd_v=1.8, temp_c=25,
-                        comment="when test", cells=[LibCell(cell, ct, 8.76)], provenance=[])
+                        comment="when test", cells=[LibCell(cell, ct, 8.76)], provenance={})
     return cell, m, ct, lib, kit, hdr, d
 
 

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from ..provenance import record
 from ..tolerances import gates
 from . import ekv, sweeps as sw
 from .stage import BASE_TEMP_C, DeviceResult, extrapolated, n_s
@@ -35,7 +36,8 @@ def _g(x, fmt: str = ".6g") -> str:
 
 def device_rows(res: DeviceResult) -> list[dict]:
     """One row per (device, temperature, Vds) that has a fit; n_in_range by [gates.devices] n_min,
-    n_max (reference 001, line 100: n "usually between 1 and 1.5")."""
+    n_max ("Subthreshold MOS for Ultra-Low Power", section 1.2.1, below (1.1): n "usually between 1
+    and 1.5")."""
     g = gates()["devices"]
     rows = []
     for k in res.kinds:
@@ -112,8 +114,9 @@ def snm_rows(res: DeviceResult, cells, supplies_v: list[float]) -> list[dict]:
     return rows
 
 
-def write_tsv(rows: list[dict], columns: tuple, path: Path, header: str) -> Path:
-    lines = [f"# {header}", "\t".join(columns)]
+def write_tsv(rows: list[dict], columns: tuple, path: Path, header: str, comments: list[str] = ()) -> Path:
+    """# header, the comment lines (devices.tsv: the stage's provenance), the columns, the rows."""
+    lines = [f"# {header}", *comments, "\t".join(columns)]
     lines += ["\t".join(v if isinstance(v, str) else _g(v) for v in (r[c] for c in columns)) for r in rows]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
@@ -155,18 +158,21 @@ def baseline_key(row: dict) -> tuple:
             f"{float(row['temp_c']):g} C Vds {float(row['vds_v']):g} V")
 
 
-def write_outputs(res: DeviceResult, cells, supplies_v: list[float], report_dir: Path) -> dict:
-    """devices.tsv, devices_idvd.tsv, devices_snm.tsv and the PNGs; returns the row lists."""
+def write_outputs(res: DeviceResult, cells, supplies_v: list[float], report_dir: Path,
+                  provenance: dict | None = None) -> dict:
+    """devices.tsv (with the stage's provenance record), devices_idvd.tsv, devices_snm.tsv and the
+    PNGs; returns the row lists."""
     rows, idvd, snm = device_rows(res), idvd_rows(res), snm_rows(res, cells, supplies_v)
     write_tsv(rows, COLUMNS, report_dir / DEVICES_TSV,
               "EKV (1.1) fits per device, temperature and Vds (guardbandwatch.devices); errors: model/"
-              "measured - 1; unseen: a fresh run on the 2.5 mV offset points inside the domain")
+              "measured - 1; unseen: a fresh run on the 2.5 mV offset points inside the domain",
+              record.tsv_lines(f"devices__{res.corner}", provenance) if provenance else [])
     write_tsv(idvd, IDVD_COLUMNS, report_dir / IDVD_TSV,
               "Id-Vd playback at a gate voltage no sweep used: (1.1) with the fits' parameters interpolated "
               "in Vds, against a fresh run, inside the domain (IF <= 1, bulk current <= 1 % of Id)")
     write_tsv(snm, SNM_COLUMNS, report_dir / SNM_TSV,
-              "analytic SNM of the inverters in subthreshold, reference 001 (1.74)-(1.75) and (1.76), from the "
-              "fitted n (Vds 50 mV) and eta")
+              "analytic SNM of the inverters in subthreshold, \"Subthreshold MOS for Ultra-Low Power\", "
+              "section 1.4.3, (1.74)-(1.75) and (1.76), from the fitted n (Vds 50 mV) and eta")
     for model, df in res.measured.items():
         plot_class(res, model, df, report_dir / f"devices_{sw.short_model(model)}.png")
     return {"devices": rows, "idvd": idvd, "snm": snm}

@@ -19,7 +19,8 @@ import pandas as pd
 
 from ..cells import Cell
 from ..kit import Kit
-from ..runs import deck_inputs, run_ngspice
+from ..provenance.record import deck_inputs
+from ..runs import run_ngspice
 
 VG_START_V = -0.2          # Id-Vg starts with the gate 0.2 V beyond off: the floor is leakage only
 VG_STEP_V = 5e-3           # 5 mV (issue 7)

@@ -1,5 +1,9 @@
 /* {{ name }}: written by guardbandwatch from its own ngspice runs.
+ * {{ provenance_title }}: what these numbers were computed from (compare reads it back)
 {% for line in provenance %}
+ *   {{ line }}
+{% endfor %}
+{% for line in notes %}
  * {{ line }}
 {% endfor %}
  */

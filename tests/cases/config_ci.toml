@@ -73,9 +73,15 @@ cells = ["gbw_inv_1", "gbw_nand2_1"]
 # The devices stage (guardbandwatch/devices/): every distinct device (model, W, L) of the cells,
 # Id-Vg and Id-Vd swept at the kit's nominal supply, EKV (1.1) fitted per Vds and played back.
 [devices]
-temps_c = [27]                # every device (the chapter's and issue 7's temperature)
+temps_c = [27]                # every device (the chapter's temperature, "Subthreshold MOS for Ultra-Low Power")
 
 [[devices.temperatures]]      # inv_1's NMOS also at the mission's extremes: outside -40..125 C the
 cell = "gbw_inv_1"            # kit's models extrapolate, and the reports say so
 device = "XMN"
 temps_c = [-55, 27, 150]
+
+# Option sensitivity on the inverter only (the main job: every cell)
+[sensitivity]
+changes = ["simulator.options.reltol=1e-4", "simulator.options.gmin=1e-15",
+           "simulator.options.method=gear", "simulator.steps_per_run=8000"]
+cells = ["gbw_inv_1"]

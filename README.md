@@ -20,7 +20,9 @@ Tests (what `.ci/run` calls, before printing GAPS.md):
     python3 -m pip install -e '.[test]' && python3 -m pytest -q -rxXf -n 2 --dist loadfile
 
 The main job writes a new folder `results/run-DATE-TIME/` (or `--out DIR`): `liberty/*.lib`,
-`baseline.tsv`, `config.json` (the validated config), `report/summary.txt`,
+`baseline.tsv`, `config.json` (the validated config), `report/summary.txt`, `report/whatmoved.txt`
+(what moved against the baseline, and why: below), `report/sensitivity.{txt,tsv}` and
+`sensitivity/*/` (the option-sensitivity variants' Liberty files),
 `report/kit_compare.{txt,png}`, `report/vtc.txt` (switching thresholds of every cell, DC sweep up and
 down), `report/devices.tsv`, `devices_idvd.tsv`, `devices_snm.tsv` and `devices_<class>.png` (the
 devices stage, below), `report/baseline_flags.tsv`, and `runs/`, one folder per ngspice,
@@ -35,6 +37,42 @@ point, index value or pin capacitance moved beyond its class's tolerance
 `python3 -m guardbandwatch compare REF NEW` does the same for any two baselines or Liberty files,
 the kit's own included (`--pair-libraries` compares two differently named libraries, e.g. two
 kit corners).
+
+### What moved, and why
+
+Every Liberty header comment, every baseline (`#provenance` lines) and `report/devices.tsv`
+carry a provenance record per library, built in one place (`guardbandwatch/provenance/record.py`):
+view, corner, supply and temperature; the model library and a sha256 over every model file
+ngspice reads for the corner (`.lib`/`.include` followed, `$VARIABLES` expanded as ngspice does;
+each file listed with its own sha256); ngspice's version; the simulator options as applied
+(ngspice's own defaults filled in for reltol, abstol, vntol, chgtol, gmin, trtol, method,
+maxord); the bench's step and settling limits; the kit header's name and sha256; each deck
+template's sha256 (with the macros it imports); each cell's netlist sha256 (Magic's extraction
+for the extracted view). Each run's `params.json` holds the run's own record.
+
+`compare` (and `run` against its baseline, into `report/whatmoved.txt`) prints first what differs
+in provenance (field: REF -> NEW), then the moved arcs grouped by cause: a flag's cause is what
+differs in its library's record plus what differs in its own cell's (a netlist edited moves only
+its own arcs). Per cause: arc, table, worst point (slew, load), amount in ps and %, direction.
+A flag whose records are the same on both sides is its own loud verdict, `UNEXPLAINED: same
+inputs, different numbers` (a nondeterminism, or a file edited by hand), exit 1; a difference
+under which nothing moved is listed as such ("changed, nothing moved"). A library renamed by one
+change of corner, temperature or supply (`gbw__tt_025C_1v80` vs `gbw__ss_025C_1v80`) is compared
+with its counterpart. A kit Liberty has no record: its flags say "provenance not recorded".
+
+One-change runs: `python3 -m guardbandwatch run --set KEY=VALUE` runs the default job (or
+`--config`'s) with that change, validated as the file is, and compares it with the committed
+baseline: `--set simulator.options.reltol=1e-4`, `--set corner=ss`,
+`--set 'models=$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice'`, `--set
+simulator.steps_per_run=8000` (the measured run's maximum step halved), `--set
+libraries[1].vdd_v=0.45`; a file path given here is taken from the current folder.
+
+Option sensitivity: `[sensitivity]` in the config lists simulator changes; the main job runs the
+NLDM decks of its cells again at the same points with each one, writes their Liberty under
+`sensitivity/`, and `report/sensitivity.txt` gives per change, library (supply, view) and class
+(delay, transition, pin capacitance) the median and worst relative move, the worst absolute move,
+and how many points the baseline tolerance flags. The default: reltol 1e-3 -> 1e-4, gmin 1e-12 ->
+1e-15, trap -> gear, maximum step halved.
 
 The config is validated before anything is created: an unknown key, a wrong type, an unknown
 index kind, view, corner, kit cell or simulator option, a missing netlist, vdd_v <= 0, or a tool
@@ -80,6 +118,7 @@ timing group per state (with `when`) and an unconditional one, the worst of them
 | Liberty writer | `guardbandwatch/liberty.py`, `templates/library.lib.j2` |
 | the main job (indexes, parallel runs, outputs) | `guardbandwatch/flow.py`, `default_run.toml` |
 | baseline and compare; tolerances and gate bounds, one figure per class | `guardbandwatch/baseline.py`, `tolerances.toml` |
+| provenance of every library and run; compare with causes; option sensitivity | `guardbandwatch/provenance/` (`record`, `causes`, `sensitivity`) |
 | reports vs the kit (text per cell, view and table: median, signed worst with its arc and point; PNG: error histograms, one panel per cell and table) | `guardbandwatch/report.py` |
 | sign-off: OpenSTA (Tcl), Yosys ABC with an equivalence proof; the mixed path (committed Verilog and SDC, SDF written and read back) | `guardbandwatch/signoff.py`, `guardbandwatch/path/`, `templates/sta_*.j2`, `templates/yosys_*.j2` |
 | checks against fresh ngspice runs: playback of every arc, the mixed path, timing_sense by re-simulation, and their gates | `guardbandwatch/checks.py` |
@@ -116,7 +155,8 @@ timing group per state (with `when`) and an unconditional one, the worst of them
   parasitics, LVS-matched by Netgen to our netlist (parasitic C ignored in LVS), characterised as
   its own Liberty; the cells without a layout are listed in the report as "no layout".
 
-- Devices (`[devices]` in the config; reference 001, equations cited in the code): every distinct
+- Devices (`[devices]` in the config; "Subthreshold MOS for Ultra-Low Power", sections 1.2.1, 1.4.1
+  and 1.4.3, equations cited in the code): every distinct
   (model, W, L) of the cells, one deck per device class with every device on its own drain and
   bulk sources, looping over temperatures and sweeps: Id-Vg from 0.2 V beyond off to the kit's
   nom_voltage in 5 mV steps at Vds 0.05, 0.1, 0.2, 0.4, 0.7, 1.0, 1.4 and 1.8 V, Id-Vd at nine Vg;
