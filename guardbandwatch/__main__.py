@@ -166,7 +166,7 @@ def cmd_run(args) -> int:
         (out / "report" / "whatmoved.txt").write_text(
             "\n".join(baseline.compare_lines(verdict, shown, str(out))) + "\n")
         lines.append(f"  baseline {shown}: {len(flags)} point(s) beyond tolerance")
-        lines += [f"    {ln}" for ln in verdict.lines()]
+        lines += [f"    {ln}" for ln in verdict.lines(every_file=False)]
     (out / "report" / "summary.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines), flush=True)
     return EXIT_MOVED if flags else EXIT_OK

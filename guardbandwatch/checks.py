@@ -6,6 +6,8 @@ path:     a timing path of mixed cells timed by OpenSTA (signoff.sta_path) vs th
           ngspice (independent.path_delay: a deck of its own).
 sense:    each Liberty timing group's timing_sense vs the edge the netlist's output makes after
           its related_pin rises and falls (independent.output_edges: DC levels, by simulation).
+move:     a move the bench reports under one change (model library, gmin) vs the same change
+          measured by two runs of an independent deck.
 
 Gates (bounds from tolerances.toml [gates.*], passed in by the caller): each returns one
 message per figure beyond its bound, naming the table or edge, the point and the figure
@@ -64,6 +66,18 @@ def playback_failures(df: pd.DataFrame, rel: float, abs_s: float) -> list[str]:
                        f"error {err_s * 1e12:+.3f} ps ({_pct(err_s, r.spice_s)}) "
                        f"> bound {bound_s * 1e12:.3f} ps ({which})")
     return out
+
+
+def move_failures(what: str, bench: tuple[float, float], indep: tuple[float, float], rel: float) -> list[str]:
+    """A move the bench reports under one change, bench = (value before, after), against the same
+    change measured by two independent decks, indep = (before, after): it fails when the two moves
+    differ by more than rel x |the independent move|. A move the independent decks do not see (0)
+    fails: there is nothing to compare a move with."""
+    b, i = bench[1] - bench[0], indep[1] - indep[0]
+    if not (np.isfinite(b) and np.isfinite(i)) or i == 0 or abs(b - i) > rel * abs(i):
+        return [f"{what}: the bench moved {b:+.6g} ({bench[0]:.6g} -> {bench[1]:.6g}), independent decks "
+                f"{i:+.6g} ({indep[0]:.6g} -> {indep[1]:.6g}): {_pct(b - i, i)} of the move > bound {100 * rel:.2f} %"]
+    return []
 
 
 def _pct(num: float, den: float) -> str:

@@ -348,7 +348,7 @@ def validate(raw: dict, base_dir: Path) -> dict:
 def _sensitivity(raw: dict, base_dir: Path, cells: list[str]) -> dict:
     """[sensitivity]: changes, each a simulator setting as `run --set` takes it (the NLDM decks run
     again at the same points with that one change); cells: the cells it runs on (default all)."""
-    sens = raw["sensitivity"]
+    sens = {k: v for k, v in raw["sensitivity"].items() if v is not None}      # config.json: null = all
     _keys(sens, "sensitivity.", SENSITIVITY, ("changes",))
     changes = []
     for i, s in enumerate(sens["changes"]):
@@ -367,10 +367,10 @@ def _sensitivity(raw: dict, base_dir: Path, cells: list[str]) -> dict:
     if not changes or len(set(changes)) != len(changes):
         raise ConfigError("sensitivity.changes", f"{sens['changes']!r}: not a list of distinct changes",
                           "a non-empty list of KEY=VALUE")
-    chosen = sens.get("cells", cells)
-    if not chosen or any(c not in cells for c in chosen) or len(set(chosen)) != len(chosen):
+    chosen = sens.get("cells")
+    if chosen is not None and (not chosen or any(c not in cells for c in chosen) or len(set(chosen)) != len(chosen)):
         raise ConfigError("sensitivity.cells", f"{chosen!r}: not a list of distinct cells of this config", cells)
-    return {"changes": changes, "cells": list(chosen)}
+    return {"changes": changes, "cells": None if chosen is None else list(chosen)}   # None: every cell
 
 
 def variant(cfg: dict, change: str) -> dict:

@@ -26,7 +26,7 @@ from . import baseline, config as cfg, hysteresis, layout, tools
 from .cells import Cell, read_cell as read_netlist
 from .devices import report as device_report
 from .devices.stage import DeviceResult, run_devices
-from .devices.sweeps import DEVICE_OPTIONS
+from .devices.sweeps import deck_options as device_options
 from .kit import Kit, LibertyHeader, find_kit, lef_area_um2, read_cell, read_header
 from .liberty import LibCell, library_name, write_liberty
 from .measure import Chain, Condition, arcs_of, cell_timing, points_of, ramp_point, run_chains, run_nldm
@@ -185,10 +185,10 @@ def run_job(out_dir: Path, config: dict | None = None, pdk_root: str | None = No
     with tools.session(resume, progress) as sess:
         view_cells, lvs = _views(cells, sorted({lb.view for lb in libraries}), kit, runs, errors)
         n_runs = _plan_indexes(libraries, cells, view_cells, ref_lib, ctx, runs, errors)
-        variants = _sensitivity(config, libraries, cells, view_cells, ctx, out_dir)
-        only = set(config["sensitivity"]["cells"]) if variants else None
-        timings, n = _characterise(libraries, cells, view_cells,
-                                   [(ctx, runs, None)] + [(vctx, vruns, only) for _, vctx, vruns, _ in variants],
+        variants = _sensitivity(config, ctx, out_dir)
+        only = set(config["sensitivity"]["cells"] or ()) or None if variants else None   # None: every cell
+        timings, n = _characterise(libraries, cells, view_cells, runs,
+                                   [(ctx, "", None)] + [(vctx, prefix, only) for _, vctx, prefix, _ in variants],
                                    errors)
         vtc = _vtc(libraries, cells, ctx, runs, errors)
         devices = _devices(config, cells, ctx, runs, errors)
@@ -324,24 +324,26 @@ def _plan_indexes(libraries, cells, view_cells, ref_lib: Path, ctx: dict, runs: 
     return len(ranging)
 
 
-def _characterise(libraries, cells, view_cells, runs_of: list[tuple[dict, Path, set | None]],
+def _characterise(libraries, cells, view_cells, runs: Path, runs_of: list[tuple[dict, str, set | None]],
                   errors: list) -> tuple[list[dict], int]:
     """One NLDM deck per (view, cell), looping over every supply and temperature of that view; per
-    (ctx, runs folder, cells or None for all) of runs_of: the main job's, and each sensitivity
+    (ctx, run folder prefix, cells or None for all) of runs_of: the main job's, and each sensitivity
     variant's (its simulator settings in ctx). Every deck of every entry runs in one pool (longest
-    jobs do not wait for a stage to drain). Returns per entry {(library name, cell name): timing}."""
+    jobs do not wait for a stage to drain); every run folder sits directly in `runs`, beside the
+    layout folders whose extracted netlists it reads (run folders stay relocatable). Returns per
+    entry {(library name, cell name): timing}."""
     jobs = []
-    for n, (ctx, runs, only) in enumerate(runs_of):
+    for n, (ctx, prefix, only) in enumerate(runs_of):
         for view in view_cells:
             for (cell, _), vcell in zip(cells, view_cells[view]):
                 libs = [lb for lb in libraries if lb.view == view and cell.name in lb.conditions]
                 if vcell is not None and libs and (only is None or cell.name in only):
-                    jobs.append((n, ctx, runs, view, cell, vcell, libs))
+                    jobs.append((n, ctx, prefix, view, cell, vcell, libs))
     timings: list[dict] = [{} for _ in runs_of]
     results = _parallel([(run_nldm, vcell, points_of([lb.conditions[cell.name] for lb in libs], ctx["hdr"]),
-                          ctx["kit"], ctx["hdr"], runs / f"nldm_{view}_{cell.name}", ctx["corner"], ctx["options"],
-                          ctx["steps_per_run"])
-                         for _, ctx, runs, view, cell, vcell, libs in jobs])
+                          ctx["kit"], ctx["hdr"], runs / f"{prefix}nldm_{view}_{cell.name}", ctx["corner"],
+                          ctx["options"], ctx["steps_per_run"])
+                         for _, ctx, prefix, view, cell, vcell, libs in jobs])
     for measured, (n, _, _, view, cell, vcell, libs) in zip(results, jobs):
         if isinstance(measured, Exception):
             errors.append(str(measured))
@@ -423,13 +425,13 @@ def devices_record(devices: DeviceResult, ctx: dict) -> dict:
     """The provenance record of the devices stage (library devices__<corner>)."""
     return record.library(view="devices", corner=ctx["corner"], vdd_v=devices.vdd_v,
                           temp_c=sorted({t for ts in devices.temps.values() for t in ts}),
-                          models_lib=ctx["kit"].models_lib, options={**DEVICE_OPTIONS, **ctx["options"]},
+                          models_lib=ctx["kit"].models_lib, options=device_options(ctx["options"]),
                           settings={}, header=ctx["kit"].header_liberty, decks=["device_sweeps.sp.j2"],
                           netlists={})
 
 
-def _sensitivity(config: dict, libraries, cells, view_cells, ctx: dict, out_dir: Path) -> list[tuple]:
-    """[(change, variant ctx, runs folder, folder of its Liberty files)] of the config's
+def _sensitivity(config: dict, ctx: dict, out_dir: Path) -> list[tuple]:
+    """[(change, variant ctx, its run folders' prefix, folder of its Liberty files)] of the config's
     [sensitivity]: each change is one variant of the simulator settings, run on its cells at the
     main job's points."""
     out = []
@@ -437,7 +439,7 @@ def _sensitivity(config: dict, libraries, cells, view_cells, ctx: dict, out_dir:
         sim = cfg.variant(config, change)["simulator"]
         slug = f"{k}_" + re.sub(r"[^A-Za-z0-9.+-]+", "_", change.split("simulator.", 1)[-1])
         out.append((change, {**ctx, "options": sim["options"], "steps_per_run": sim["steps_per_run"]},
-                    out_dir / "runs" / f"sensitivity_{slug}", out_dir / "sensitivity" / slug))
+                    f"sensitivity_{slug}_", out_dir / "sensitivity" / slug))
     return out
 
 
@@ -470,7 +472,8 @@ def write_reports(res: JobResult, config: dict, ref_lib: Path, cells: list) -> N
         drifts = [d for change, libs in res.sensitivity
                   for d in sensitivity.drifts(change, res.rows, [r for lb in libs for r in baseline.load_rows(lb.path)],
                                               tol)]
-        sensitivity_lines = sensitivity.write(drifts, config["sensitivity"]["cells"], out / "report")
+        sensitivity_lines = sensitivity.write(drifts, config["sensitivity"]["cells"] or [c.name for c, _ in cells],
+                                              out / "report")
     # every cell of each kit-index library; one without a kit counterpart is listed as such
     items = [(f"{lib.view} {lib.vdd_v:.2f} V", lib.path, cell.name, ref_lib, kit_cell)
              for lib in res.libraries if lib.spec["index"] == "kit" for cell, kit_cell in members(lib.spec, cells)]

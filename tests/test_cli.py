@@ -59,7 +59,7 @@ BAD_CONFIGS = {
     "config_option_typo": ("simulator.options.reltoll", "(did you mean reltol?); valid: absdv, abstol"),
     "config_not_toml": ("(file)", "not valid TOML"),
     # issue 6: cells without kit_cell
-    "config_ranged_like_missing": ("ranged_like", "missing; valid: cells, corner, devices, libraries, library_prefix, ranged_like, reference_corner, simulator"),
+    "config_ranged_like_missing": ("ranged_like", "missing; valid: cells, corner, devices, libraries, library_prefix, models, ranged_like, reference_corner, sensitivity, simulator"),
     "config_unknown_ranged_like": ("ranged_like", "closest kit cells: sky130_fd_sc_hd__inv_8"),
     "config_no_kit_cell_fanout_missing": ("libraries[0].fanout",
                                           "missing (gbw_stbuf_1.spice has no kit_cell: its index is fanout-ranged); "
@@ -330,7 +330,7 @@ def test_resume_needs_a_run_folder(tmp_path):
     assert f"{tmp_path} has no config.json" in _one_line(p)
     p = cli_run("run", "--resume", str(tmp_path), "--config", str(SMALL))
     assert p.returncode == 2
-    assert "drop --config and --out" in _one_line(p)
+    assert "drop --config, --out and --set" in _one_line(p)
     assert list(tmp_path.iterdir()) == []
 
 
@@ -457,12 +457,15 @@ def test_summary_and_liberty_carry_no_machine_path(small):
         text = f.read_text()
         assert str(out) not in text and str(REPO) not in text and pdk + "/" not in text, f
     lib = (out / "liberty" / "gbw__tt_025C_1v80.lib").read_text()
-    assert " * models: $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt\n" in lib
+    assert " *   models: $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice\n *   models.sha256: " in lib
+    assert " *   corner: tt\n" in lib
 
 
-def _rows(path: Path) -> list[dict]:
-    with open(path) as f:
-        return list(csv.DictReader(f, delimiter="\t"))
+def _rows(path: Path) -> tuple[list[str], list[dict]]:
+    """(the #provenance lines, the rows) of a baseline."""
+    lines = path.read_text().splitlines()
+    return ([ln for ln in lines if ln.startswith("#")],
+            list(csv.DictReader([ln for ln in lines if not ln.startswith("#")], delimiter="\t")))
 
 
 def test_resumed_finished_run_against_its_own_baseline_exit_0(small, tmp_path):
@@ -477,28 +480,35 @@ def test_resumed_finished_run_against_its_own_baseline_exit_0(small, tmp_path):
     assert deck_results.stat().st_mtime_ns == mtime                            # reused, not rerun
     summary = (out / "report" / "summary.txt").read_text().splitlines()
     assert ", 2 of 2 run folders reused, " in summary[0]
-    assert summary[-1] == f"  baseline {ref}: 0 point(s) beyond tolerance"
+    assert summary[-4:] == [f"  baseline {ref}: 0 point(s) beyond tolerance", "    provenance, REF -> NEW:",
+                            "      no provenance change", "    no provenance change; nothing moved beyond tolerance"]
     assert (out / "report" / "baseline_flags.tsv").read_text().splitlines()[1:] == []
 
 
 def test_one_moved_point_exit_1(small, tmp_path):
     p, out = small
-    rows = _rows(out / "baseline.tsv")
+    provenance, rows = _rows(out / "baseline.tsv")
+    assert provenance                                  # the run's record: unchanged below
     n = next(k for k, r in enumerate(rows) if r["table"] == "cell_fall" and r["quantity"] == "values")
     moved = dict(rows[n], value=f"{float(rows[n]['value']) * 1.5:.7g}")       # +50 %: far past 1 % / 0.5 ps
     ref = tmp_path / "moved.tsv"
     with open(ref, "w", newline="") as f:
         w = csv.DictWriter(f, fieldnames=list(rows[0]), delimiter="\t", lineterminator="\n")
         w.writeheader()
+        f.write("".join(f"{ln}\n" for ln in provenance))
         w.writerows(rows[:n] + [moved] + rows[n + 1:])
     q = cli_run("run", "--resume", str(out), "--baseline", str(ref))
     assert q.returncode == 1, q.stderr
     flags = (out / "report" / "baseline_flags.tsv").read_text().splitlines()[1:]
     assert len(flags) == 1 and "\tcell_fall\t" in flags[0] and "\tchanged\t" in flags[0], flags
     summary = (out / "report" / "summary.txt").read_text().splitlines()
-    assert summary[-2] == f"  baseline {ref}: 1 point(s) beyond tolerance"
-    assert summary[-1].startswith(f"    {rows[n]['library']} gbw_inv_1 ") and " cell_fall: 1/" in summary[-1]
-    assert q.stdout.splitlines()[-2:] == summary[-2:]
+    # the same record on both sides: an edited baseline is "unexplained", the loud verdict
+    k = summary.index(f"  baseline {ref}: 1 point(s) beyond tolerance")
+    assert summary[k + 1:k + 3] == ["    provenance, REF -> NEW:", "      no provenance change"]
+    assert summary[k + 4].startswith("      unexplained: same inputs, different numbers")
+    assert summary[k + 5].startswith(f"        {rows[n]['library']} gbw_inv_1 ") and " cell_fall: 1/" in summary[k + 5]
+    assert summary[-1].startswith("    UNEXPLAINED: same inputs, different numbers: 1 flag(s)")
+    assert q.stdout.splitlines()[-(len(summary) - k):] == summary[k:]
 
 
 def test_simulation_failure_exit_3_and_the_folder_says_why(tmp_path):
@@ -564,9 +574,12 @@ def test_extracted_library_cells_without_layout_refused():
 
 def test_ci_sample_is_the_default_but_its_extracted_cells():
     """tests/cases/config_ci.toml (what the tests run) is the embedded default but for the
-    extracted library's cells: the two the kit gate judges there."""
+    extracted library's cells, the two the kit gate judges there, and the option sensitivity's
+    cells: the inverter (the same changes)."""
     ci, default = cfg.load(CASES / "config_ci.toml"), cfg.load()
     assert ci["cells"] == default["cells"]
-    assert {k: v for k, v in ci.items() if k != "libraries"} == {k: v for k, v in default.items() if k != "libraries"}
+    assert ci["sensitivity"] == dict(default["sensitivity"], cells=["gbw_inv_1"]) and default["sensitivity"]["cells"] is None
+    skip = ("libraries", "sensitivity")
+    assert {k: v for k, v in ci.items() if k not in skip} == {k: v for k, v in default.items() if k not in skip}
     assert [{k: v for k, v in lb.items() if k != "cells"} for lb in ci["libraries"]] == default["libraries"]
     assert [lb.get("cells") for lb in ci["libraries"]] == [None, None, ["gbw_inv_1", "gbw_nand2_1"]]

@@ -251,6 +251,7 @@ def test_failed_view_keeps_what_was_computed(tmp_path):
     config["libraries"] = [dict(vdd_v=1.8, temp_c=25, index="fanout", fanout=[1, 2]),
                            dict(vdd_v=1.8, temp_c=25, index="fanout", fanout=[1, 2], view="extracted")]
     config["devices"]["temperatures"] = []          # they name gbw_inv_1, not in this config
+    del config["sensitivity"]                       # not what this test is about
     with pytest.raises(JobError) as exc:
         run_job(tmp_path / "out", config)
     res, msg = exc.value.result, str(exc.value)
@@ -258,10 +259,10 @@ def test_failed_view_keeps_what_was_computed(tmp_path):
     assert [lb.name for lb in res.libraries] == ["gbw__tt_025C_1v80"]
     assert res.libraries[0].path.is_file()
     assert not (tmp_path / "out" / "liberty" / "gbw__tt_025C_1v80_extracted.lib").exists()
-    assert (tmp_path / "out" / "baseline.tsv").read_text().count("gbw__tt_025C_1v80\t") > 0
+    assert (tmp_path / "out" / "baseline.tsv").read_text().count("\ngbw__tt_025C_1v80\t") > 0
     assert res.devices.errors == [] and len(res.devices.fits) == 2 * 8      # 2 devices, 27 C, 8 Vds
     assert (tmp_path / "out" / "report" / "devices.tsv").is_file()
-    assert (tmp_path / "out" / "baseline.tsv").read_text().count("devices__tt\t") == 3 * 2 * 8
+    assert (tmp_path / "out" / "baseline.tsv").read_text().count("\ndevices__tt\t") == 3 * 2 * 8   # rows, not #provenance
 
 
 def test_pin_capacitance_per_edge_written_from_its_own_charge(kit, hdr, tmp_path, monkeypatch):

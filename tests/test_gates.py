@@ -11,7 +11,7 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from guardbandwatch.checks import kit_median_failures, path_failures, playback_failures
+from guardbandwatch.checks import kit_median_failures, move_failures, path_failures, playback_failures
 from guardbandwatch.kit import TABLE_NAMES
 from guardbandwatch.report import median_abs
 from guardbandwatch.tolerances import gates
@@ -34,6 +34,7 @@ def test_gate_bounds_are_the_issues():
     assert g["path"] == {"rel": 0.10, "stages": 4}
     assert g["sdf"] == {"rel": 0.001}                    # issue 6, item 5
     assert g["hysteresis"] == {"min_frac_vdd": 0.10}     # issue 6: Schmitt thresholds apart > 10 % VDD
+    assert g["move"] == {"rel": 0.01}                    # a move under one change vs independent decks: 1 %
 
 
 # ---- kit median: median |(ours - kit) / kit| per table, per view
@@ -174,3 +175,32 @@ def test_path_gate_fails_on_nan_and_missing_edge():
     assert len(path_failures({"rise": good, "fall": nan}, rel)) == 1
     zero = dict(good, spice_s=0.0)
     assert len(path_failures({"rise": zero, "fall": good}, rel)) == 1
+
+
+# ---- move: the bench's move under one change vs two independent decks' move
+
+@SIGNS
+@pytest.mark.parametrize("direction", [+1, -1], ids=["slower", "faster"])
+@pytest.mark.parametrize("factor,fails", [(PAST, True), (INSIDE, False)], ids=["past", "inside"])
+def test_move_gate(sign, direction, factor, fails):
+    """Independent decks: 100 ps -> 100 + 10 x direction ps; the bench's move is the independent
+    move plus sign x factor x the bound (of that move), from a base 0.3 ps apart (only the move
+    is judged)."""
+    rel = GATES["move"]["rel"]
+    indep = (100 * PS, (100 + 10 * direction) * PS)
+    move = 10 * direction * PS * (1 + sign * factor * rel)
+    msgs = move_failures("inv_1 cell_rise", (100.3 * PS, 100.3 * PS + move), indep, rel)
+    assert len(msgs) == int(fails), msgs
+    if fails:
+        assert "inv_1 cell_rise" in msgs[0] and f"{100 * rel:.2f} %" in msgs[0]
+
+
+@pytest.mark.parametrize("bench_move,why", [(20, "factor 2"), (-10, "sign swapped"), (0, "no move"),
+                                            (float("nan"), "not measured")])
+def test_move_gate_catches_factor_sign_and_nothing(bench_move, why):
+    assert move_failures(why, (100 * PS, (100 + bench_move) * PS), (100 * PS, 110 * PS), GATES["move"]["rel"])
+
+
+def test_move_gate_fails_where_independent_decks_see_no_move():
+    assert move_failures("x", (100 * PS, 100 * PS), (100 * PS, 100 * PS), GATES["move"]["rel"])
+

@@ -16,11 +16,13 @@ from guardbandwatch import baseline, config as cfg, independent
 from guardbandwatch.baseline import load_tolerances
 from guardbandwatch.cells import read_cell
 from guardbandwatch.kit import find_kit, read_header
+from guardbandwatch.checks import move_failures
 from guardbandwatch.provenance import causes, record, sensitivity
+from guardbandwatch.tolerances import gates
 
 CFG = job_config()
 CHANGES = CFG["sensitivity"]["changes"]
-CELLS = CFG["sensitivity"]["cells"]
+CELLS = CFG["sensitivity"]["cells"] or [os.path.basename(c["netlist"])[:-len(".spice")] for c in CFG["cells"]]
 LIBRARIES = ["gbw__tt_025C_0v40", "gbw__tt_025C_1v80", "gbw__tt_025C_1v80_extracted"]
 CLASSES = ["delay", "pin_capacitance", "transition"]
 DEFAULT = os.environ.get("GBW_TEST_CONFIG") == "default"
@@ -80,7 +82,7 @@ def test_simulator_change_moves_nothing_beyond_tolerance(drifts, change, library
 def test_gmin_move_at_0v40_is_what_independent_decks_measure(job, tmp_path, drifts):
     """The worst delay and transition points of gmin 1e-12 -> 1e-15 at 0.40 V: the bench's move
     against two runs of independent.arc_point (default gmin, then 1e-15) at the same slew and load,
-    within 2 % of the move (measured: 0.07 % and 0.2 %)."""
+    within [gates.move] of the move (measured: 0.07 % and 0.2 %)."""
     kit, hdr = find_kit(), read_header(find_kit().header_liberty)
     lib = "gbw__tt_025C_0v40"
     main = {r.key: r for r in job.rows if r.library == lib}
@@ -98,6 +100,6 @@ def test_gmin_move_at_0v40_is_what_independent_decks_measure(job, tmp_path, drif
         x = independent.arc_point(c, rel, pin, kit, hdr, "tt", 0.4, 25, r0.slew_s, r0.load_f, tmp_path / f"{klass}_a")
         y = independent.arc_point(c, rel, pin, kit, hdr, "tt", 0.4, 25, r0.slew_s, r0.load_f, tmp_path / f"{klass}_b",
                                   options={"gmin": 1e-15})
-        bench, indep = r1.value - r0.value, y[table] - x[table]
-        assert abs(indep) > 0.01 * abs(x[table]), (table, indep)          # a move worth measuring
-        assert abs(bench / indep - 1) <= 0.02, (klass, table, bench, indep)
+        assert abs(y[table] - x[table]) > 0.01 * abs(x[table]), table          # a move worth measuring
+        assert move_failures(f"{cell} {arc} {table} gmin 1e-15 at 0.40 V", (r0.value, r1.value),
+                             (x[table], y[table]), gates()["move"]["rel"]) == []

@@ -38,6 +38,11 @@ VD_STEP_V = 5e-3
 DEVICE_OPTIONS = {"abstol": 1e-18}
 
 
+def deck_options(options: dict | None) -> dict:
+    """The simulator options the device decks run with: DEVICE_OPTIONS, then the config's."""
+    return {**DEVICE_OPTIONS, **(options or {})}
+
+
 class DeviceError(RuntimeError):
     """A device, its deck or its fit failed: names the cell and device, or the device and sweep."""
 
@@ -155,7 +160,7 @@ def run_sweeps(kinds: list[DeviceKind], sweeps: list[Sweep], kit: Kit, corner: s
     if any(k.sign != sign or k.model != kinds[0].model for k in kinds):
         raise ValueError(f"{what}: one deck per device class; got {sorted({k.model for k in kinds})}")
     params = dict(kit=kit, corner=corner, model=kinds[0].model, sign=sign, devices=kinds, sweeps=sweeps,
-                  options={**DEVICE_OPTIONS, **(options or {})})
+                  options=deck_options(options))
     points = sum(len(s.devices) * s.points for s in sweeps)
     out = run_ngspice("device_sweeps.sp.j2", params, Path(run_dir), what=what, results="sweeps.txt", points=points)
     return read_sweeps(out, kinds, sweeps, what)

@@ -80,19 +80,20 @@ def _v(x: str | None) -> str:
 
 
 def describe(cause: tuple[Diff, ...]) -> str:
-    """A cause on one line; more than three file hashes are counted, not listed (the provenance
-    section lists each)."""
-    if not cause:
-        return UNEXPLAINED
+    """A cause on one line (see summary)."""
+    return "; ".join(summary(cause)) if cause else UNEXPLAINED
+
+
+def summary(cause: tuple[Diff, ...]) -> list[str]:
+    """The differences of a cause, one text each; more than three file hashes are counted, not
+    listed (the provenance section of report/whatmoved.txt lists each)."""
     files = [d for d in cause if d.field.startswith(_FILE_FIELDS)]
     parts = [str(d) for d in cause if d not in files]
     if len(files) <= 3:
-        parts += [str(d) for d in files]
-    else:
-        changed = sum(d.old is not None and d.new is not None for d in files)
-        parts.append(f"model files: {changed} changed, {sum(d.new is None for d in files)} only in REF, "
-                     f"{sum(d.old is None for d in files)} only in NEW")
-    return "; ".join(parts)
+        return parts + [str(d) for d in files]
+    changed = sum(d.old is not None and d.new is not None for d in files)
+    return parts + [f"model files: {changed} changed, {sum(d.new is None for d in files)} only in REF, "
+                    f"{sum(d.old is None for d in files)} only in NEW"]
 
 
 @dataclass
@@ -148,9 +149,10 @@ class Verdict:
             return "provenance not recorded on either side; nothing moved beyond tolerance"
         return "no provenance change; nothing moved beyond tolerance"
 
-    def lines(self) -> list[str]:
+    def lines(self, every_file: bool = True) -> list[str]:
         """Provenance differences first (field, REF -> NEW), then the moved arcs by cause, then the
-        changes under which nothing moved, then the verdict."""
+        changes under which nothing moved, then the verdict. every_file False: model files that
+        differ are counted, not listed (a run's summary; report/whatmoved.txt lists them)."""
         out = ["provenance, REF -> NEW:"]
         out += [f"  library {a} compared with {b}" for a, b in sorted(self.renamed.items())]
         if self.unrecorded:
@@ -164,7 +166,7 @@ class Verdict:
                 by_diff.setdefault(diffs, []).append(f"{lib} {cell}")
         for diffs, where in by_diff.items():
             out.append(f"  {', '.join(where)}:")
-            out += [f"    {d}" for d in diffs]
+            out += [f"    {x}" for x in (map(str, diffs) if every_file else summary(diffs))]
         if not by_diff and not self.unrecorded:
             out.append("  no provenance change")
         if self.groups:

@@ -181,9 +181,9 @@ def of_run(template: str, params: dict, files: dict[str, str]) -> dict[str, str]
     rec = {"corner": params.get("corner", ""), "ngspice": ngspice_version(),
            **options_applied(params.get("options")), f"deck[{template}]": template_sha256(template),
            **{f"file[{k}]": v for k, v in files.items()}}
-    points = params.get("points") or []
-    for key in ("vdd_v", "temp_c"):
-        vals = sorted({float(p[key]) for p in points if isinstance(p, dict) and key in p})
+    points = [p for p in params.get("points") or [] if isinstance(p, dict)] + [params]
+    for key in ("vdd_v", "temp_c"):            # the deck's points', or its own (an independent deck)
+        vals = sorted({float(p[key]) for p in points if isinstance(p.get(key), (int, float))})
         if vals:
             rec[key] = ", ".join(fmt(v) for v in vals)
     return ordered(rec)
