@@ -221,11 +221,15 @@ def parse(text_lines: list[str], where: str) -> dict[str, str]:
 def from_liberty(path: str | Path) -> dict[str, str] | None:
     """The record in a Liberty's header comment (liberty.py writes it: a line '* provenance ...',
     then one ' *   field: value' line per field), or None (a kit Liberty has none)."""
-    with open(path, errors="replace") as fh:
-        head = fh.read(1 << 16).lstrip()
-    if not head.startswith("/*"):
-        return None
-    comment = head[2:].split("*/", 1)[0].splitlines()
+    comment: list[str] = []
+    with open(path, errors="replace") as fh:          # the header comment only, however long
+        for n, ln in enumerate(fh):
+            if n == 0 and not ln.lstrip().startswith("/*"):
+                return None
+            comment.append(ln.rstrip("\n"))
+            if "*/" in ln:
+                break
+    comment[0] = comment[0].lstrip()[2:] if comment else ""
     start = next((i for i, ln in enumerate(comment) if ln.strip().startswith(f"* {TITLE}")), None)
     if start is None:
         return None
