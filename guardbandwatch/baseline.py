@@ -280,19 +280,26 @@ def load_rows(path: str | Path) -> list[Row]:
     LibertyInputError or BaselineFormatError (both ValueError); a folder without a .lib a
     ValueError."""
     path = Path(path)
-    if not path.exists():
-        raise FileNotFoundError(f"{path}: no such file")
     if path.is_dir():
-        libs = sorted(path.glob("*.lib")) + sorted(path.glob("liberty/*.lib"))
-        if not libs:
-            raise ValueError(f"{path}: a folder with no Liberty (.lib) file (in it or in its liberty/)")
-        devices = [p for p in (path / device_report.DEVICES_TSV, path / "report" / device_report.DEVICES_TSV)
-                   if p.is_file()]
+        libs, devices = sources(path)
         return sorted([r for lib in libs for r in summarise(lib)] + [r for p in devices for r in device_rows(p)],
                       key=lambda r: r.sort_key)
+    if not path.exists():
+        raise FileNotFoundError(f"{path}: no such file")
     if is_baseline(path):
         return read_baseline(path)
     return device_rows(path) if device_report.is_devices_tsv(path) else summarise(path)
+
+
+def sources(folder: Path) -> tuple[list[Path], list[Path]]:
+    """(Liberty files, device reports) of a run's or the samples' folder (liberty/*.lib,
+    report/devices.tsv) or of a flat folder; a ValueError if it holds no Liberty."""
+    libs = sorted(folder.glob("*.lib")) + sorted(folder.glob("liberty/*.lib"))
+    if not libs:
+        raise ValueError(f"{folder}: a folder with no Liberty (.lib) file (in it or in its liberty/)")
+    devices = [p for p in (folder / device_report.DEVICES_TSV, folder / "report" / device_report.DEVICES_TSV)
+               if p.is_file()]
+    return libs, devices
 
 
 # ---------------------------------------------------------------- comparison
@@ -412,10 +419,16 @@ def _where(r: Row, n_points: int) -> dict:
 def pair_libraries(reference_rows: list[Row], new_rows: list[Row]) -> list[Row]:
     """NEW's rows under REF's library name, when each side holds exactly one library: to compare two
     corners or two views with each other (without it they are one missing and one added library)."""
+    a, _ = the_one_library_each(reference_rows, new_rows)
+    return [r._replace(library=a) for r in new_rows]
+
+
+def the_one_library_each(reference_rows: list[Row], new_rows: list[Row]) -> tuple[str, str]:
+    """(REF's library, NEW's library) for --pair-libraries; a ValueError unless each side holds one."""
     a, b = sorted({r.library for r in reference_rows}), sorted({r.library for r in new_rows})
     if len(a) != 1 or len(b) != 1:
         raise ValueError(f"--pair-libraries needs one library on each side; REF holds {a}, NEW holds {b}")
-    return [r._replace(library=a[0]) for r in new_rows]
+    return a[0], b[0]
 
 
 def by_arc(flags: list[Flag]) -> dict[tuple[str, str, str], set[str]]:

@@ -22,7 +22,7 @@ from pathlib import Path
 
 from .cells import read_cell
 from .kit import Kit, cell_names, corner_name
-from .measure import STEPS_PER_RUN
+from .measure import SEARCH_STEPS, STEPS_PER_RUN
 
 PACKAGE = Path(__file__).parent
 DEFAULT_CONFIG = PACKAGE / "default_run.toml"
@@ -106,7 +106,6 @@ TOP = {"corner": str, "library_prefix": str, "reference_corner": str, "simulator
        "cells": list, "libraries": list, "ranged_like": str, "devices": dict, "models": str,
        "sensitivity": dict}
 SIMULATOR = {"options": dict, "steps_per_run": int}
-MIN_STEPS_PER_RUN = 500   # no coarser than the settling search's own runs (measure.SEARCH_STEPS)
 SENSITIVITY = {"changes": list, "cells": list}
 CELL = {"netlist": str, "kit_cell": str, "area_like": str}
 LIBRARY = {"vdd_v": "number", "temp_c": "number", "index": str, "fanout": list, "view": str, "cells": list}
@@ -167,7 +166,7 @@ def apply_set(raw: dict, assignment: str, cwd: Path) -> dict:
     """A copy of the raw config with one KEY=VALUE set (validate() judges the result: an unknown
     key or a bad value is the ConfigError it would be in the file, named by its key)."""
     key, path, value = parse_set(assignment)
-    if _PATH_KEY.match(re.sub(r"\[(\d+)\]", r"[\1]", key)) and isinstance(value, str):
+    if _PATH_KEY.match(key) and isinstance(value, str):
         p = Path(os.path.expandvars(value)).expanduser()
         value = str(p if p.is_absolute() else (cwd / p).resolve())
     out = copy.deepcopy(raw)
@@ -231,9 +230,9 @@ def validate(raw: dict, base_dir: Path) -> dict:
             raise ConfigError(key, f"{value!r} is not one word", "a number, or one word (letters, digits, _ . + -)")
         options[name.lower()] = value
     steps = sim.get("steps_per_run", STEPS_PER_RUN)
-    if isinstance(steps, bool) or not isinstance(steps, int) or steps < MIN_STEPS_PER_RUN:
+    if isinstance(steps, bool) or not isinstance(steps, int) or steps < SEARCH_STEPS:   # no coarser than the search
         raise ConfigError("simulator.steps_per_run", f"{steps!r} is no step count",
-                          f"an integer >= {MIN_STEPS_PER_RUN} (maximum time step of a measured run = its "
+                          f"an integer >= {SEARCH_STEPS} (maximum time step of a measured run = its "
                           f"length / steps_per_run; default {STEPS_PER_RUN})")
 
     if not raw["cells"]:

@@ -51,6 +51,7 @@ class Library:
     name: str
     path: Path
     conditions: dict = field(default_factory=dict)   # cell name -> Condition
+    provenance: dict = field(default_factory=dict)   # its record, as written into its header
 
 
 @dataclass
@@ -197,9 +198,9 @@ def run_job(out_dir: Path, config: dict | None = None, pdk_root: str | None = No
                     time.monotonic() - t0, lvs, view_cells, kit, hdr)
     res.vtc = vtc
     res.devices = devices
-    res.provenance = {lb.name: record.from_liberty(lb.path) for lb in written}
+    res.provenance = {lb.name: lb.provenance for lb in written}
     if devices is not None:
-        res.provenance[f"devices__{ctx['corner']}"] = devices_record(devices, ctx)
+        res.provenance[device_report.library(devices.corner)] = devices_record(devices, ctx)
     for (change, vctx, _, folder), vtimings in zip(variants, timings[1:]):
         if folder.exists():                  # resume: written again from the runs
             shutil.rmtree(folder)
@@ -394,8 +395,8 @@ def _write_libraries(libraries, cells, view_cells, timings: dict, ctx: dict, err
         if any((lb.name, cell.name) not in timings for cell, _ in cells_of):
             errors.append(f"{lb.name}: not written, a cell of it failed above")
             continue
-        if folder is not None:
-            lb = dataclasses.replace(lb, path=folder / lb.path.name)
+        lb = dataclasses.replace(lb, path=folder / lb.path.name if folder is not None else lb.path,
+                                 provenance=library_record(lb, cells_of, cells, view_cells, ctx))
         written.append(lb)
         comment = ("extracted: kit layout, Magic C parasitics, LVS-matched to our netlist"
                    if lb.view == "extracted" else "transistor netlist, no parasitics")
@@ -403,7 +404,7 @@ def _write_libraries(libraries, cells, view_cells, timings: dict, ctx: dict, err
                       temp_c=lb.temp_c, comment=comment,
                       cells=[LibCell(cell, timings[(lb.name, cell.name)], *ctx["areas"][cell.name])
                              for cell, kit_cell in cells_of],
-                      provenance=library_record(lb, cells_of, cells, view_cells, ctx),
+                      provenance=lb.provenance,
                       notes=[f"{c.name}: {lb.conditions[c.name].label}" for c, _ in cells_of])
     return written
 
@@ -462,7 +463,7 @@ def write_reports(res: JobResult, config: dict, ref_lib: Path, cells: list) -> N
     if res.devices is not None:
         written = device_report.write_outputs(res.devices, [cell for cell, _ in cells],
                                               sorted({lb.vdd_v for lb in res.libraries}), out / "report",
-                                              res.provenance.get(f"devices__{res.devices.corner}"))
+                                              res.provenance.get(device_report.library(res.devices.corner)))
         res.rows += baseline.load_rows(out / "report" / device_report.DEVICES_TSV)
         device_lines = device_report.summary_lines(res.devices, written)
     baseline.write_baseline(res.rows, out / "baseline.tsv", res.provenance)

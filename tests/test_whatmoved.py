@@ -93,7 +93,7 @@ def test_template_hash_covers_the_macros_it_imports():
     import hashlib
     h = hashlib.sha256()
     for name in ("nldm.sp.j2", "_control.j2"):
-        h.update(f"{name}\n{Path(ENV.loader.get_source(ENV, name)[1]).read_text()}\n".encode())
+        h.update(f"{name}\n{(Path(ENV.loader.searchpath[0]) / name).read_text()}\n".encode())
     assert record.template_sha256("nldm.sp.j2") == h.hexdigest()
     assert record.template_sha256("nldm.sp.j2") != record.template_sha256("chain.sp.j2")
 

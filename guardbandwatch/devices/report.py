@@ -151,10 +151,15 @@ def is_devices_tsv(path: Path) -> bool:
     return False
 
 
+def library(corner: str) -> str:
+    """The devices stage's name as a library of the baseline: devices__<corner>."""
+    return f"devices__{corner}"
+
+
 def baseline_key(row: dict) -> tuple:
     """(library, cell, arc) of a device row in a baseline: devices__<corner>, the device, and
     '<temp> C Vds <vds> V'."""
-    return (f"devices__{row['corner']}", row["device"],
+    return (library(row["corner"]), row["device"],
             f"{float(row['temp_c']):g} C Vds {float(row['vds_v']):g} V")
 
 
@@ -166,7 +171,7 @@ def write_outputs(res: DeviceResult, cells, supplies_v: list[float], report_dir:
     write_tsv(rows, COLUMNS, report_dir / DEVICES_TSV,
               "EKV (1.1) fits per device, temperature and Vds (guardbandwatch.devices); errors: model/"
               "measured - 1; unseen: a fresh run on the 2.5 mV offset points inside the domain",
-              record.tsv_lines(f"devices__{res.corner}", provenance) if provenance else [])
+              record.tsv_lines(library(res.corner), provenance) if provenance else [])
     write_tsv(idvd, IDVD_COLUMNS, report_dir / IDVD_TSV,
               "Id-Vd playback at a gate voltage no sweep used: (1.1) with the fits' parameters interpolated "
               "in Vds, against a fresh run, inside the domain (IF <= 1, bulk current <= 1 % of Id)")

@@ -45,21 +45,11 @@ def load_side(path: str | Path) -> Side:
     path: a Liberty's header comment, a baseline's or devices.tsv's #provenance lines."""
     p = Path(path)
     rows = baseline.load_rows(p)
-    prov: dict[str, dict[str, str]] = {}
-    if p.is_dir():
-        for lib in sorted(p.glob("*.lib")) + sorted(p.glob("liberty/*.lib")):
-            rec = record.from_liberty(lib)
-            if rec is not None:
-                prov[library_name(lib)] = rec
-        for d in (p / device_report.DEVICES_TSV, p / "report" / device_report.DEVICES_TSV):
-            if d.is_file():
-                prov.update(record.from_tsv(d))
-    elif baseline.is_baseline(p) or device_report.is_devices_tsv(p):
-        prov = record.from_tsv(p)
-    else:
-        rec = record.from_liberty(p)
-        if rec is not None:
-            prov[library_name(p)] = rec
+    libs, tsvs = baseline.sources(p) if p.is_dir() else \
+        ([], [p]) if baseline.is_baseline(p) or device_report.is_devices_tsv(p) else ([p], [])
+    prov = {library_name(lib): rec for lib in libs if (rec := record.from_liberty(lib)) is not None}
+    for tsv in tsvs:
+        prov.update(record.from_tsv(tsv))
     return Side(str(path), rows, prov)
 
 
@@ -245,8 +235,8 @@ def explain(ref: Side, new: Side, tolerances: dict[str, Tolerance], pair_librari
     docstring). pair_libraries: one library on each side, compared whatever their names."""
     ref_libs, new_libs = {r.library for r in ref.rows}, {r.library for r in new.rows}
     if pair_libraries:
-        baseline.pair_libraries(ref.rows, new.rows)          # raises unless one library each
-        renamed = {} if ref_libs == new_libs else {min(ref_libs): min(new_libs)}
+        a, b = baseline.the_one_library_each(ref.rows, new.rows)
+        renamed = {} if a == b else {a: b}
     else:
         renamed = pair_renamed(ref_libs, new_libs)
     to_ref = {b: a for a, b in renamed.items()}

@@ -137,7 +137,7 @@ def template_sha256(name: str) -> str:
         if t in done:
             continue
         done.add(t)
-        text = Path(tools.ENV.loader.get_source(tools.ENV, t)[1]).read_text()
+        text = tools.ENV.loader.get_source(tools.ENV, t)[0]
         h.update(f"{t}\n{text}\n".encode())
         todo += _IMPORT.findall(text)
     return h.hexdigest()
