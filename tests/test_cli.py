@@ -574,11 +574,12 @@ def test_extracted_library_cells_without_layout_refused():
 
 def test_ci_sample_is_the_default_but_its_extracted_cells():
     """tests/cases/config_ci.toml (what the tests run) is the embedded default but for the
-    extracted library's cells, the two the kit gate judges there, and the option sensitivity's
-    cells: the inverter (the same changes)."""
+    extracted library's cells, the two the kit gate judges there, and the option sensitivity: the
+    inverter, under the first two of the default's changes (reltol, gmin)."""
     ci, default = cfg.load(CASES / "config_ci.toml"), cfg.load()
     assert ci["cells"] == default["cells"]
-    assert ci["sensitivity"] == dict(default["sensitivity"], cells=["gbw_inv_1"]) and default["sensitivity"]["cells"] is None
+    assert ci["sensitivity"] == {"changes": default["sensitivity"]["changes"][:2], "cells": ["gbw_inv_1"]}
+    assert default["sensitivity"]["cells"] is None
     skip = ("libraries", "sensitivity")
     assert {k: v for k, v in ci.items() if k not in skip} == {k: v for k, v in default.items() if k not in skip}
     assert [{k: v for k, v in lb.items() if k != "cells"} for lb in ci["libraries"]] == default["libraries"]

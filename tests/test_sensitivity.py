@@ -1,5 +1,5 @@
-"""Option sensitivity as the main job measures it ([sensitivity]: the CI sample runs it on gbw_inv_1,
-the main job on every cell): the table covers every change, library and class; each variant's
+"""Option sensitivity as the main job measures it ([sensitivity]: the CI sample runs reltol and gmin
+on gbw_inv_1, the main job all four changes on every cell): the table covers every change, library and class; each variant's
 Liberty records its one change; no change of the four moves a point beyond tolerance (where one
 does, a GAPS.md row, strict xfail); and the gmin move at 0.40 V is measured again by two
 independent decks (independent.arc_point, with and without the change), which must see the same.

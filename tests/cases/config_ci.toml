@@ -80,8 +80,8 @@ cell = "gbw_inv_1"            # kit's models extrapolate, and the reports say so
 device = "XMN"
 temps_c = [-55, 27, 150]
 
-# Option sensitivity on the inverter only (the main job: every cell)
+# Option sensitivity on the inverter, reltol and gmin only (the main job: every cell, the four
+# changes; gear and the halved step are the costliest and move the inverter within tolerance)
 [sensitivity]
-changes = ["simulator.options.reltol=1e-4", "simulator.options.gmin=1e-15",
-           "simulator.options.method=gear", "simulator.steps_per_run=8000"]
+changes = ["simulator.options.reltol=1e-4", "simulator.options.gmin=1e-15"]
 cells = ["gbw_inv_1"]

@@ -182,7 +182,7 @@ Figures not met yet: `GAPS.md`. Committed samples of one default run (Liberty an
 The tests run the main job once and share it between the two pytest workers
 (`tests/conftest.py`), on its CI sample `tests/cases/config_ci.toml`: the embedded default but
 with the extracted library cut to the two cells the kit gate judges there (inv_1, nand2_1; LVS
-still runs on all five laid-out cells), and the option sensitivity run on gbw_inv_1 only. The
+still runs on all five laid-out cells), and the option sensitivity run on gbw_inv_1 for reltol and gmin only. The
 one-change runs of the provenance tests use `tests/cases/config_whatmoved.toml` (gbw_inv_1 at
 1.80 V). `GBW_TEST_CONFIG=default` runs the tests on the default.
 
