@@ -39,8 +39,9 @@ EXIT_CODES = """exit codes:
        continue with: run --resume DIR
 """
 
-TOOL_USE = {"ngspice": "every simulation", "magic": 'view = "extracted": layout extraction',
-            "netgen": 'view = "extracted": LVS'}
+TOOL_USE = {"ngspice": "every simulation",
+            "magic": 'layout extraction: view = "extracted" and the kit layout\'s device parameters',
+            "netgen": "LVS of the kit layout against our netlist"}
 
 
 def _err(msg: str) -> None:

@@ -187,26 +187,10 @@ def _fmt(d: Device, m: dict) -> str:
     return f"{d.name} ({_size_text(k[:3])}, gate {k[3]}, drain/source {k[4][0]}/{k[4][1]}, bulk {k[5]})"
 
 
-def device_mismatches(ours: Cell, ref: Cell) -> list[str]:
-    """How `ours` differs from `ref` as transistor netlists, connectivity up to device order:
-    ports must agree in name and order; devices are matched as a multiset (parallel fingers
-    count one by one) on model, W, L, gate net, {drain, source} net pair and bulk net; internal
-    nets may be named differently (every one-to-one renaming of ours onto ref's is tried,
-    within nets that touch the same device terminals). Empty list: the same netlist."""
-    who = f"{ours.name} vs {ref.name}"
-    out = []
-    if ours.ports != ref.ports:
-        out.append(f"{who}: ports {' '.join(ours.ports)} != {' '.join(ref.ports)}")
-    so, sr = Counter(map(_size, ours.devices)), Counter(map(_size, ref.devices))
-    for s in sorted(set(so) | set(sr)):
-        if so[s] != sr[s]:
-            out.append(f"{who}: {so[s]} device(s) {_size_text(s)} where {ref.name} has {sr[s]}")
-    io, ir = _internal(ours), _internal(ref)
-    if len(io) != len(ir):
-        out.append(f"{who}: {len(io)} internal net(s) {io} where {ref.name} has {len(ir)} {ir}")
-    if out:
-        return out
-    # nets of ours may map only onto ref nets with the same signature
+def _best_mapping(ours: Cell, ref: Cell, io: list, ir: list) -> tuple | None:
+    """(unmatched device count, {our internal net: ref's}) of the one-to-one renaming of our
+    internal nets onto ref's that leaves the fewest devices unmatched; None if no net of ours
+    can map (nets map only onto nets that touch the same device terminals)."""
     sig_r = {n: _net_signature(ref, n) for n in ir}
     cand = {n: [r for r in ir if sig_r[r] == _net_signature(ours, n)] for n in io}
     target = Counter(_key(d, {}) for d in ref.devices)
@@ -229,14 +213,60 @@ def device_mismatches(ours: Cell, ref: Cell) -> list[str]:
                 del m[io[i]]
 
     extend(0, {})
+    return best
+
+
+def device_correspondence(ours: Cell, ref: Cell) -> dict[str, tuple[str, bool]]:
+    """{our device: (ref's device, whether our drain is its source)} for two netlists of the same circuit (ref: an extracted one,
+    ports named alike in any order): under the net mapping device_mismatches finds, each of our
+    devices pairs with a ref device of the same model, W, L, gate, drain/source pair and bulk;
+    parallel twins pair in the order they are written. ValueError if the circuits differ."""
+    io, ir = _internal(ours), _internal(ref)
+    best = _best_mapping(ours, ref, io, ir) if set(ours.ports) == set(ref.ports) and len(io) == len(ir) else None
+    if best is None or best[0] != 0:
+        raise ValueError(f"{ours.name} vs {ref.name}: not the same circuit (ports {sorted(ours.ports)} vs "
+                         f"{sorted(ref.ports)}; {len(io)} vs {len(ir)} internal nets): no device correspondence")
+    free: dict[tuple, list] = {}
+    for d in ref.devices:
+        free.setdefault(_key(d, {}), []).append(d.name)
+    m = best[1]
+    names = {d.name: d for d in ref.devices}
+    out = {}
+    for d in ours.devices:
+        r = names[free[_key(d, m)].pop(0)]
+        out[d.name] = (r.name, m.get(d.drain, d.drain) != r.drain)
+    return out
+
+
+def device_mismatches(ours: Cell, ref: Cell) -> list[str]:
+    """How `ours` differs from `ref` as transistor netlists, connectivity up to device order:
+    ports must agree in name and order; devices are matched as a multiset (parallel fingers
+    count one by one) on model, W, L, gate net, {drain, source} net pair and bulk net; internal
+    nets may be named differently (every one-to-one renaming of ours onto ref's is tried,
+    within nets that touch the same device terminals). Empty list: the same netlist."""
+    who = f"{ours.name} vs {ref.name}"
+    out = []
+    if ours.ports != ref.ports:
+        out.append(f"{who}: ports {' '.join(ours.ports)} != {' '.join(ref.ports)}")
+    so, sr = Counter(map(_size, ours.devices)), Counter(map(_size, ref.devices))
+    for s in sorted(set(so) | set(sr)):
+        if so[s] != sr[s]:
+            out.append(f"{who}: {so[s]} device(s) {_size_text(s)} where {ref.name} has {sr[s]}")
+    io, ir = _internal(ours), _internal(ref)
+    if len(io) != len(ir):
+        out.append(f"{who}: {len(io)} internal net(s) {io} where {ref.name} has {len(ir)} {ir}")
+    if out:
+        return out
+    best = _best_mapping(ours, ref, io, ir)
     if best is None:
-        unmapped = [n for n in io if not cand[n]]
+        sigs = {_net_signature(ref, r) for r in ir}
+        unmapped = [n for n in io if _net_signature(ours, n) not in sigs]
         return [f"{who}: internal net(s) {unmapped or io} of ours touch devices unlike any net of "
                 f"{ref.name}'s"]
     if best[0] == 0:
         return []
     m = best[1]
-    got = Counter(_key(d, m) for d in ours.devices)
+    got, target = Counter(_key(d, m) for d in ours.devices), Counter(_key(d, {}) for d in ref.devices)
     extra, lack = got - target, target - got
     ours_bad = [_fmt(d, {}) for d in ours.devices if extra[_key(d, m)] > 0]
     ref_bad = [_fmt(d, {}) for d in ref.devices if lack[_key(d, {})] > 0]

@@ -5,7 +5,8 @@ valid choices. Relative netlist paths resolve against the config file's folder.
     load(path, sets)      -> the validated config (plain data: it is saved as config.json); sets:
                              `run --set KEY=VALUE` changes, each applied before validation
     check_kit(cfg, kit)   -> kit cells, model corner and reference corner exist in the kit
-    kit_for(cfg, kit)     -> the kit with the config's model library (`models`, default the kit's)
+    kit_for(cfg, kit)     -> the kit with the config's model library (`models`: a model set of the
+                             kit, kit.MODEL_SETS, default combined; or a model library file)
     missing_tools(cfg)    -> tools this config needs that are not on PATH
 """
 from __future__ import annotations
@@ -21,7 +22,7 @@ import tomllib
 from pathlib import Path
 
 from .cells import read_cell
-from .kit import Kit, cell_names, corner_name
+from .kit import DEFAULT_MODEL_SET, MODEL_SETS, Kit, cell_names, corner_name
 from .measure import SEARCH_STEPS, STEPS_PER_RUN
 
 PACKAGE = Path(__file__).parent
@@ -104,10 +105,15 @@ _KIND_NAME = {"number": "a finite number", str: "a string", dict: "a table", lis
 
 TOP = {"corner": str, "library_prefix": str, "reference_corner": str, "simulator": dict,
        "cells": list, "libraries": list, "ranged_like": str, "devices": dict, "models": str,
-       "sensitivity": dict}
+       "sensitivity": dict, "kit_compare": dict}
 SIMULATOR = {"options": dict, "steps_per_run": int}
 SENSITIVITY = {"changes": list, "cells": list}
-CELL = {"netlist": str, "kit_cell": str, "area_like": str}
+KIT_COMPARE = {"model_sets": list, "cells": list, "factor_cells": list}
+CELL = {"netlist": str, "kit_cell": str, "area_like": str, "device_params": str}
+# Where a cell's devices get their junction and diffusion-stress parameters (layoutparams/): its kit
+# layout (the default with a kit_cell), the netlist as written, or the kit's minimum diffusion
+# extension (the default without a kit_cell)
+DEVICE_PARAMS = ("layout", "netlist", "minimum")
 LIBRARY = {"vdd_v": "number", "temp_c": "number", "index": str, "fanout": list, "view": str, "cells": list}
 DEVICES = {"temps_c": list, "temperatures": list}
 DEVICE_TEMPS = {"cell": str, "device": str, "temps_c": list}
@@ -138,7 +144,7 @@ _SEGMENT = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)((?:\[\d+\])*)")
 # current folder (in the config file, from the file's folder).
 _PATH_KEY = re.compile(r"^(models|cells\[\d+\]\.netlist)$")
 SET_FORM = "KEY=VALUE, KEY a config key as dotted names with [i] for an array element (" \
-           "simulator.options.reltol=1e-4, corner=ss, models=FILE, libraries[0].vdd_v=1.6)"
+           "simulator.options.reltol=1e-4, corner=ss, models=ngspice, models=FILE, libraries[0].vdd_v=1.6)"
 
 
 def parse_set(assignment: str) -> tuple[str, list, object]:
@@ -166,7 +172,7 @@ def apply_set(raw: dict, assignment: str, cwd: Path) -> dict:
     """A copy of the raw config with one KEY=VALUE set (validate() judges the result: an unknown
     key or a bad value is the ConfigError it would be in the file, named by its key)."""
     key, path, value = parse_set(assignment)
-    if _PATH_KEY.match(key) and isinstance(value, str):
+    if _PATH_KEY.match(key) and isinstance(value, str) and value not in MODEL_SETS:
         p = Path(os.path.expandvars(value)).expanduser()
         value = str(p if p.is_absolute() else (cwd / p).resolve())
     out = copy.deepcopy(raw)
@@ -198,14 +204,16 @@ def validate(raw: dict, base_dir: Path) -> dict:
     """The config with defaults filled in and netlists resolved, or ConfigError (first problem)."""
     raw = {k: v for k, v in raw.items() if v is not None}        # config.json: null = not given
     _keys(raw, "", TOP, ("corner", "library_prefix", "reference_corner", "cells", "libraries", "ranged_like"))
-    models = None
-    if raw.get("models") is not None:        # config.json: null = the kit's
+    models = raw.get("models", DEFAULT_MODEL_SET)          # config.json: null = the default set
+    if models not in MODEL_SETS:
         models = Path(os.path.expandvars(raw["models"])).expanduser()
         models = (models if models.is_absolute() else base_dir / models).resolve()
         if not models.is_file():
-            raise ConfigError("models", f"no such file {models}", "an ngspice model library (.lib sections "
-                              f"per corner), absolute, relative to the config file's folder {base_dir}, or "
-                              "with $PDK_ROOT; default: the kit's libs.tech/combined/sky130.lib.spice")
+            raise ConfigError("models", f"no such file or model set {raw['models']!r} ({models})",
+                              f"a model set of the kit ({', '.join(MODEL_SETS)}; default {DEFAULT_MODEL_SET}), "
+                              "or an ngspice model library (.lib sections per corner), absolute, relative to "
+                              f"the config file's folder {base_dir}, or with $PDK_ROOT")
+        models = str(models)
     if not _IDENT.fullmatch(raw["library_prefix"]):
         raise ConfigError("library_prefix", f"{raw['library_prefix']!r} is not a name (it names Liberty "
                           "libraries and files)", "a letter, then letters, digits or _")
@@ -266,7 +274,15 @@ def validate(raw: dict, base_dir: Path) -> dict:
         if "area_like" in c and "kit_cell" in c:
             raise ConfigError(where + "area_like", "given with kit_cell (whose layout gives the area)",
                               "area_like only for a cell without kit_cell")
-        cells.append({"netlist": str(netlist), "kit_cell": c.get("kit_cell"), "area_like": c.get("area_like")})
+        params = c.get("device_params", "layout" if c.get("kit_cell") else "minimum")
+        if params not in DEVICE_PARAMS:
+            raise ConfigError(where + "device_params", f"unknown {params!r}" + _suggest(params, DEVICE_PARAMS),
+                              DEVICE_PARAMS)
+        if params == "layout" and not c.get("kit_cell"):
+            raise ConfigError(where + "device_params", "layout, but the cell has no kit_cell (no kit layout)",
+                              ["netlist", "minimum"])
+        cells.append({"netlist": str(netlist), "kit_cell": c.get("kit_cell"), "area_like": c.get("area_like"),
+                      "device_params": params})
 
     if not raw["libraries"]:
         raise ConfigError("libraries", "empty", "one or more [[libraries]] tables (vdd_v, temp_c, index)")
@@ -334,14 +350,39 @@ def validate(raw: dict, base_dir: Path) -> dict:
         libraries.append(out)
     out = {"corner": raw["corner"], "library_prefix": raw["library_prefix"],
            "reference_corner": raw["reference_corner"], "ranged_like": raw["ranged_like"],
-           "models": None if models is None else str(models),
+           "models": models,
            "simulator": {"options": options, "steps_per_run": steps},
            "cells": cells, "libraries": libraries}
     if raw.get("devices") is not None:        # config.json: null = no devices stage
         out["devices"] = _devices(raw["devices"], cells_by_name)
     if raw.get("sensitivity") is not None:    # config.json: null = none
         out["sensitivity"] = _sensitivity(raw, base_dir, list(cells_by_name))
+    if raw.get("kit_compare") is not None:    # config.json: null = none
+        out["kit_compare"] = _kit_compare(raw["kit_compare"], cells)
     return out
+
+
+def _kit_compare(raw: dict, cells: list[dict]) -> dict:
+    """[kit_compare]: model_sets, the kit's model sets the comparison with the kit's tables runs
+    with (the run's own `models` and each other one named); cells: the cells it runs on with a
+    set other than the run's (default every cell with a kit_cell); factor_cells: the cells whose
+    layout factors are measured one at a time (report/layout_factors.txt)."""
+    kc = {k: v for k, v in raw.items() if v is not None}      # config.json: null = the default
+    _keys(kc, "kit_compare.", KIT_COMPARE, ())
+    sets = kc.get("model_sets", list(MODEL_SETS))
+    if not sets or any(s not in MODEL_SETS for s in sets) or len(set(sets)) != len(sets):
+        raise ConfigError("kit_compare.model_sets", f"{sets!r}: not a list of distinct model sets of the kit",
+                          list(MODEL_SETS))
+    kit_cells = [Path(c["netlist"]).stem for c in cells if c["kit_cell"]]
+    names = {}
+    for key in ("cells", "factor_cells"):
+        chosen = kc.get(key)
+        if chosen is not None and (not chosen or any(c not in kit_cells for c in chosen)
+                                   or len(set(chosen)) != len(chosen)):
+            raise ConfigError(f"kit_compare.{key}", f"{chosen!r}: not a list of distinct cells of this config "
+                              "with a kit_cell (the kit's tables and layout)", kit_cells)
+        names[key] = None if chosen is None else list(chosen)
+    return {"model_sets": list(sets), **names}      # cells None: every cell with a kit_cell
 
 
 def _sensitivity(raw: dict, base_dir: Path, cells: list[str]) -> dict:
@@ -427,9 +468,16 @@ def model_corners(kit: Kit) -> list[str]:
 
 
 def kit_for(cfg: dict, kit: Kit) -> Kit:
-    """The kit whose model library is the config's `models` (default: the kit's combined one):
-    every deck reads kit.models_lib."""
-    return dataclasses.replace(kit, models_lib=Path(cfg["models"])) if cfg.get("models") else kit
+    """The kit whose model library is the config's `models` (a model set of the kit, default
+    combined, or a file): every deck reads kit.models_lib."""
+    models = cfg.get("models") or DEFAULT_MODEL_SET
+    return dataclasses.replace(kit, models_lib=kit.model_set(models) if models in MODEL_SETS else Path(models))
+
+
+def model_set_name(cfg: dict) -> str:
+    """The config's model set by name, or "file" for a model library given as a file."""
+    models = cfg.get("models") or DEFAULT_MODEL_SET
+    return models if models in MODEL_SETS else "file"
 
 
 def reference_corners(kit: Kit) -> list[str]:
@@ -468,9 +516,11 @@ def check_kit(cfg: dict, kit: Kit) -> None:
 
 
 def tools_needed(cfg: dict) -> list[str]:
-    """ngspice always; Magic and Netgen when a library has view = "extracted"."""
+    """ngspice always; Magic and Netgen when a cell's kit layout is extracted and LVS-matched: for
+    its device parameters (device_params = "layout") or for an extracted library."""
     extracted = any(lib["view"] == "extracted" for lib in cfg["libraries"])
-    return ["ngspice"] + (["magic", "netgen"] if extracted else [])
+    layout = any(c["kit_cell"] and (extracted or c.get("device_params", "layout") == "layout") for c in cfg["cells"])
+    return ["ngspice"] + (["magic", "netgen"] if layout else [])
 
 
 def missing_tools(cfg: dict) -> list[str]:

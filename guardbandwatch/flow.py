@@ -22,17 +22,19 @@ from pathlib import Path
 
 import numpy as np
 
-from . import baseline, config as cfg, hysteresis, layout, tools
+from . import baseline, config as cfg, hysteresis, tools
 from .cells import Cell, read_cell as read_netlist
 from .devices import report as device_report
 from .devices.stage import DeviceResult, run_devices
 from .devices.sweeps import deck_options as device_options
 from .kit import Kit, LibertyHeader, find_kit, lef_area_um2, read_cell, read_header
+from .layoutparams import factors
+from .layoutparams.stage import cell_layout
 from .liberty import LibCell, library_name, write_liberty
 from .measure import Chain, Condition, arcs_of, cell_timing, points_of, ramp_point, run_chains, run_nldm
 from .measure import settings as measure_settings
 from .provenance import record, sensitivity
-from .report import write_kit_comparison
+from .report import median_abs, relative_errors, write_kit_comparison
 
 PACKAGE = Path(__file__).parent
 DEFAULT_CONFIG = cfg.DEFAULT_CONFIG
@@ -71,6 +73,26 @@ class JobResult:
     devices: DeviceResult | None = None           # the devices stage ([devices] in the config)
     provenance: dict = field(default_factory=dict)   # library name -> its provenance record
     sensitivity: list = field(default_factory=list)  # [(change, [Library written])] of [sensitivity]
+    layouts: dict = field(default_factory=dict)      # cell name -> layoutparams.stage.CellLayout
+    kit_compare: dict = field(default_factory=dict)  # model set -> [Library written] (kit-index libraries)
+    factors: dict = field(default_factory=dict)      # layout factor step -> [Library written]
+    model_set: str = ""                              # the run's own model set (config `models`)
+
+
+@dataclass
+class Pass:
+    """One set of NLDM runs: the main job's, or one that reruns its points with one thing changed
+    (a simulator setting, the model set, a layout factor). Its run folders are named prefix + the
+    main job's; its Liberty files go to `folder` (None: the main job's liberty/)."""
+
+    ctx: dict
+    prefix: str
+    libraries: list              # [Library], their conditions set
+    view_cells: dict             # view -> [Cell | None], aligned with the job's cells
+    sources: dict                # cell name -> where its device parameters come from (per view)
+    only: set | None = None      # cell names it runs (None: every cell of its libraries)
+    folder: Path | None = None
+    comment: dict = field(default_factory=dict)   # view -> the Liberty comment, if not the view's own
 
 
 def load_config(path: Path | None = None, sets: list[str] | tuple = ()) -> dict:
@@ -159,7 +181,8 @@ def run_job(out_dir: Path, config: dict | None = None, pdk_root: str | None = No
     kit = cfg.kit_for(config, kit)                # the config's model library, if it names one
     hdr = read_header(kit.header_liberty)
     ctx = dict(kit=kit, hdr=hdr, corner=config["corner"], options=config["simulator"]["options"],
-               steps_per_run=config["simulator"]["steps_per_run"], ranged_like=config["ranged_like"])
+               steps_per_run=config["simulator"]["steps_per_run"], ranged_like=config["ranged_like"],
+               model_set=cfg.model_set_name(config))
     ref_lib = kit.liberty(config["reference_corner"], 25, 1.8)
     cells = [(read_netlist(c["netlist"]), c["kit_cell"]) for c in config["cells"]]
     ctx["areas"] = {cell.name: cell_area(cell, c, kit) for (cell, _), c in zip(cells, config["cells"])}
@@ -184,28 +207,39 @@ def run_job(out_dir: Path, config: dict | None = None, pdk_root: str | None = No
         libraries.append(Library(spec, spec["vdd_v"], spec["temp_c"], view, name,
                                  out_dir / "liberty" / f"{name}.lib"))
     with tools.session(resume, progress) as sess:
-        view_cells, lvs = _views(cells, sorted({lb.view for lb in libraries}), kit, runs, errors)
+        views = sorted({lb.view for lb in libraries})
+        view_cells, lvs, layouts, sources = _views(cells, views, [c["device_params"] for c in config["cells"]],
+                                                   kit, runs, errors)
         n_runs = _plan_indexes(libraries, cells, view_cells, ref_lib, ctx, runs, errors)
+        main = Pass(ctx, "", libraries, view_cells, sources)
         variants = _sensitivity(config, ctx, out_dir)
         only = set(config["sensitivity"]["cells"] or ()) or None if variants else None   # None: every cell
-        timings, n = _characterise(libraries, cells, view_cells, runs,
-                                   [(ctx, "", None)] + [(vctx, prefix, only) for _, vctx, prefix, _ in variants],
-                                   errors)
-        vtc = _vtc(libraries, cells, ctx, runs, errors)
+        passes = [main] + [Pass(vctx, prefix, libraries, view_cells, sources, only, folder)
+                           for _, vctx, prefix, folder in variants]
+        set_passes = _model_set_passes(config, main, cells, ref_lib, out_dir)
+        factor_passes = _factor_passes(config, main, cells, layouts, ref_lib, out_dir)
+        timings, n = _characterise(passes + list(set_passes.values()) + list(factor_passes.values()),
+                                   cells, runs, errors)
+        vtc = _vtc(libraries, cells, view_cells, ctx, runs, errors)
         devices = _devices(config, cells, ctx, runs, errors)
-    written = _write_libraries(libraries, cells, view_cells, timings[0], ctx, errors)
+    written = _write_libraries(main, cells, timings[0], errors)
     res = JobResult(out_dir, written, n_runs + n + len(vtc) + (devices.ngspice_runs if devices else 0),
                     time.monotonic() - t0, lvs, view_cells, kit, hdr)
     res.vtc = vtc
     res.devices = devices
+    res.layouts = layouts
+    res.model_set = cfg.model_set_name(config)
     res.provenance = {lb.name: lb.provenance for lb in written}
     if devices is not None:
         res.provenance[device_report.library(devices.corner)] = devices_record(devices, ctx)
-    for (change, vctx, _, folder), vtimings in zip(variants, timings[1:]):
-        if folder.exists():                  # resume: written again from the runs
-            shutil.rmtree(folder)
-        res.sensitivity.append((change, _write_libraries(libraries, cells, view_cells, vtimings, vctx, errors,
-                                                         folder, only)))
+    k = len(passes)
+    for (change, _, _, _), p, vtimings in zip(variants, passes[1:], timings[1:k]):
+        res.sensitivity.append((change, _write_libraries(p, cells, vtimings, errors)))
+    for (name, p), ptimings in zip(set_passes.items(), timings[k:k + len(set_passes)]):
+        res.kit_compare[name] = _write_libraries(p, cells, ptimings, errors)
+    k += len(set_passes)
+    for (name, p), ptimings in zip(factor_passes.items(), timings[k:]):
+        res.factors[name] = _write_libraries(p, cells, ptimings, errors)
     res.counts = dict(sess.counts)
     write_reports(res, config, ref_lib, cells)
     if errors:
@@ -234,30 +268,29 @@ def _parallel(calls: list[tuple]) -> list:
     return out
 
 
-def _views(cells, views, kit: Kit, runs: Path, errors: list) -> tuple[dict, dict]:
-    """Cells as simulated per view: the netlist, and the kit layout extracted after LVS passes.
-    A cell without a kit counterpart has no layout: None in the extracted view, not an error
-    (the report lists it as "no layout")."""
-    view_cells: dict[str, list] = {"netlist": [c for c, _ in cells]}
-    lvs = {}
-    if "extracted" in views:
-        view_cells["extracted"] = []
-        for cell, kit_cell in cells:
-            if kit_cell is None:
-                view_cells["extracted"].append(None)
-                continue
-            d = runs / f"layout_{cell.name}"
-            try:
-                spice = layout.extract_cell(kit_cell, kit, d / "extract")
-                res = layout.lvs(spice, kit_cell, cell.netlist, cell.name, kit, d / "lvs")
-                lvs[cell.name] = res
-                if not res.match:
-                    raise layout.LayoutError(cell.name, "LVS", res.report, res.describe())
-                view_cells["extracted"].append(read_netlist(spice, kit_cell))
-            except Exception as e:  # noqa: BLE001 - reported with the rest
-                errors.append(str(e))
-                view_cells["extracted"].append(None)
-    return view_cells, lvs
+def _views(cells, views, device_params: list, kit: Kit, runs: Path, errors: list) -> tuple[dict, dict, dict, dict]:
+    """Cells as simulated per view (layoutparams.stage): the netlist with its layout's device
+    parameters, and the kit layout extracted after LVS passes, with them too. A cell without a
+    kit counterpart has no layout: the minimum diffusion extension in the netlist view, None in
+    the extracted one, not an error (the report lists it as "no layout"). Returns view_cells,
+    LVS results, {cell: CellLayout} and {cell: {view: where its device parameters come from}}."""
+    results = _parallel([(cell_layout, cell, kit_cell, kit, runs / f"layout_{cell.name}", params, "extracted" in views)
+                         for (cell, kit_cell), params in zip(cells, device_params)])
+    view_cells: dict[str, list] = {v: [] for v in ["netlist"] + [v for v in views if v != "netlist"]}
+    lvs, layouts, sources = {}, {}, {}
+    for (cell, kit_cell), r in zip(cells, results):
+        if isinstance(r, Exception):
+            errors.append(str(r))
+            for v in view_cells:
+                view_cells[v].append(None)
+            continue
+        layouts[cell.name] = r
+        if r.lvs is not None:
+            lvs[cell.name] = r.lvs
+        sources[cell.name] = r.sources
+        for v in view_cells:
+            view_cells[v].append(r.cells.get(v))
+    return view_cells, lvs, layouts, sources
 
 
 def cell_area(cell: Cell, spec: dict, kit: Kit) -> tuple[float | None, str]:
@@ -325,27 +358,25 @@ def _plan_indexes(libraries, cells, view_cells, ref_lib: Path, ctx: dict, runs: 
     return len(ranging)
 
 
-def _characterise(libraries, cells, view_cells, runs: Path, runs_of: list[tuple[dict, str, set | None]],
-                  errors: list) -> tuple[list[dict], int]:
-    """One NLDM deck per (view, cell), looping over every supply and temperature of that view; per
-    (ctx, run folder prefix, cells or None for all) of runs_of: the main job's, and each sensitivity
-    variant's (its simulator settings in ctx). Every deck of every entry runs in one pool (longest
-    jobs do not wait for a stage to drain); every run folder sits directly in `runs`, beside the
-    layout folders whose extracted netlists it reads (run folders stay relocatable). Returns per
-    entry {(library name, cell name): timing}."""
+def _characterise(passes: list, cells, runs: Path, errors: list) -> tuple[list[dict], int]:
+    """One NLDM deck per (pass, view, cell), looping over every supply and temperature of that
+    view's libraries in the pass. Every deck of every pass runs in one pool (longest jobs do not
+    wait for a stage to drain); every run folder sits directly in `runs`, beside the layout folders
+    whose netlists it reads (run folders stay relocatable). Returns per pass {(library name, cell
+    name): timing}."""
     jobs = []
-    for n, (ctx, prefix, only) in enumerate(runs_of):
-        for view in view_cells:
-            for (cell, _), vcell in zip(cells, view_cells[view]):
-                libs = [lb for lb in libraries if lb.view == view and cell.name in lb.conditions]
-                if vcell is not None and libs and (only is None or cell.name in only):
-                    jobs.append((n, ctx, prefix, view, cell, vcell, libs))
-    timings: list[dict] = [{} for _ in runs_of]
-    results = _parallel([(run_nldm, vcell, points_of([lb.conditions[cell.name] for lb in libs], ctx["hdr"]),
-                          ctx["kit"], ctx["hdr"], runs / f"{prefix}nldm_{view}_{cell.name}", ctx["corner"],
-                          ctx["options"], ctx["steps_per_run"])
-                         for _, ctx, prefix, view, cell, vcell, libs in jobs])
-    for measured, (n, _, _, view, cell, vcell, libs) in zip(results, jobs):
+    for n, p in enumerate(passes):
+        for view, vcells in p.view_cells.items():
+            for (cell, _), vcell in zip(cells, vcells):
+                libs = [lb for lb in p.libraries if lb.view == view and cell.name in lb.conditions]
+                if vcell is not None and libs and (p.only is None or cell.name in p.only):
+                    jobs.append((n, p, view, cell, vcell, libs))
+    timings: list[dict] = [{} for _ in passes]
+    results = _parallel([(run_nldm, vcell, points_of([lb.conditions[cell.name] for lb in libs], p.ctx["hdr"]),
+                          p.ctx["kit"], p.ctx["hdr"], runs / f"{p.prefix}nldm_{view}_{cell.name}", p.ctx["corner"],
+                          p.ctx["options"], p.ctx["steps_per_run"])
+                         for _, p, view, cell, vcell, libs in jobs])
+    for measured, (n, _, view, cell, vcell, libs) in zip(results, jobs):
         if isinstance(measured, Exception):
             errors.append(str(measured))
             continue
@@ -355,11 +386,65 @@ def _characterise(libraries, cells, view_cells, runs: Path, runs_of: list[tuple[
     return timings, len(jobs)
 
 
-def _vtc(libraries, cells, ctx: dict, runs: Path, errors: list) -> dict:
+def kit_points(libraries, cells, ref_lib: Path, ctx: dict, names=None) -> list:
+    """Copies of the kit-index libraries whose conditions are the kit cell's own points only (the
+    points the kit comparison reads), for the cells with a kit counterpart (of `names`, if given)."""
+    out = []
+    for lb in libraries:
+        if lb.spec["index"] != "kit":
+            continue
+        conds = {cell.name: Condition(ctx["corner"], lb.vdd_v, lb.temp_c, *_kit_index(ref_lib, kit_cell),
+                                      label=f"{kit_cell} index (the kit's own points)")
+                 for cell, kit_cell in members(lb.spec, cells)
+                 if kit_cell is not None and (names is None or cell.name in names) and cell.name in lb.conditions}
+        if conds:      # its members: these cells (a failed one is then named, not dropped)
+            out.append(dataclasses.replace(lb, conditions=conds, spec={**lb.spec, "cells": sorted(conds)}))
+    return out
+
+
+def _model_set_passes(config: dict, main: Pass, cells, ref_lib: Path, out_dir: Path) -> dict:
+    """{model set: Pass} of [kit_compare]: the kit-index libraries at the kit's own points with
+    each model set other than the run's own (the run's own compares from its libraries)."""
+    kc = config.get("kit_compare")
+    own = cfg.model_set_name(config)
+    out = {}
+    for name in (kc or {}).get("model_sets", []):
+        if name == own:
+            continue
+        ctx = {**main.ctx, "kit": dataclasses.replace(main.ctx["kit"], models_lib=main.ctx["kit"].model_set(name)),
+               "model_set": name}
+        libs = kit_points(main.libraries, cells, ref_lib, main.ctx, kc.get("cells"))
+        if libs:
+            out[name] = Pass(ctx, f"kit_compare_{name}_", libs, main.view_cells, main.sources,
+                             folder=out_dir / "kit_compare" / name)
+    return out
+
+
+def _factor_passes(config: dict, main: Pass, cells, layouts: dict, ref_lib: Path, out_dir: Path) -> dict:
+    """{step: Pass} of the layout factors ([kit_compare] factor_cells): each netlist of
+    factors.STEPS that no main-job library already is, at the kit's own points."""
+    names = (config.get("kit_compare") or {}).get("factor_cells")
+    out = {}
+    for step, view, _ in factors.STEPS:
+        if step == view or not names:       # the netlist and extracted views: the main job's own
+            continue
+        libs = [lb for lb in kit_points(main.libraries, cells, ref_lib, main.ctx, names) if lb.view == view]
+        if not libs:
+            continue
+        vcells = [layouts[c.name].cells.get(step) if c.name in layouts and c.name in names else None for c, _ in cells]
+        sources = {c: {view: lay.sources.get(step, "")} for c, lay in layouts.items()}
+        out[step] = Pass(main.ctx, f"layout_factors_{step}_", libs, {view: vcells}, sources,
+                         folder=out_dir / "layout_factors" / step, comment={view: factors.describe(step)})
+    return out
+
+
+def _vtc(libraries, cells, view_cells, ctx: dict, runs: Path, errors: list) -> dict:
     """Switching thresholds of every cell at each netlist library's supply and temperature: its
     VTC swept up and down by DC sweep (hysteresis.switching_thresholds); a Schmitt trigger's
     two thresholds differ (dissertation section 2.1.4), a static gate's do not."""
-    jobs = [(lb, cell) for lb in libraries if lb.view == "netlist" for cell, _ in members(lb.spec, cells)]
+    simulated = {cell.name: v for (cell, _), v in zip(cells, view_cells["netlist"])}
+    jobs = [(lb, simulated[cell.name]) for lb in libraries if lb.view == "netlist"
+            for cell, _ in members(lb.spec, cells) if simulated[cell.name] is not None]
     results = _parallel([(hysteresis.switching_thresholds, cell, ctx["kit"], ctx["corner"], lb.vdd_v, lb.temp_c,
                           runs / f"vtc_{lb.name}_{cell.name}", ctx["options"]) for lb, cell in jobs])
     out = {}
@@ -382,44 +467,50 @@ def _devices(config: dict, cells, ctx: dict, runs: Path, errors: list) -> Device
     return res
 
 
-def _write_libraries(libraries, cells, view_cells, timings: dict, ctx: dict, errors: list,
-                     folder: Path | None = None, only: set | None = None) -> list:
-    """One Liberty per library whose every cell was measured (of `only`, if given); returns
-    those written. An extracted library holds the cells with a kit layout. folder: write there
-    instead of each library's own path (a sensitivity variant)."""
+def _write_libraries(p: Pass, cells, timings: dict, errors: list) -> list:
+    """One Liberty per library of the pass whose every cell was measured (of p.only, if given);
+    returns those written. An extracted library holds the cells with a kit layout. A pass with a
+    folder writes there (cleared first: a resumed run writes it again from the runs)."""
+    if p.folder is not None and p.folder.exists():
+        shutil.rmtree(p.folder)
     written = []
-    for lb in libraries:
-        cells_of = [(c, k) for c, k in members(lb.spec, cells) if only is None or c.name in only]
+    for lb in p.libraries:
+        cells_of = [(c, k) for c, k in members(lb.spec, cells) if p.only is None or c.name in p.only]
         if not cells_of:
             continue
         if any((lb.name, cell.name) not in timings for cell, _ in cells_of):
             errors.append(f"{lb.name}: not written, a cell of it failed above")
             continue
-        lb = dataclasses.replace(lb, path=folder / lb.path.name if folder is not None else lb.path,
-                                 provenance=library_record(lb, cells_of, cells, view_cells, ctx))
+        lb = dataclasses.replace(lb, path=p.folder / lb.path.name if p.folder is not None else lb.path,
+                                 provenance=library_record(lb, cells_of, cells, p))
         written.append(lb)
-        comment = ("extracted: kit layout, Magic C parasitics, LVS-matched to our netlist"
-                   if lb.view == "extracted" else "transistor netlist, no parasitics")
-        write_liberty(lb.path, name=lb.name, hdr=ctx["hdr"], corner=ctx["corner"], vdd_v=lb.vdd_v,
+        comment = p.comment.get(lb.view) or (
+            "extracted: kit layout, Magic C parasitics, LVS-matched to our netlist, sa/sb from its GDS"
+            if lb.view == "extracted" else "transistor netlist, no parasitics; each cell's device parameters: its "
+            "cell[...].device_params below")
+        write_liberty(lb.path, name=lb.name, hdr=p.ctx["hdr"], corner=p.ctx["corner"], vdd_v=lb.vdd_v,
                       temp_c=lb.temp_c, comment=comment,
-                      cells=[LibCell(cell, timings[(lb.name, cell.name)], *ctx["areas"][cell.name])
+                      cells=[LibCell(cell, timings[(lb.name, cell.name)], *p.ctx["areas"][cell.name])
                              for cell, kit_cell in cells_of],
                       provenance=lb.provenance,
                       notes=[f"{c.name}: {lb.conditions[c.name].label}" for c, _ in cells_of])
     return written
 
 
-def library_record(lb: Library, cells_of, cells, view_cells, ctx: dict) -> dict:
+def library_record(lb: Library, cells_of, cells, p: Pass) -> dict:
     """The provenance record of one library (provenance/record.py): its corner, supply,
     temperature and view, the models, simulator, bench settings, kit header, the deck templates
-    its cells went through, and each cell's netlist as simulated."""
-    simulated = {cell.name: vcell for (cell, _), vcell in zip(cells, view_cells[lb.view])}
+    its cells went through, and each cell's netlist as simulated and where its device
+    parameters come from."""
+    ctx = p.ctx
+    simulated = {cell.name: vcell for (cell, _), vcell in zip(cells, p.view_cells[lb.view])}
     return record.library(view=lb.view, corner=ctx["corner"], vdd_v=lb.vdd_v, temp_c=lb.temp_c,
-                          models_lib=ctx["kit"].models_lib, options=ctx["options"],
+                          models_lib=ctx["kit"].models_lib, models_set=ctx["model_set"], options=ctx["options"],
                           settings=measure_settings(ctx["steps_per_run"]), header=ctx["kit"].header_liberty,
                           decks=["nldm.sp.j2"], netlists={c.name: simulated[c.name].netlist for c, _ in cells_of},
                           cell_decks={c.name: ["chain.sp.j2"] for c, kit_cell in cells_of   # fanout-ranged
-                                      if lb.spec["index"] == "fanout" or kit_cell is None})
+                                      if lb.spec["index"] == "fanout" or kit_cell is None},
+                          device_params={c.name: p.sources.get(c.name, {}).get(lb.view, "") for c, _ in cells_of})
 
 
 def devices_record(devices: DeviceResult, ctx: dict) -> dict:
@@ -454,6 +545,40 @@ class JobError(RuntimeError):
         self.errors = errors
 
 
+def kit_label(lib: Library, model_set: str) -> str:
+    """A library's label in the kit comparison: '<view> <vdd> V, <model set> models' (the view
+    first: it selects the gate bound)."""
+    return f"{lib.view} {lib.vdd_v:.2f} V, {model_set} models"
+
+
+def _layout_factors(res: JobResult, config: dict, ref_lib: Path, cells: list, medians: dict) -> list[str]:
+    """report/layout_factors.txt (layoutparams/factors.py) for [kit_compare] factor_cells; the
+    summary's lines (the effects at 1.80 V, or none)."""
+    names = (config.get("kit_compare") or {}).get("factor_cells")
+    if not names:
+        return []
+    kit_cells = dict((c.name, k) for c, k in cells)
+    got = {}
+    # the netlist and extracted steps: the main job's libraries and the other model sets' reruns
+    compared = [(lib, res.model_set) for lib in res.libraries if lib.spec["index"] == "kit"]
+    compared += [(lib, s) for s, libs in res.kit_compare.items() for lib in libs]
+    for lib, s in compared:
+        for name in names:
+            m = medians.get(f"{kit_label(lib, s)} {name}")
+            if m is not None:
+                got[(name, lib.view, s)] = m
+    for step, libs in res.factors.items():
+        for lib in libs:
+            for name in names:
+                if name in lib.conditions:
+                    got[(name, step, res.model_set)] = median_abs(relative_errors(lib.path, name, ref_lib,
+                                                                                  kit_cells[name]))
+    sets = [res.model_set] + [s for s in res.kit_compare if s != res.model_set]
+    lines = factors.write(got, names, sets, res.model_set, res.out_dir / "report")
+    return [f"layout factors: report/{factors.REPORT} ({', '.join(names)}; {len(got)} of "
+            f"{len(names) * (len(factors.STEPS) + 2 * (len(sets) - 1))} steps measured)"]
+
+
 def write_reports(res: JobResult, config: dict, ref_lib: Path, cells: list) -> None:
     """baseline.tsv (every table point, index value and pin capacitance), kit comparison (text + PNG),
     report/summary.txt."""
@@ -475,10 +600,15 @@ def write_reports(res: JobResult, config: dict, ref_lib: Path, cells: list) -> N
                                               tol)]
         sensitivity_lines = sensitivity.write(drifts, config["sensitivity"]["cells"] or [c.name for c, _ in cells],
                                               out / "report")
-    # every cell of each kit-index library; one without a kit counterpart is listed as such
-    items = [(f"{lib.view} {lib.vdd_v:.2f} V", lib.path, cell.name, ref_lib, kit_cell)
+    # every cell of each kit-index library, under the run's model set and each other one of
+    # [kit_compare]; one without a kit counterpart is listed as such
+    items = [(kit_label(lib, res.model_set), lib.path, cell.name, ref_lib, kit_cell)
              for lib in res.libraries if lib.spec["index"] == "kit" for cell, kit_cell in members(lib.spec, cells)]
+    items += [(kit_label(lib, name), lib.path, cell.name, ref_lib, kit_cell)
+              for name, libs in res.kit_compare.items() for lib in libs
+              for cell, kit_cell in members(lib.spec, cells) if cell.name in lib.conditions]
     medians = write_kit_comparison(items, out / "report", no_layout=no_layout(cells)) if items else {}
+    factor_lines = _layout_factors(res, config, ref_lib, cells, medians)
     (out / "report").mkdir(parents=True, exist_ok=True)
     vtc_lines = ["# VTC switching thresholds: the input swept up (0 -> vdd) and down (vdd -> 0) by DC sweep,"
                  " output at vdd/2 (hysteresis.py)",
@@ -499,6 +629,7 @@ def write_reports(res: JobResult, config: dict, ref_lib: Path, cells: list) -> N
     lines += [f"  VTC {lib} {cell}: up {1e3 * r['up_v']:.1f} mV, down {1e3 * r['down_v']:.1f} mV, hysteresis "
               f"{1e3 * r['hysteresis_v']:.1f} mV" for (lib, cell), r in res.vtc.items()
               if abs(r["hysteresis_v"]) > 1e-3]
+    lines += [f"  {ln}" for ln in factor_lines]
     lines += device_lines if res.devices is not None else ["  devices: not run (no [devices] in the config)"]
     lines += [f"  {ln}" for ln in sensitivity_lines]
     res.summary = lines

@@ -18,6 +18,14 @@ from typing import NamedTuple
 import numpy as np
 
 
+# The kit's two ngspice model sets, by the name a run config gives them (`models`): the combined
+# models (one continuous model per device, mismatch corners; ngspice loads them in about 7 s) and
+# the discrete ones under libs.tech/ngspice (a model per size bin; about 22 s to load).
+MODEL_SETS = {"combined": Path("libs.tech") / "combined" / "sky130.lib.spice",
+              "ngspice": Path("libs.tech") / "ngspice" / "sky130.lib.spice"}
+DEFAULT_MODEL_SET = "combined"
+
+
 class KitMissing(RuntimeError):
     """The kit, or one of the files the bench needs from it, is not on this machine."""
 
@@ -35,6 +43,11 @@ class Kit:
     sc_gds: Path
     magicrc: Path
     netgen_setup: Path
+    drc_deck: Path            # KLayout DRC deck: layer numbers and design rules (poly.7)
+
+    def model_set(self, name: str) -> Path:
+        """The model library of a named model set (MODEL_SETS)."""
+        return self.root / MODEL_SETS[name]
 
     def liberty(self, corner: str, temp_c: float, vdd_v: float) -> Path:
         """Path of the kit's sky130_fd_sc_hd Liberty for a corner (e.g. tt_025C_1v80)."""
@@ -63,18 +76,19 @@ def find_kit(pdk_root: str | Path | None = None, pdk: str = "sky130A") -> Kit:
     kit = Kit(
         name=pdk,
         root=root,
-        models_lib=root / "libs.tech" / "combined" / "sky130.lib.spice",
+        models_lib=root / MODEL_SETS[DEFAULT_MODEL_SET],
         sc_lib_dir=sc / "lib",
         sc_spice=sc / "spice" / "sky130_fd_sc_hd.spice",
         sc_lef=sc / "lef" / "sky130_fd_sc_hd.lef",
         sc_gds=sc / "gds" / "sky130_fd_sc_hd.gds",
         magicrc=root / "libs.tech" / "magic" / f"{pdk}.magicrc",
         netgen_setup=root / "libs.tech" / "netgen" / f"{pdk}_setup.tcl",
+        drc_deck=root / "libs.tech" / "klayout" / "drc" / f"{pdk}.lydrc",
     )
     if not root.is_dir():
         raise KitMissing(f"no kit {pdk} at {root} (PDK_ROOT={root_s}): nothing was run or written")
     for f in (kit.models_lib, kit.header_liberty, kit.sc_spice, kit.sc_lef, kit.sc_gds,
-              kit.magicrc, kit.netgen_setup):
+              kit.magicrc, kit.netgen_setup, kit.drc_deck):
         if not f.is_file():
             raise KitMissing(f"kit {pdk} at {root} lacks {f}: nothing was run or written")
     return kit

@@ -1,7 +1,7 @@
 """Baseline: every table point, index value and pin capacitance of every library, and the
 compare's flags, against faults planted in the committed sample Liberty files.
 
-The samples hold the whole default cell set (issue 6): 8 cells at 1.80 V and 0.40 V, the 5 with a
+The samples hold the whole default cell set: 8 cells at 1.80 V and 0.40 V, the 5 with a
 kit layout in the extracted library, one timing group per arc of each. What each sample holds
 (cells, pins, timing groups, table shapes) is read here by a test-side scanner (a regex over the
 Liberty text, brace-balanced, independent of guardbandwatch.kit), and every expected row, flag and
@@ -268,11 +268,11 @@ def values_points(v: str, tables=TABLE_NAMES) -> set:
 
 
 # 1.80 V cell_fall points within the delay class's absolute figure (0.5 ps) of zero: at the
-# largest slews and smallest loads the output crosses 50 % about when the input does (the 13x13
-# grid's midpoints land on it). Scaling such a value moves it less than 0.5 ps: not a flag (the
-# gate needs both figures exceeded), so the "every point" tests below leave exactly these out.
-NEAR_ZERO_1V80 = {("gbw__tt_025C_1v80", "gbw_inv_1_xt", "A->Y negative_unate", "cell_fall", "values", 12, 1),   # 0.0155 ps
-                  ("gbw__tt_025C_1v80", "gbw_nor2_1", "B->Y negative_unate", "cell_fall", "values", 12, 3)}    # -0.247 ps
+# largest slews and smallest loads the output can cross 50 % about when the input does. Scaling
+# such a value moves it less than 0.5 ps: not a flag (the gate needs both figures exceeded), so the
+# "every point" tests below leave exactly these out. The samples hold none (the nearest, read by
+# _near_zero, is further from zero): the test below asserts that it is so.
+NEAR_ZERO_1V80: set = set()
 
 
 def _near_zero(v: str, factor: float, tol) -> set:
@@ -312,7 +312,7 @@ def _default_cells() -> tuple[list[str], list[str]]:
 
 
 def test_samples_hold_every_default_cell_and_arc():
-    """Issue 6: 1.80 V and 0.40 V hold all 8 cells of the default run, the extracted library the 5
+    """1.80 V and 0.40 V hold all 8 cells of the default run, the extracted library the 5
     with a kit layout; every cell has a timing group per (input, output) pin pair (none of the
     default cells has a pin pair with several sensitising states, so none carries `when`)."""
     every, with_layout = _default_cells()
@@ -353,29 +353,29 @@ def test_rows_cover_every_point_index_and_pin_cap(v):
 
 def test_rows_carry_the_points_slew_and_load_in_si():
     """Read by hand from the 0.40 V sample: gbw_inv_1 cell_rise values row 9, column 7 is
-    31880.43 ns at index_1[8] = 28168.08 ns and index_2[6] = 0.005565023 pF; cell_fall index_2[12]
-    = 0.04452019 pF; capacitance 0.001391271 pF. gbw_nand2_1 B->Y cell_fall values row 7, column 7
-    is 13819.2 ns at index_1[6] = 13850.61 ns, index_2[6] = 0.005413531 pF; B capacitance
-    0.001316428 pF."""
+    9784.064 ns at index_1[8] = 12479.29 ns and index_2[6] = 0.005566697 pF; cell_fall index_2[12]
+    = 0.04453357 pF; capacitance 0.001391613 pF. gbw_nand2_1 B->Y cell_fall values row 7, column 7
+    is 17027.4 ns at index_1[6] = 10581.69 ns, index_2[6] = 0.00539521 pF; B capacitance
+    0.001308898 pF."""
     rows = summarise(LIBS["0v40"])
 
     def one(cell, arc, tab, q, i, j):
         (r,) = [r for r in rows if (r.cell, r.arc, r.table, r.quantity, r.i, r.j) == (cell, arc, tab, q, i, j)]
         return r
     r = one(CELL, ARC, "cell_rise", "values", 8, 6)
-    assert r.value / NS == pytest.approx(31880.43, rel=1e-12, abs=0)
-    assert r.slew_s / NS == pytest.approx(28168.08, rel=1e-12, abs=0)
-    assert r.load_f / 1e-15 == pytest.approx(5.565023, rel=1e-12, abs=0)
+    assert r.value / NS == pytest.approx(9784.064, rel=1e-12, abs=0)
+    assert r.slew_s / NS == pytest.approx(12479.29, rel=1e-12, abs=0)
+    assert r.load_f / 1e-15 == pytest.approx(5.566697, rel=1e-12, abs=0)
     x = one(CELL, ARC, "cell_fall", "index_2", None, 12)
-    assert x.value / 1e-15 == pytest.approx(44.52019, rel=1e-12, abs=0) and x.load_f == x.value
+    assert x.value / 1e-15 == pytest.approx(44.53357, rel=1e-12, abs=0) and x.load_f == x.value
     c = one(CELL, PIN, "capacitance", "value", None, None)
-    assert c.value / 1e-15 == pytest.approx(1.391271, rel=1e-12, abs=0) and c.unit == "F"
+    assert c.value / 1e-15 == pytest.approx(1.391613, rel=1e-12, abs=0) and c.unit == "F"
     r = one("gbw_nand2_1", "B->Y negative_unate", "cell_fall", "values", 6, 6)
-    assert r.value / NS == pytest.approx(13819.2, rel=1e-12, abs=0)
-    assert r.slew_s / NS == pytest.approx(13850.61, rel=1e-12, abs=0)
-    assert r.load_f / 1e-15 == pytest.approx(5.413531, rel=1e-12, abs=0)
+    assert r.value / NS == pytest.approx(17027.4, rel=1e-12, abs=0)
+    assert r.slew_s / NS == pytest.approx(10581.69, rel=1e-12, abs=0)
+    assert r.load_f / 1e-15 == pytest.approx(5.39521, rel=1e-12, abs=0)
     c = one("gbw_nand2_1", "B", "capacitance", "value", None, None)
-    assert c.value / 1e-15 == pytest.approx(1.316428, rel=1e-12, abs=0)
+    assert c.value / 1e-15 == pytest.approx(1.308898, rel=1e-12, abs=0)
 
 
 def test_baseline_file_is_si_with_10_significant_digits_and_deterministic(ref3, tmp_path):
@@ -385,9 +385,9 @@ def test_baseline_file_is_si_with_10_significant_digits_and_deterministic(ref3, 
     assert text == b.read_text()
     lines = text.splitlines()
     assert lines[0].split("\t") == list(COLUMNS) and len(lines) == 1 + sum(len(row_keys(v)) for v in LIBS)
-    assert ("gbw__tt_025C_0v40\tgbw_inv_1\tA->Y negative_unate\tcell_rise\tvalues\t8\t6\t2.816808e-05\t5.565023e-15\tdelay\t"
-            "3.188043e-05\ts") in lines
-    assert "gbw__tt_025C_1v80\tgbw_inv_1\tA\tcapacitance\tvalue\t-\t-\t-\t-\tpin_capacitance\t2.056335e-15\tF" in lines
+    assert ("gbw__tt_025C_0v40\tgbw_inv_1\tA->Y negative_unate\tcell_rise\tvalues\t8\t6\t1.247929e-05\t5.566697e-15\tdelay\t"
+            "9.784064e-06\ts") in lines
+    assert "gbw__tt_025C_1v80\tgbw_inv_1\tA\tcapacitance\tvalue\t-\t-\t-\t-\tpin_capacitance\t2.084611e-15\tF" in lines
     # library-major order: all rows of a library together, libraries sorted by name
     libs = [ln.split("\t")[0] for ln in lines[1:]]
     assert libs == sorted(libs)
@@ -398,7 +398,7 @@ def test_baseline_file_is_si_with_10_significant_digits_and_deterministic(ref3, 
     # a value keeps every digit the Liberty wrote
     (r,) = [r for r in back if r.library == NAME["0v40"] and (r.cell, r.table, r.quantity, r.i, r.j) ==
             (CELL, "cell_fall", "values", 0, 0)]
-    assert f"{r.value:.10g}" == "1.140462e-06"
+    assert f"{r.value:.10g}" == "1.943857e-06"
 
 
 def test_committed_baseline_is_the_samples_rows(ref3, tmp_path):
@@ -441,7 +441,7 @@ def test_identical_libraries_have_no_flags(ref3, tol, tmp_path, capsys):
     assert not any("flag" in ln or "moved beyond tolerance, by cause" in ln for ln in out), out
 
 
-# ---------------------------------------------------------------- issue 5 item 1: keyed by library
+# ---------------------------------------------------------------- keyed by library
 
 @pytest.mark.parametrize("v", ["0v40", "1v80"])
 def test_doubling_every_value_of_one_library_is_flagged(ref3, tol, tmp_path, v):
@@ -480,7 +480,7 @@ def test_one_library_against_three_gives_missing_libraries_only(ref3, tol, tmp_p
     assert f"{NAME['0v40']}: library missing (in REF only" in out
 
 
-# ---------------------------------------------------------------- issue 5 item 2: per point
+# ---------------------------------------------------------------- per point
 
 def test_one_interior_point_x1p3_in_every_table_is_flagged_exactly(ref3, tol, tmp_path):
     """Every table of every cell and arc of the three libraries: its interior point values[n1 // 2,
@@ -509,8 +509,8 @@ def test_one_interior_point_x1p3_in_every_table_is_flagged_exactly(ref3, tol, tm
 
 
 def test_arc_summary_names_worst_point_in_ps_and_percent(ref3, tol, tmp_path):
-    """0.40 V gbw_inv_1 cell_rise values[8,6] = 31880.43 ns at slew 28168.08 ns, load 0.005565023 pF;
-    x1.3 -> +9564.129 ns = +9.564 us; values[2,2] = 6196.208 ns x0.9 -> -619.6 ns (-10 %)."""
+    """0.40 V gbw_inv_1 cell_rise values[8,6] = 9784.064 ns at slew 12479.29 ns, load 0.005566697 pF;
+    x1.3 -> +2935.219 ns = +2.935 us; values[2,2] = 1500.796 ns x0.9 -> -150.1 ns (-10 %)."""
     def fn(tab, i1, i2, vals):
         vals[8][6] *= 1.3
         vals[2][2] *= 0.9
@@ -518,13 +518,13 @@ def test_arc_summary_names_worst_point_in_ps_and_percent(ref3, tol, tmp_path):
     flags = compare(ref3, rows_with(tmp_path, **{"0v40": edit_tables(text_of("0v40"), fn, ["cell_rise"], at(CELL))}),
                     tol)
     assert arc_summary(flags) == [
-        "gbw__tt_025C_0v40 gbw_inv_1 A->Y negative_unate cell_rise: 2/169 points moved, worst at slew 28.17 us, "
-        "load 5.565 fF: +9.564 us (+30.00 %), mixed (1 up, 1 down)"]
+        "gbw__tt_025C_0v40 gbw_inv_1 A->Y negative_unate cell_rise: 2/169 points moved, worst at slew 12.48 us, "
+        "load 5.567 fF: +2.935 us (+30.00 %), mixed (1 up, 1 down)"]
     caps = compare(ref3, rows_with(tmp_path, **{"1v80": set_pin_cap(text_of("1v80"), CELL, PIN, "fall_capacitance",
                                                                           lambda x: x * 0.95)}), tol)
-    # 0.002056232 pF x 0.95: -0.1028 fF
+    # 0.002084507 pF x 0.95: -0.1042 fF
     assert arc_summary(caps) == ["gbw__tt_025C_1v80 gbw_inv_1 A fall_capacitance: 1/1 points moved: "
-                                 "-0.1028 fF (-5.00 %), down"]
+                                 "-0.1042 fF (-5.00 %), down"]
 
 
 def test_cell_fall_x1p04_at_0v40_only_is_flagged(ref3, tol, tmp_path):
@@ -636,12 +636,12 @@ def test_point_on_one_side_only_inside_a_table_is_its_own_flag(ref3, tol, tmp_pa
     assert any("index shape changed" in ln for ln in arc_summary(flags))
 
 
-# ---------------------------------------------------------------- gates (issue 5 item 6)
+# ---------------------------------------------------------------- gates
 
 def test_tolerance_figures_are_the_specified_ones(tol):
     assert {k: (t.rel, t.abs, t.unit) for k, t in tol.items()} == {
         "delay": (0.01, 0.5e-12, "s"), "transition": (0.02, 1e-12, "s"), "pin_capacitance": (0.01, 0.01e-15, "F"),
-        "device_fit": (0.01, 0.0, None)}       # issue 7: relative only (IS in A, VT0 in V, n)
+        "device_fit": (0.01, 0.0, None)}       # relative only (IS in A, VT0 in V, n)
 
 
 # The gates are per tolerance class, not per cell: planted in gbw_inv_1 (A->Y, pin A) of the

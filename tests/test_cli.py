@@ -44,8 +44,8 @@ def _one_line(p: subprocess.CompletedProcess) -> str:
 # case file -> (key named, the valid choices that line must list)
 BAD_CONFIGS = {
     "config_unknown_key": ("libraries[1].veiw", "valid: cells, fanout, index, temp_c, vdd_v, view"),
-    # ranged_like: a top key since cells without kit_cell (issue 6)
-    "config_unknown_top_key": ("coner", "valid: cells, corner, devices, libraries, library_prefix, models, ranged_like, reference_corner, sensitivity, simulator"),
+    # ranged_like: a top key, for the cells without kit_cell
+    "config_unknown_top_key": ("coner", "valid: cells, corner, devices, kit_compare, libraries, library_prefix, models, ranged_like, reference_corner, sensitivity, simulator"),
     "config_wrong_type": ("libraries[0].vdd_v", "valid: a finite number"),
     "config_unknown_index": ("libraries[0].index", "valid: kit, fanout"),
     "config_unknown_view": ("libraries[0].view", "valid: netlist, extracted"),
@@ -58,8 +58,8 @@ BAD_CONFIGS = {
     "config_unknown_corner": ("corner", "valid: tt, sf, ff, ss, fs"),
     "config_option_typo": ("simulator.options.reltoll", "(did you mean reltol?); valid: absdv, abstol"),
     "config_not_toml": ("(file)", "not valid TOML"),
-    # issue 6: cells without kit_cell
-    "config_ranged_like_missing": ("ranged_like", "missing; valid: cells, corner, devices, libraries, library_prefix, models, ranged_like, reference_corner, sensitivity, simulator"),
+    # cells without kit_cell
+    "config_ranged_like_missing": ("ranged_like", "missing; valid: cells, corner, devices, kit_compare, libraries, library_prefix, models, ranged_like, reference_corner, sensitivity, simulator"),
     "config_unknown_ranged_like": ("ranged_like", "closest kit cells: sky130_fd_sc_hd__inv_8"),
     "config_no_kit_cell_fanout_missing": ("libraries[0].fanout",
                                           "missing (gbw_stbuf_1.spice has no kit_cell: its index is fanout-ranged); "
@@ -144,7 +144,7 @@ def test_fanout_with_kit_index_is_refused():
         cfg.validate(_lib(fanout=[1, 16]), CASES)
 
 
-# ---------------------------------------------------------------- cells without kit_cell (issue 6)
+# ---------------------------------------------------------------- cells without kit_cell
 
 STBUF = "../../guardbandwatch/cells/gbw_stbuf_1.spice"     # no kit counterpart
 
@@ -297,15 +297,20 @@ def test_magic_netgen_missing_for_extracted_view_exit_2(tmp_path):
     p = cli_run("run", "--out", str(tmp_path / "x"), path=path)       # the default has view = "extracted"
     assert p.returncode == 2, p.stderr
     line = _one_line(p)
-    assert 'not found on PATH: magic (needed for view = "extracted": layout extraction), netgen' in line
+    assert ('not found on PATH: magic (needed for layout extraction: view = "extracted" and the kit layout\'s '
+            "device parameters), netgen (needed for LVS of the kit layout against our netlist)") in line
     assert "ngspice" not in line
     assert not (tmp_path / "x").exists()
 
 
 def test_tools_needed_by_view(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", _bin_with(tmp_path, ["ngspice"]))
-    assert cfg.missing_tools(cfg.load(SMALL)) == []                      # netlist view only
-    assert cfg.missing_tools(cfg.load()) == ["magic", "netgen"]           # default: extracted too
+    # a cell with a kit_cell: its layout gives both views their device parameters
+    assert cfg.missing_tools(cfg.load(SMALL)) == ["magic", "netgen"]
+    assert cfg.missing_tools(cfg.load()) == ["magic", "netgen"]
+    no_kit = cfg.load(SMALL)
+    no_kit["cells"] = [dict(c, kit_cell=None) for c in no_kit["cells"]]
+    assert cfg.missing_tools(no_kit) == []                                # the minimum extension: no layout
 
 
 def test_missing_baseline_exit_2_before_anything_runs(tmp_path):
@@ -435,9 +440,11 @@ def test_small_run_exit_0_progress_and_summary(small):
     assert n_points == 169
     assert [(m[1], m[2], m[3], int(m[6]), m[7]) for m in progress if m[3].startswith("nldm")] == \
         [("ngspice", "cell gbw_inv_1 NLDM", "nldm_netlist_gbw_inv_1", n_points, "ok")]
-    # and the cell's VTC (DC sweep up and down, report/vtc.txt): one deck, no table points
-    assert [(m[1], m[3], m[7]) for m in progress if not m[3].startswith("nldm")] == \
-        [("ngspice", "vtc_gbw__tt_025C_1v80_gbw_inv_1", "ok")]
+    # its layout (Magic extraction, Netgen LVS: the device parameters), and the cell's VTC (DC
+    # sweep up and down, report/vtc.txt): one deck, no table points
+    assert [(m[1].strip(), m[3], m[7]) for m in progress if not m[3].startswith("nldm")] == \
+        [("magic", "layout_gbw_inv_1/extract", "ok"), ("netgen", "layout_gbw_inv_1/lvs", "ok"),
+         ("ngspice", "vtc_gbw__tt_025C_1v80_gbw_inv_1", "ok")]
     summary = (out / "report" / "summary.txt").read_text().splitlines()
     assert summary[0].startswith("guardbandwatch run: 1 Liberty files, 2 ngspice processes, wall ")
     assert summary[-1] == "  baseline: not compared (--no-baseline)"
@@ -445,7 +452,7 @@ def test_small_run_exit_0_progress_and_summary(small):
     rec = json.loads((out / "runs" / "nldm_netlist_gbw_inv_1" / "run.json").read_text())
     assert rec["status"] == "ok" and rec["points"] == n_points
     assert (out / "runs" / "nldm_netlist_gbw_inv_1" / "summary.txt").read_text() == \
-        progress[0].group(0).strip() + "\n"
+        next(m for m in progress if m[3].startswith("nldm")).group(0).strip() + "\n"
     saved = json.loads((out / "config.json").read_text())
     assert saved == cfg.load(SMALL)
 
@@ -457,7 +464,8 @@ def test_summary_and_liberty_carry_no_machine_path(small):
         text = f.read_text()
         assert str(out) not in text and str(REPO) not in text and pdk + "/" not in text, f
     lib = (out / "liberty" / "gbw__tt_025C_1v80.lib").read_text()
-    assert " *   models: $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice\n *   models.sha256: " in lib
+    assert (" *   models: $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice\n *   models.set: combined\n"
+            " *   models.sha256: ") in lib
     assert " *   corner: tt\n" in lib
 
 
@@ -479,7 +487,7 @@ def test_resumed_finished_run_against_its_own_baseline_exit_0(small, tmp_path):
     assert not any(PROGRESS.match(ln) for ln in q.stdout.splitlines())        # --quiet
     assert deck_results.stat().st_mtime_ns == mtime                            # reused, not rerun
     summary = (out / "report" / "summary.txt").read_text().splitlines()
-    assert ", 2 of 2 run folders reused, " in summary[0]
+    assert ", 4 of 4 run folders reused, " in summary[0]          # Magic, Netgen, NLDM, VTC
     assert summary[-4:] == [f"  baseline {ref}: 0 point(s) beyond tolerance", "    provenance, REF -> NEW:",
                             "      no provenance change", "    no provenance change; nothing moved beyond tolerance"]
     assert (out / "report" / "baseline_flags.tsv").read_text().splitlines()[1:] == []
@@ -517,11 +525,11 @@ def test_simulation_failure_exit_3_and_the_folder_says_why(tmp_path):
     assert p.returncode == 3, (p.stdout, p.stderr)
     assert "Traceback" not in p.stderr
     assert "sky130_fd_pr__nfet_01v8_nosuch" in p.stderr
-    run = out / "runs" / "nldm_netlist_inv_nosuch_model"
+    run = out / "runs" / "ranging_gbw__tt_025C_1v80_inv_nosuch_model"      # its first deck: the ranging chains
     rec = json.loads((run / "run.json").read_text())
     assert rec["status"] == "failed" and "sky130_fd_pr__nfet_01v8_nosuch" in rec["reason"]
     (line,) = (run / "summary.txt").read_text().splitlines()
-    assert line.startswith("ngspice cell inv_nosuch_model NLDM [nldm_netlist_inv_nosuch_model]: ")
+    assert line.startswith("ngspice cell inv_nosuch_model chains [ranging_gbw__tt_025C_1v80_inv_nosuch_model]: ")
     assert ", FAILED: " in line and "sky130_fd_pr__nfet_01v8_nosuch" in line
     assert PROGRESS.match("  " + line)
     assert not (out / "liberty" / "gbw__tt_025C_1v80.lib").exists()
@@ -574,13 +582,16 @@ def test_extracted_library_cells_without_layout_refused():
 
 def test_ci_sample_is_the_default_but_its_extracted_cells():
     """tests/cases/config_ci.toml (what the tests run) is the embedded default but for the
-    extracted library's cells, the two the kit gate judges there, and the option sensitivity: the
-    inverter, under the first two of the default's changes (reltol, gmin)."""
+    extracted library's cells, the two the kit gate judges there, the option sensitivity (the
+    inverter, under the first two of the default's changes: reltol, gmin), and the other model
+    set's kit comparison (those two cells)."""
     ci, default = cfg.load(CASES / "config_ci.toml"), cfg.load()
     assert ci["cells"] == default["cells"]
     assert ci["sensitivity"] == {"changes": default["sensitivity"]["changes"][:2], "cells": ["gbw_inv_1"]}
     assert default["sensitivity"]["cells"] is None
-    skip = ("libraries", "sensitivity")
+    assert ci["kit_compare"] == {**default["kit_compare"], "cells": ["gbw_inv_1", "gbw_nand2_1"]}
+    assert default["kit_compare"]["cells"] is None
+    skip = ("libraries", "sensitivity", "kit_compare")
     assert {k: v for k, v in ci.items() if k not in skip} == {k: v for k, v in default.items() if k not in skip}
     assert [{k: v for k, v in lb.items() if k != "cells"} for lb in ci["libraries"]] == default["libraries"]
     assert [lb.get("cells") for lb in ci["libraries"]] == [None, None, ["gbw_inv_1", "gbw_nand2_1"]]

@@ -241,8 +241,9 @@ def test_unmeasured_marker_names_the_arc_state(kit, hdr, tmp_path, monkeypatch, 
 
 
 def test_failed_view_keeps_what_was_computed(tmp_path):
-    """A cell whose layout fails LVS fails its extracted Liberty only; the rest is written, the
-    devices stage's report too."""
+    """A cell whose layout fails LVS fails both its Liberty files (its netlist view takes its device
+    parameters from that layout, and no failed step gets a default); the devices stage's report,
+    which does not depend on it, is written."""
     from guardbandwatch.flow import JobError, load_config, run_job
 
     config = load_config()
@@ -251,15 +252,14 @@ def test_failed_view_keeps_what_was_computed(tmp_path):
     config["libraries"] = [dict(vdd_v=1.8, temp_c=25, index="fanout", fanout=[1, 2]),
                            dict(vdd_v=1.8, temp_c=25, index="fanout", fanout=[1, 2], view="extracted")]
     config["devices"]["temperatures"] = []          # they name gbw_inv_1, not in this config
-    del config["sensitivity"]                       # not what this test is about
+    del config["sensitivity"], config["kit_compare"]     # not what this test is about
     with pytest.raises(JobError) as exc:
         run_job(tmp_path / "out", config)
     res, msg = exc.value.result, str(exc.value)
     assert "gbw_inv_1_wide: LVS failed" in msg and "gbw__tt_025C_1v80_extracted: not written" in msg
-    assert [lb.name for lb in res.libraries] == ["gbw__tt_025C_1v80"]
-    assert res.libraries[0].path.is_file()
-    assert not (tmp_path / "out" / "liberty" / "gbw__tt_025C_1v80_extracted.lib").exists()
-    assert (tmp_path / "out" / "baseline.tsv").read_text().count("\ngbw__tt_025C_1v80\t") > 0
+    assert "gbw__tt_025C_1v80: not written" in msg
+    assert res.libraries == []
+    assert not (tmp_path / "out" / "liberty").exists()
     assert res.devices.errors == [] and len(res.devices.fits) == 2 * 8      # 2 devices, 27 C, 8 Vds
     assert (tmp_path / "out" / "report" / "devices.tsv").is_file()
     assert (tmp_path / "out" / "baseline.tsv").read_text().count("\ndevices__tt\t") == 3 * 2 * 8   # rows, not #provenance

@@ -1,4 +1,4 @@
-"""Every library of the main job against independent simulations (issue 5, items 3 and 5).
+"""Every library of the main job against independent simulations.
 
 The independent side is guardbandwatch.independent: small plain decks of its own (one .tran
 and its meas, thresholds and ramps computed from the header's attributes, outputs settled 10x
@@ -65,7 +65,7 @@ def _lib_id(lb) -> str:
 
 
 # Every Liberty entry type is checked on gbw_inv_1 in every library, at the four corners and the
-# centre of each grid (as before issue 6), and its 0.40 V fanout index against independent chains.
+# centre of each grid, and its 0.40 V fanout index against independent chains.
 # Each independent point is an ngspice process per settle run (15-85 s of CPU each; a FO16 chain
 # of gbw_stbuf_1 at 1.80 V 149 s): of the other cells, a fixed sample in the 1.80 V netlist
 # library only, two opposite grid corners per table and the grid centre for pin capacitance:
@@ -151,8 +151,8 @@ def indep(job, tmp_path_factory):
 # Cells with a node that floats or is held weakly in a settled state (nand2_1's stack node under
 # B, stbuf_1's virtual rails): the bench's charge over an edge and its plateau (output settled to
 # 1 %) still holds part of that node's slow drift, so its per-point value spreads over the grid
-# (1.80 V fall: nand2_1 B 1.985-2.007 fF, 1.1 %; stbuf_1 A 4.002-4.194 fF, 4.6 %) and its median
-# is off the independent DC-to-DC charge by 1e-3..2.6e-3: GAPS.md rows, not a wider CAP_REL.
+# (1.80 V fall: nand2_1 B 1.999-2.021 fF, 1.1 %; stbuf_1 A 4.111-4.248 fF, 3.3 %) and its median
+# is off the independent DC-to-DC charge by 1e-3..3.3e-3: GAPS.md rows, not a wider CAP_REL.
 CAP_GAPS = {"gbw_nand2_1", "gbw_stbuf_1"}
 
 

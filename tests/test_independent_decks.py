@@ -19,6 +19,7 @@ import pytest
 
 from guardbandwatch import SAMPLES, checks, independent, signoff
 from guardbandwatch.cells import read_cell as read_netlist
+from guardbandwatch.layoutparams.stage import cell_layout
 from guardbandwatch.kit import TABLE_NAMES, find_kit, read_cell, read_header
 from guardbandwatch.tolerances import gates
 
@@ -43,8 +44,21 @@ def hdr(kit):
     return read_header(kit.header_liberty)
 
 
+_LAYOUT: dict = {}
+
+
+@pytest.fixture(scope="module", autouse=True)
+def _layout_dir(tmp_path_factory):
+    _LAYOUT["dir"] = tmp_path_factory.mktemp("inv_layout")
+
+
 def _inv():
-    return read_netlist(CELLS / "gbw_inv_1.spice")
+    """gbw_inv_1 as the committed samples simulate it: our netlist with its kit layout's device
+    parameters (layoutparams.stage; Magic and Netgen run once per module)."""
+    if "inv" not in _LAYOUT:
+        _LAYOUT["inv"] = cell_layout(read_netlist(CELLS / "gbw_inv_1.spice"), "sky130_fd_sc_hd__inv_1", find_kit(),
+                                     _LAYOUT["dir"]).cells["netlist"]
+    return _LAYOUT["inv"]
 
 
 def _set_sense(text: str, cell: str, related_pin: str, old: str, new: str) -> str:
@@ -158,8 +172,8 @@ def test_path_delay_refuses_a_bad_stage(kit, hdr, tmp_path):
 # ---------------------------------------------------------------- path_check: OpenSTA vs path_delay
 
 # tests/cases/inv3_path.v (three gbw_inv_1) with inv3_path_1v80.sdc on the committed 1.80 V sample
-# Liberty: measured OpenSTA vs ngspice +0.06 % (input rise) and +0.29 % (input fall), against the
-# issue's 10 % (tolerances.toml [gates.path]).
+# Liberty: measured OpenSTA vs ngspice +0.41 % (input rise) and +1.39 % (input fall), against the
+# specification's 10 % (tolerances.toml [gates.path]).
 
 def _inv3_spec():
     return signoff.read_path(CASES / "inv3_path.v", CASES / "inv3_path_1v80.sdc")

@@ -305,19 +305,20 @@ def test_figure_histograms_count_every_point_with_the_views_bounds(fig):
 
 
 def test_png_of_the_committed_sample_against_the_kit(tmp_path):
-    """The 1.80 V netlist sample (the kit's own 7x7 index) vs the kit's inv_1: the issue's
-    -62.9 ps / +31.7 ps / -298 % point."""
+    """The 1.80 V netlist sample (the kit's own 7x7 index) vs the kit's inv_1: cell_fall's worst
+    point is the slowest slew at the lightest load, 26.2 ps against the kit's 31.7 ps (-18 %);
+    the median 2.2 % (the layout's device parameters in)."""
     kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
     lib = SAMPLES / "liberty" / "gbw__tt_025C_1v80.lib"
     item = kit_item(LABEL, lib, "gbw_inv_1", kit, "sky130_fd_sc_hd__inv_1")
     s = item.summary["cell_fall"]
     assert (round(100 * s.worst_rel_err), round(s.worst_ours_s / 1e-12, 1), round(s.worst_kit_s / 1e-12, 1)) \
-        == (-298, -62.9, 31.7)
+        == (-18, 26.2, 31.7)
     assert s.points == 49 and item.result.not_compared == [] and item.result.notes == []
     f = kit_comparison_figure([item])
     ax = _axes(f, "hist ")["hist gbw_inv_1 cell_fall"]
-    assert ax.get_xlim()[0] > -100                  # the outliers do not stretch the axis
-    assert any("worst -298 %" in x.get_text() for x in ax.get_legend().get_texts())
+    assert -100 < ax.get_xlim()[0] < -17.5          # the axis reaches the worst point, and no further than it must
+    assert [x.get_text() for x in ax.get_legend().get_texts()] == [f"{LABEL}: median |err| 2.2 %"]
     assert "gbw_inv_1 vs inv_1: cell_fall" in ax.get_title()
     plt.close(f)
     write_kit_comparison([(LABEL, lib, "gbw_inv_1", kit, "sky130_fd_sc_hd__inv_1")], tmp_path)

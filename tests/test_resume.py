@@ -8,7 +8,7 @@ the interrupt, and write Liberty files byte-identical to the uninterrupted sessi
 (tests/conftest.py). The folders never started are seeded from the session job's (same hashes),
 so the resume does not run the whole job a second time.
 
-The default job holds 8 cells (issue 6): the layout runs of the 5 with a kit layout finish
+The default job holds 8 cells: the layout runs of the 5 with a kit layout finish
 before any ngspice run starts, and the ranging decks run in parallel, so more than one ngspice
 folder can be finished when the interrupt lands: each is "reused" on resume.
 """
@@ -118,7 +118,8 @@ def test_interrupt_keeps_finished_runs_and_resume_is_byte_identical(job, tmp_pat
     ended = {folder for folder, rec in recs.items() if rec["status"] != "ok"}
     never = []
     for d in sorted((job.out_dir / "runs").iterdir()):
-        for sub in ([d] if (d / tools.RECORD).is_file() else sorted(x for x in d.iterdir() if x.is_dir())):
+        # a run folder, or a layout folder's runs (its params/ is written by the job, not a run)
+        for sub in ([d] if (d / tools.RECORD).is_file() else sorted(x for x in d.iterdir() if (x / tools.RECORD).is_file())):
             folder = str(sub.relative_to(job.out_dir / "runs"))
             if folder not in recs:
                 never.append(folder)
@@ -164,14 +165,15 @@ def test_interrupt_keeps_finished_runs_and_resume_is_byte_identical(job, tmp_pat
 def test_params_json_is_plain_and_reproducible(job, tmp_path):
     """params.json holds plain data (no callable repr, no memory address), and the record hashes
     every file the deck reads: the model file, its tt section's includes only, the cell netlist.
-    Every cell's netlist-view NLDM run (8 cells, issue 6), and the ranging run of each cell that
+    Every cell's netlist-view NLDM run (the 8 cells), and the ranging run of each cell that
     has one at 0.40 V (all 8: fanout-ranged there)."""
     kit = job.kit
     corners = kit.models_lib.parent / "corners"
     checked = 0
-    for c in job.config["cells"]:
-        netlist = Path(c["netlist"]).resolve()
-        name = next(cell.name for cell in job.view_cells["netlist"] if Path(cell.netlist).resolve() == netlist)
+    for vcell in job.view_cells["netlist"]:
+        name = vcell.name
+        # the netlist simulated (ours with its device parameters), named relative to the run folder
+        netlist = "../" + Path(vcell.netlist).resolve().relative_to((job.out_dir / "runs").resolve()).as_posix()
         for folder, results in ((f"nldm_netlist_{name}", "nldm.txt"), (f"ranging_gbw__tt_025C_0v40_{name}", "chains.txt")):
             run = job.out_dir / "runs" / folder
             text = (run / "params.json").read_text()
@@ -183,7 +185,7 @@ def test_params_json_is_plain_and_reproducible(job, tmp_path):
             assert inputs["params.json"] == tools.file_sha256(run / "params.json"), folder
             assert inputs[str(kit.models_lib)] == tools.file_sha256(kit.models_lib), folder
             assert str(corners / "tt.spice") in inputs and str(corners / "ss.spice") not in inputs, folder
-            assert inputs[str(netlist)] == tools.file_sha256(netlist), folder
+            assert inputs[netlist] == tools.file_sha256(job.out_dir / "runs" / netlist[3:]), folder
             assert rec["hashes"]["outputs"] == {results: tools.file_sha256(run / results)}, folder
             checked += 1
     assert checked == 2 * 8

@@ -27,11 +27,11 @@ LIBRARIES = ["gbw__tt_025C_0v40", "gbw__tt_025C_1v80", "gbw__tt_025C_1v80_extrac
 CLASSES = ["delay", "pin_capacitance", "transition"]
 DEFAULT = os.environ.get("GBW_TEST_CONFIG") == "default"
 # Measured beyond tolerance (GAPS.md rows): gmin 1e-12 -> 1e-15 moves the 0.40 V tables (the default
-# gmin carries more current than the devices there); on every cell, trap -> gear and the maximum
-# step halved move the Schmitt buffer's and a few 0.40 V transitions.
+# gmin carries more current than the devices there); on every cell, it moves 1.80 V delays too, and
+# trap -> gear and the maximum step halved move the Schmitt buffer's slowest-slew 1.80 V transitions.
 BEYOND = {("simulator.options.gmin=1e-15", "gbw__tt_025C_0v40")} | (
     {("simulator.options.gmin=1e-15", lib) for lib in LIBRARIES}
-    | {(c, lib) for c in ("simulator.options.method=gear", "simulator.steps_per_run=8000") for lib in LIBRARIES[:2]}
+    | {(c, "gbw__tt_025C_1v80") for c in ("simulator.options.method=gear", "simulator.steps_per_run=8000")}
     if DEFAULT else set())
 
 
@@ -80,22 +80,27 @@ def test_simulator_change_moves_nothing_beyond_tolerance(drifts, change, library
 
 
 def test_gmin_move_at_0v40_is_what_independent_decks_measure(job, tmp_path, drifts):
-    """The worst delay and transition points of gmin 1e-12 -> 1e-15 at 0.40 V: the bench's move
-    against two runs of independent.arc_point (default gmin, then 1e-15) at the same slew and load,
-    within [gates.move] of the move (measured: 0.07 % and 0.2 %)."""
+    """The worst point of each class (delay, transition) that gmin 1e-12 -> 1e-15 moves beyond
+    tolerance at 0.40 V (the finding of its GAPS row): the bench's move against two runs of
+    independent.arc_point (default gmin, then 1e-15) at the same slew and load, within [gates.move]
+    of the move. The CI sample (the inverter) moves transitions beyond tolerance, not delays (worst
+    +0.97 %); the main job both."""
     kit, hdr = find_kit(), read_header(find_kit().header_liberty)
     lib = "gbw__tt_025C_0v40"
     main = {r.key: r for r in job.rows if r.library == lib}
     folder = next(p for p in (job.out_dir / "sensitivity").iterdir() if "gmin" in p.name)
     var = {r.key: r for r in baseline.load_rows(folder / f"{lib}.lib")}
-    for klass in ("delay", "transition"):
-        d = next(x for x in drifts if (x.change, x.library, x.klass) == ("simulator.options.gmin=1e-15", lib, klass))
+    found = [x for x in drifts if (x.change, x.library) == ("simulator.options.gmin=1e-15", lib)
+             and x.klass in ("delay", "transition") and x.beyond > 0]
+    assert found, "gmin moves nothing beyond tolerance at 0.40 V: its GAPS row is to go"
+    for d in found:
+        klass = d.klass
         m = re.fullmatch(r"(\S+) (\S+->\S+ \w+) (\w+) values\[(\d+),(\d+)\] .*", d.worst_at)
         cell, arc, table, i, j = m.groups()
         key = (lib, cell, arc, table, "values", int(i), int(j))
         r0, r1 = main[key], var[key]
         assert (r1.value - r0.value) / abs(r0.value) == pytest.approx(d.worst_rel, rel=1e-3, abs=0)
-        c = read_cell(next(x["netlist"] for x in CFG["cells"] if x["netlist"].endswith(f"{cell}.spice")))
+        c = next(v for v in job.view_cells["netlist"] if v.name == cell)     # as simulated: layout parameters in
         rel, pin = arc.split(" ")[0].split("->")
         x = independent.arc_point(c, rel, pin, kit, hdr, "tt", 0.4, 25, r0.slew_s, r0.load_f, tmp_path / f"{klass}_a")
         y = independent.arc_point(c, rel, pin, kit, hdr, "tt", 0.4, 25, r0.slew_s, r0.load_f, tmp_path / f"{klass}_b",

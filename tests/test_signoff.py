@@ -1,6 +1,6 @@
-"""Sign-off checks on the main job's Liberty files: the whole cell set (issue 6, items 1-7).
+"""Sign-off checks on the main job's Liberty files: the whole cell set.
 
-Bounds are the issues' figures, read from tolerances.toml [gates.*] and applied by the gate
+Bounds are the specification's figures, read from tolerances.toml [gates.*] and applied by the gate
 functions of guardbandwatch.checks / signoff (their just-past / just-inside cases:
 tests/test_gates.py, tests/test_signoff_tools.py); a figure not met is a strict xfail with its
 row in GAPS.md. What each Liberty says of itself (header, units, thresholds, rails,
@@ -21,6 +21,7 @@ from guardbandwatch.checks import (kit_median_failures, off_grid_points, path_ch
 from conftest import job_config
 from guardbandwatch.config import library_cells
 from guardbandwatch.flow import load_config, members, midpoint_index, run_job
+from guardbandwatch.cells import read_cell as read_netlist
 from guardbandwatch.kit import TABLE_NAMES, cell_names, read_cell
 from guardbandwatch.measure import arcs_of, pin_pairs
 from guardbandwatch.report import median_abs, relative_errors
@@ -31,13 +32,16 @@ CASES = Path(__file__).resolve().parent / "cases"
 LIB_SPECS = [("netlist", 1.8), ("netlist", 0.4), ("extracted", 1.8)]
 GATES = gates()   # kit_median, playback, path bounds (tolerances.toml [gates.*])
 PS, FF = 1e-12, 1e-15
-LAYOUT_CELLS = ("gbw_inv_1", "gbw_inv_2", "gbw_nand2_1", "gbw_nor2_1", "gbw_and4_1")   # issue 6: kit layouts
+LAYOUT_CELLS = ("gbw_inv_1", "gbw_inv_2", "gbw_nand2_1", "gbw_nor2_1", "gbw_and4_1")   # the cells with a kit layout
 NO_LAYOUT_CELLS = ("gbw_stbuf_1", "gbw_inv_1_xt", "gbw_nand2_1_xt")
-KIT_GATED_CELLS = ("gbw_inv_1", "gbw_nand2_1")   # issue 6, item 3: the user's acceptance cells
+KIT_GATED_CELLS = ("gbw_inv_1", "gbw_nand2_1")   # the specification's acceptance cells against the kit
+MODEL_SETS = ("combined", "ngspice")             # the kit comparison runs with each; the gates apply to both
 
 # Figures measured and not met: GAPS.md rows (strict xfail: the test still runs and measures).
-KIT_MEDIAN_GAPS = {("extracted", c, t) for c in KIT_GATED_CELLS for t in ("cell_rise", "rise_transition")}
-PLAYBACK_GAPS = {("netlist", 0.4, "gbw_inv_1_xt")}      # (view, vdd_v, cell)
+KIT_MEDIAN_GAPS = {("extracted", "combined", "gbw_inv_1", "rise_transition"),      # (view, model set, cell, table)
+                   ("extracted", "combined", "gbw_nand2_1", "cell_fall"),
+                   ("extracted", "combined", "gbw_nand2_1", "fall_transition")}
+PLAYBACK_GAPS: set = set()       # (view, vdd_v, cell): none since the layout's device parameters are in
 ABC_GAPS = {"extracted"}         # views: no buffer cell has a kit layout
 
 
@@ -76,8 +80,8 @@ lib_params = pytest.mark.parametrize("view,vdd_v", LIB_SPECS, ids=[f"{v}-{d:.2f}
 
 # ---- cells and layout
 
-def test_default_config_is_the_issues_cell_set(config):
-    """Issue 6: the eight cells; the five with a kit counterpart name it; the session job's config
+def test_default_config_is_the_specifications_cell_set(config):
+    """The eight cells; the five with a kit counterpart name it; the session job's config
     (the CI sample) has the same cells."""
     assert dict(_cells(config)) == dict(_cells(load_config()))
     assert dict(_cells(load_config())) == {
@@ -205,19 +209,67 @@ def test_abc_maps_with_liberty_proven_equivalent(job, view, vdd_v, tmp_path):
 
 # ---- 3. against the kit's tables
 
-KIT_CASES = [pytest.param(view, cell, t, marks=[pytest.mark.xfail(
-    strict=True, reason=f"GAPS.md: {view} {cell} {t} median vs kit <= {GATES['kit_median'][view]:.0%}")]
-    if (view, cell, t) in KIT_MEDIAN_GAPS else [], id=f"{view}-{cell}-{t}")
-    for view in ("netlist", "extracted") for cell in KIT_GATED_CELLS for t in TABLE_NAMES]
+KIT_CASES = [pytest.param(view, mset, cell, t, marks=[pytest.mark.xfail(
+    strict=True, reason=f"GAPS.md: {view} {cell} {t} median vs kit <= {GATES['kit_median'][view]:.0%}, {mset} models")]
+    if (view, mset, cell, t) in KIT_MEDIAN_GAPS else [], id=f"{view}-{mset}-{cell}-{t}")
+    for view in ("netlist", "extracted") for mset in MODEL_SETS for cell in KIT_GATED_CELLS for t in TABLE_NAMES]
 
 
-@pytest.mark.parametrize("view,cell,table", KIT_CASES)
-def test_median_error_vs_kit(job, view, cell, table):
-    lb = _lib(job, view, 1.8)
+def _kit_lib(job, view, model_set):
+    """The 1.80 V library of a view as run with a model set: the job's own, or its [kit_compare] rerun."""
+    if model_set == job.model_set:
+        return _lib(job, view, 1.8)
+    return next(lb for lb in job.kit_compare[model_set] if lb.view == view and abs(lb.vdd_v - 1.8) < 1e-9)
+
+
+def _kit_medians(lib_path, cell, job):
     kit_cell = dict(_cells(job.config))[cell]
-    meds = median_abs(relative_errors(lb.path, cell, job.kit.liberty("tt", 25, 1.8), kit_cell))
-    print(f"{view} {cell} {table}: median |rel err| {100 * meds[table]:.2f} %")
+    return median_abs(relative_errors(lib_path, cell, job.kit.liberty("tt", 25, 1.8), kit_cell))
+
+
+@pytest.mark.parametrize("view,model_set,cell,table", KIT_CASES)
+def test_median_error_vs_kit(job, view, model_set, cell, table):
+    """Each model set is held to the same gate: neither is chosen because it passes."""
+    lb = _kit_lib(job, view, model_set)
+    assert f"models.set: {model_set}" in lb.path.read_text()[:20000]
+    meds = _kit_medians(lb.path, cell, job)
+    print(f"{view} {model_set} {cell} {table}: median |rel err| {100 * meds[table]:.2f} %")
     assert kit_median_failures(meds, GATES["kit_median"][view], f"{view} {cell}", tables=(table,)) == []
+
+
+def test_extracted_without_diffusion_stress_fails_the_kit_gate(job):
+    """Just past the limit: the extracted inv_1 as Magic writes it (sa = sb = 0, the stress effect
+    off) misses the 10 % gate on cell_rise; with the layout's sa/sb the same netlist meets it."""
+    lb = next(lb for lb in job.factors["extracted_magic"] if lb.view == "extracted")
+    text = lb.path.read_text()
+    assert "layout factor step extracted_magic" in text
+    meds = _kit_medians(lb.path, "gbw_inv_1", job)
+    bound = GATES["kit_median"]["extracted"]
+    print(f"extracted inv_1, sa = sb = 0: cell_rise median {100 * meds['cell_rise']:.2f} % (bound {bound:.0%})")
+    assert kit_median_failures(meds, bound, "extracted gbw_inv_1", tables=("cell_rise",)) != []
+    with_lod = _kit_medians(_kit_lib(job, "extracted", job.model_set).path, "gbw_inv_1", job)
+    assert kit_median_failures(with_lod, bound, "extracted gbw_inv_1", tables=("cell_rise",)) == []
+
+
+def test_layout_factors_report(job):
+    """report/layout_factors.txt: every step of both acceptance cells measured, under the run's
+    model set and (netlist and extracted views) the other; each factor's effect the difference
+    of the rows it names, from the kit comparison of those very libraries."""
+    text = (job.out_dir / "report" / "layout_factors.txt").read_text()
+    rows = [ln.split("\t") for ln in text.splitlines() if ln and not ln.startswith("#")]
+    steps = {(r[0], r[1], r[2]): [float(v) for v in r[3:7]] for r in rows[1:] if r[0] != "cell" and len(r) >= 7
+             and not r[1].startswith(("junction ", "sa/sb", "Magic", "model set"))}
+    for cell in KIT_GATED_CELLS:
+        for step in ("bare", "junctions", "netlist", "extracted", "extracted_magic"):
+            assert (cell, step, "combined") in steps, (cell, step)
+        for view in ("netlist", "extracted"):
+            assert (cell, view, "ngspice") in steps
+            # the row is the kit comparison of that library
+            meds = _kit_medians(_kit_lib(job, view, "ngspice").path, cell, job)
+            np.testing.assert_allclose(steps[(cell, view, "ngspice")], [100 * meds[t] for t in TABLE_NAMES], atol=0.006)
+        effects = {(r[0], r[1]): [float(v) for v in r[3:7]] for r in rows if len(r) >= 7 and r[1] == "sa/sb, netlist"}
+        want = np.subtract(steps[(cell, "netlist", "combined")], steps[(cell, "junctions", "combined")])
+        np.testing.assert_allclose(effects[(cell, "sa/sb, netlist")], want, atol=0.011)
 
 
 def test_kit_comparison_of_every_counterpart_cell_reported(job):
@@ -231,7 +283,12 @@ def test_kit_comparison_of_every_counterpart_cell_reported(job):
                 assert re.search(rf"{name}.*no kit counterpart", txt) or view == "extracted", name
                 continue
             for t in TABLE_NAMES:
-                assert re.search(rf"^{view} 1\.80 V\t{name}\t{kit_cell}\t{t}\t[1-9]", txt, re.M), (name, view, t)
+                assert re.search(rf"^{view} 1\.80 V, {job.model_set} models\t{name}\t{kit_cell}\t{t}\t[1-9]", txt,
+                                 re.M), (name, view, t)
+    for mset, libs in job.kit_compare.items():        # the other model set: the cells it ran
+        for lb in libs:
+            for name in lb.conditions:
+                assert re.search(rf"^{lb.view} 1\.80 V, {mset} models\t{name}\t", txt, re.M), (name, lb.view, mset)
 
 
 # ---- 4. playback: OpenSTA's value from the Liberty vs a fresh ngspice run, every arc
@@ -324,11 +381,35 @@ def test_planted_wrong_sense_on_nand2_b_caught_by_resimulation(job, tmp_path):
     assert sense_failures(lb.path, "gbw_nand2_1", cell, *args, tmp_path / "good") == []
 
 
+def _device_params(netlist, name) -> dict:
+    line = next(ln for ln in Path(netlist).read_text().splitlines() if ln.startswith(name + " "))
+    return {k: float(v) for k, v in re.findall(r"(\w+)=(\S+)", line)}
+
+
+def test_planted_long_pulldown_refused_by_lvs_against_its_layout(tmp_path):
+    """The same fault with the kit layout as the source of its device parameters: LVS names the
+    device and the property, and nothing is characterised."""
+    from guardbandwatch.flow import JobError
+    config = load_config(CASES / "config_nand2_long_pulldown.toml")
+    config["cells"][0]["device_params"] = "layout"
+    with pytest.raises(JobError) as exc:
+        run_job(tmp_path / "out", config)
+    assert "gbw_nand2_1: LVS failed: MISMATCH, sky130_fd_pr__nfet_01v8 l: layout 0.15, schematic 0.3" in str(exc.value)
+    assert exc.value.result.libraries == []
+
+
 def test_planted_long_pulldown_caught_as_the_arcs_it_slows(job, tmp_path):
     """gbw_nand2_1 with its bottom pull-down NMOS (gate B) at L 0.30 um instead of 0.15, run
     through the bench: the output falls slower on both arcs (the series stack), so cell_fall and
     fall_transition of A->Y and B->Y are flagged, up, and named with their amount; the rise side
     (the parallel PMOS) is not the fault's to slow."""
+    planted = read_netlist(CASES / "gbw_nand2_1_long_pulldown.spice")
+    good = _view_cell(job, "netlist", "gbw_nand2_1")
+    # the fault is the only difference: every other parameter is the job's own (from the layout)
+    for d in good.devices:
+        want = _device_params(good.netlist, d.name)
+        got = _device_params(planted.netlist, d.name)
+        assert got == (dict(want, l=0.30) if d.name == "XMNB" else want), d.name
     bad = run_job(tmp_path / "out", load_config(CASES / "config_nand2_long_pulldown.toml"))
     lib = bad.libraries[0].path.name
     ref = [r for r in job.rows if r.library == lib.removesuffix(".lib") and r.cell == "gbw_nand2_1"]
@@ -372,7 +453,7 @@ def test_vtc_report_schmitt_hysteresis_and_static_cells(job):
             if name == "gbw_stbuf_1":
                 print(f"{lb.name} gbw_stbuf_1: up {th['up_v'] * 1e3:.1f} mV, down {th['down_v'] * 1e3:.1f} mV, "
                       f"hysteresis {th['hysteresis_v'] * 1e3:.1f} mV ({100 * th['hysteresis_v'] / lb.vdd_v:.1f} % of vdd)")
-                # issue 6: more than 10 % of VDD at 1.80 V; at 0.40 V reported, and its order kept
+                # the specification: more than 10 % of VDD at 1.80 V; at 0.40 V reported, and its order kept
                 fails += hysteresis_failures(th, lb.vdd_v, min_frac=g["min_frac_vdd"] if lb.vdd_v > 1 else 0.0,
                                              what=f"{lb.name} {name}")
             else:       # static CMOS: one threshold (a deck faking hysteresis would show here)

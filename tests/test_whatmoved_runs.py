@@ -6,10 +6,9 @@ command line, `run --set KEY=VALUE --baseline BASE`, as a user asks "what moves 
 Each test asserts the cause named (field, both values) and the arcs it names, not only the exit
 code; the model-file move is checked against an independent two-deck run.
 
-The smallest reltol change measured to move an arc beyond tolerance at 1.80 V (inv_1 and nand2_1):
-1e-3 -> 1e-2 moved none (its worst move, +7.6 % of a 5.7 ps delay, is 0.43 ps, under the 0.5 ps
-floor); 1e-3 -> 2e-2 moves one cell_fall point of each at the slowest slew and lightest load
-(inv_1 +1.03 %, 0.65 ps; nand2_1 +2.01 %, 0.55 ps).
+The reltol change measured to move an arc beyond tolerance at 1.80 V (inv_1, its netlist with the
+kit layout's device parameters): 1e-3 -> 2e-2 moves none; 1e-3 -> 5e-2 (and 1e-1 alike) moves 8
+cell_fall points, the worst at the slowest slew and lightest load (+4.64 %, +1.215 ps of 26.2 ps).
 """
 from __future__ import annotations
 
@@ -36,7 +35,7 @@ CONFIG = CASES / "config_whatmoved.toml"
 LIB = "gbw__tt_025C_1v80"
 COMBINED = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 NGSPICE_MODELS = "$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice"
-RELTOL_MOVES = "simulator.options.reltol=0.02"
+RELTOL_MOVES = "simulator.options.reltol=0.05"   # moves 8 cell_fall points of the inverter (0.02 none)
 ZERO = {k: Tolerance(0.0, 0.0, t.unit) for k, t in load_tolerances().items()}
 
 
@@ -96,8 +95,8 @@ def test_record_names_what_the_run_read(runs):
     every file they read hashed, ngspice, the options as applied, the kit header, the decks and
     each cell's netlist; each run's params.json holds its own."""
     rec = record.from_liberty(runs.base() / "liberty" / f"{LIB}.lib")
-    assert {k: rec[k] for k in ("view", "corner", "vdd_v", "temp_c", "models")} == {
-        "view": "netlist", "corner": "tt", "vdd_v": "1.8", "temp_c": "25", "models": COMBINED}
+    assert {k: rec[k] for k in ("view", "corner", "vdd_v", "temp_c", "models", "models.set")} == {
+        "view": "netlist", "corner": "tt", "vdd_v": "1.8", "temp_c": "25", "models": COMBINED, "models.set": "combined"}
     files = {k[len("models.file["):-1]: v for k, v in rec.items() if k.startswith("models.file[")}
     kit = Path(os.path.expandvars(COMBINED))
     assert files[COMBINED] == hashlib.sha256(kit.read_bytes()).hexdigest()
@@ -110,9 +109,10 @@ def test_record_names_what_the_run_read(runs):
     hdr = find_kit().header_liberty
     assert (rec["kit.header"], rec["kit.header.sha256"]) == (hdr.name, hashlib.sha256(hdr.read_bytes()).hexdigest())
     assert rec["deck[nldm.sp.j2]"] == record.template_sha256("nldm.sp.j2")
-    for cell in ("gbw_inv_1",):
-        netlist = Path(__file__).resolve().parent.parent / "guardbandwatch" / "cells" / f"{cell}.spice"
+    for cell in ("gbw_inv_1",):     # the netlist simulated: ours with its kit layout's device parameters
+        netlist = runs.base() / "runs" / f"layout_{cell}" / "params" / f"{cell}.spice"
         assert rec[f"cell[{cell}].netlist"] == hashlib.sha256(netlist.read_bytes()).hexdigest()
+        assert rec[f"cell[{cell}].device_params"].startswith("kit layout sky130_fd_sc_hd__inv_1: ")
     import json
     run = json.loads((runs.base() / "runs" / "nldm_netlist_gbw_inv_1" / "params.json").read_text())["provenance"]
     assert run["deck[nldm.sp.j2]"] == rec["deck[nldm.sp.j2]"] and run["corner"] == "tt"
@@ -122,11 +122,11 @@ def test_record_names_what_the_run_read(runs):
 def test_reltol_moves_are_attributed_to_it_with_both_values(runs):
     new = runs.changed("reltol", RELTOL_MOVES, expect=1)
     v = _verdict(runs.base(), new)
-    assert [g.cause for g in v.groups] == [(causes.Diff("simulator.options.reltol", "0.001", "0.02"),)]
+    assert [g.cause for g in v.groups] == [(causes.Diff("simulator.options.reltol", "0.001", "0.05"),)]
     assert _arcs(v.flags) == {("gbw_inv_1", "A->Y negative_unate", "cell_fall")}
     lines = _whatmoved(new)
-    assert "  cause: simulator.options.reltol: 0.001 -> 0.02  [gbw__tt_025C_1v80]" in lines
-    assert sum("cell_fall: 1/169 points moved, worst at slew 1.5 ns, load 0.5 fF" in ln for ln in lines) == 1
+    assert "  cause: simulator.options.reltol: 0.001 -> 0.05  [gbw__tt_025C_1v80]" in lines
+    assert sum("cell_fall: 8/169 points moved, worst at slew 1.5 ns, load 0.5 fF" in ln for ln in lines) == 1
 
 
 def test_gear_is_named_and_whatever_moved_listed(runs):
@@ -174,7 +174,7 @@ def test_model_file_change_named_with_both_hashes_and_measured_independently(run
     (k, r0), = key(baseline.load_rows(runs.base())).items()
     r1 = key(baseline.load_rows(new))[k]
     kit, hdr = find_kit(), read_header(find_kit().header_liberty)
-    cell = read_cell(Path(__file__).resolve().parent.parent / "guardbandwatch" / "cells" / "gbw_inv_1.spice")
+    cell = read_cell(runs.base() / "runs" / "layout_gbw_inv_1" / "params" / "gbw_inv_1.spice")   # as simulated
     ng = dataclasses.replace(kit, models_lib=Path(os.path.expandvars(NGSPICE_MODELS)))
     x = independent.arc_point(cell, "A", "Y", kit, hdr, "tt", 1.8, 25, r0.slew_s, r0.load_f, tmp_path / "combined")
     y = independent.arc_point(cell, "A", "Y", ng, hdr, "tt", 1.8, 25, r0.slew_s, r0.load_f, tmp_path / "ngspice")

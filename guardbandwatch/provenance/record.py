@@ -7,6 +7,7 @@ differ (provenance/causes.py). Fields:
 
     view, corner, vdd_v, temp_c      what the library is (temp_c: a list for the devices stage)
     models                           the model library ngspice loads (.lib FILE corner), shown path
+    models.set                       the kit model set it is (kit.MODEL_SETS), or "file"
     models.sha256                    one sha256 over every file ngspice reads for that corner
     models.file[PATH]                each of those files' own sha256 (.lib/.include followed)
     ngspice                          the simulator's version and build date (ngspice -v)
@@ -16,6 +17,8 @@ differ (provenance/causes.py). Fields:
     kit.header, kit.header.sha256    the kit Liberty whose units, thresholds and derate we carry
     deck[TEMPLATE]                   sha256 of a deck template and the macro files it imports
     cell[NAME].netlist               sha256 of the netlist simulated (ours, or Magic's extraction)
+    cell[NAME].device_params         where its devices' junction and diffusion-stress parameters
+                                     come from (the kit layout, or the minimum extension)
     cell[NAME].deck[TEMPLATE]        a template only that cell went through (its ranging chain)
 
 A path under $PDK_ROOT is shown as $PDK_ROOT/...: no machine's path in what we commit.
@@ -32,7 +35,7 @@ from pathlib import Path
 from .. import tools
 
 TITLE = "provenance"          # the Liberty comment line that opens the record
-_FIELD_ORDER = ("view", "corner", "vdd_v", "temp_c", "models", "models.sha256", "models.file[", "ngspice",
+_FIELD_ORDER = ("view", "corner", "vdd_v", "temp_c", "models", "models.set", "models.sha256", "models.file[", "ngspice",
                 "simulator.", "measure.", "kit.", "deck[", "cell[")
 
 # ngspice's own values of the options we record when the config leaves them unset: ngspice User's
@@ -154,21 +157,26 @@ def options_applied(options: dict | None) -> dict[str, str]:
 
 def library(*, view: str, corner: str, vdd_v: float, temp_c, models_lib: Path, options: dict | None,
             settings: dict, header: Path, decks: list[str], netlists: dict[str, Path],
-            cell_decks: dict[str, list[str]] | None = None) -> dict[str, str]:
+            cell_decks: dict[str, list[str]] | None = None, models_set: str | None = None,
+            device_params: dict[str, str] | None = None) -> dict[str, str]:
     """The record of one library: settings = the bench's own limits {field: value} (steps per
     run, settling); decks = the templates every cell went through; netlists = cell name -> the
     netlist simulated; cell_decks = cell name -> the templates only that cell went through (the
-    ranging chain of a fanout-indexed cell), so that an edit of one moves only its cells' arcs."""
+    ranging chain of a fanout-indexed cell), so that an edit of one moves only its cells' arcs;
+    models_set: the model set's name; device_params: cell name -> where its device parameters
+    come from."""
     files = model_files(models_lib, corner)
     rec = {"view": view, "corner": corner, "vdd_v": fmt(vdd_v),
            "temp_c": ", ".join(fmt(t) for t in temp_c) if isinstance(temp_c, (list, tuple)) else fmt(temp_c),
-           "models": shown(models_lib), "models.sha256": digest(files),
+           "models": shown(models_lib), **({"models.set": models_set} if models_set else {}),
+           "models.sha256": digest(files),
            **{f"models.file[{k}]": v for k, v in files.items()},
            "ngspice": ngspice_version(), **options_applied(options),
            **{k: fmt(v) for k, v in settings.items()},
            "kit.header": Path(header).name, "kit.header.sha256": tools.file_sha256(header),
            **{f"deck[{d}]": template_sha256(d) for d in sorted(set(decks))},
            **{f"cell[{c}].netlist": tools.file_sha256(p) for c, p in sorted(netlists.items())},
+           **{f"cell[{c}].device_params": v for c, v in sorted((device_params or {}).items())},
            **{f"cell[{c}].deck[{d}]": template_sha256(d) for c, ds in sorted((cell_decks or {}).items())
               for d in sorted(set(ds))}}
     return ordered(rec)

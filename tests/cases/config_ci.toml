@@ -1,6 +1,6 @@
 # The CI sample of the embedded default run (guardbandwatch/default_run.toml), which the tests run
 # (tests/conftest.py): every cell, supply and view of the default, but the extracted library holds
-# only the two cells the issue gates against the kit there (inv_1, nand2_1); LVS still runs on all
+# only the two cells the kit gate judges there (inv_1, nand2_1); LVS still runs on all
 # five cells with a kit layout. The main job runs them all. Kept equal to the default otherwise:
 # tests/test_cli.py checks it.
 corner = "tt"                 # model corner of the kit's combined sky130.lib.spice
@@ -79,6 +79,12 @@ temps_c = [27]                # every device (the chapter's temperature, "Subthr
 cell = "gbw_inv_1"            # kit's models extrapolate, and the reports say so
 device = "XMN"
 temps_c = [-55, 27, 150]
+
+# The kit comparison with both model sets on the two cells the kit gate judges; their layout factors
+[kit_compare]
+model_sets = ["combined", "ngspice"]
+cells = ["gbw_inv_1", "gbw_nand2_1"]
+factor_cells = ["gbw_inv_1", "gbw_nand2_1"]
 
 # Option sensitivity on the inverter, reltol and gmin only (the main job: every cell, the four
 # changes; gear and the halved step are the costliest and move the inverter within tolerance)

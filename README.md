@@ -23,7 +23,9 @@ The main job writes a new folder `results/run-DATE-TIME/` (or `--out DIR`): `lib
 `baseline.tsv`, `config.json` (the validated config), `report/summary.txt`, `report/whatmoved.txt`
 (what moved against the baseline, and why: below), `report/sensitivity.{txt,tsv}` and
 `sensitivity/*/` (the option-sensitivity variants' Liberty files),
-`report/kit_compare.{txt,png}`, `report/vtc.txt` (switching thresholds of every cell, DC sweep up and
+`report/kit_compare.{txt,png}` (with each model set; `kit_compare/<set>/` the other set's Liberty
+files), `report/layout_factors.txt` (the layout factors one at a time, below; `layout_factors/*/`),
+`report/vtc.txt` (switching thresholds of every cell, DC sweep up and
 down), `report/devices.tsv`, `devices_idvd.tsv`, `devices_snm.tsv` and `devices_<class>.png` (the
 devices stage, below), `report/baseline_flags.tsv`, and `runs/`, one folder per ngspice,
 Magic or Netgen run with its rendered deck or script, `params.json`, log, `run.json` (status, wall
@@ -47,8 +49,9 @@ ngspice reads for the corner (`.lib`/`.include` followed, `$VARIABLES` expanded 
 each file listed with its own sha256); ngspice's version; the simulator options as applied
 (ngspice's own defaults filled in for reltol, abstol, vntol, chgtol, gmin, trtol, method,
 maxord); the bench's step and settling limits; the kit header's name and sha256; each deck
-template's sha256 (with the macros it imports); each cell's netlist sha256 (Magic's extraction
-for the extracted view). Each run's `params.json` holds the run's own record.
+template's sha256 (with the macros it imports); the model set by name (`models.set`); each
+cell's netlist sha256 (as simulated: ours or Magic's extraction with the layout's device
+parameters) and where those parameters come from (`device_params`). Each run's `params.json` holds the run's own record.
 
 `compare` (and `run` against its baseline, into `report/whatmoved.txt`) prints first what differs
 in provenance (field: REF -> NEW), then the moved arcs grouped by cause: a flag's cause is what
@@ -63,7 +66,7 @@ with its counterpart. A kit Liberty has no record: its flags say "provenance not
 One-change runs: `python3 -m guardbandwatch run --set KEY=VALUE` runs the default job (or
 `--config`'s) with that change, validated as the file is, and compares it with the committed
 baseline: `--set simulator.options.reltol=1e-4`, `--set corner=ss`,
-`--set 'models=$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice'`, `--set
+`--set models=ngspice` (the kit's other model set), `--set 'models=$PDK_ROOT/...'` (a file), `--set
 simulator.steps_per_run=8000` (the measured run's maximum step halved), `--set
 libraries[1].vdd_v=0.45`; a file path given here is taken from the current folder.
 
@@ -76,7 +79,7 @@ and how many points the baseline tolerance flags. The default: reltol 1e-3 -> 1e
 
 The config is validated before anything is created: an unknown key, a wrong type, an unknown
 index kind, view, corner, kit cell or simulator option, a missing netlist, vdd_v <= 0, or a tool
-missing from PATH (ngspice; magic and netgen for the extracted view) gives one line naming the
+missing from PATH (ngspice; magic and netgen for any cell with a kit layout) gives one line naming the
 key and the valid choices, exit 2, and no output folder. Relative netlist paths resolve against
 the config file. Ctrl-C (SIGINT) or SIGTERM ends the running tools, cancels queued runs and keeps
 every finished run folder; `run --resume DIR` reuses each run whose hashes match and reruns the
@@ -115,6 +118,7 @@ timing group per state (with `when`) and an unconditional one, the worst of them
 | runs: one ngspice process per deck, one thread, a folder each; interrupt, resume, progress | `guardbandwatch/runs.py`, `guardbandwatch/tools.py` |
 | measurements -> tables; a failed point is an error naming cell, arc and point | `guardbandwatch/measure.py` |
 | layout: Magic extraction (C parasitics), Netgen LVS | `guardbandwatch/layout.py`, `templates/magic_*.j2`, `templates/netgen_*.j2` |
+| layout-derived device parameters: sa/sb/sd from the kit GDS (KLayout), junctions from Magic, on both views; the layout factors against the kit | `guardbandwatch/layoutparams/` (`geometry`, `annotate`, `stage`, `factors`) |
 | Liberty writer | `guardbandwatch/liberty.py`, `templates/library.lib.j2` |
 | the main job (indexes, parallel runs, outputs) | `guardbandwatch/flow.py`, `default_run.toml` |
 | baseline and compare; tolerances and gate bounds, one figure per class | `guardbandwatch/baseline.py`, `tolerances.toml` |
@@ -154,6 +158,25 @@ timing group per state (with `when`) and an unconditional one, the worst of them
 - Extracted view: the kit's layout of each cell that has one, extracted by Magic with C
   parasitics, LVS-matched by Netgen to our netlist (parasitic C ignored in LVS), characterised as
   its own Liberty; the cells without a layout are listed in the report as "no layout".
+- Device parameters from the layout (`guardbandwatch/layoutparams/`). sky130's BSIM4 models turn
+  on the length-of-diffusion stress effect, which sa = sb = 0 (what Magic's extraction and a bare
+  netlist leave) switches off. After LVS, every gate of the kit GDS is measured with KLayout
+  (layers and rule poly.7 from the kit's DRC deck): sa and sb, gate edge to diffusion edge along
+  the channel on each side, through neighbouring gates of a shared strip; a diffusion edge that is
+  not straight is cut into slices combined as BSIM4 does, 1/(SA + L/2) = sum (w_i/W)/(sa_i + L/2);
+  sd, the spacing to the next gate on the strip (read by BSIM4 only for nf > 1). Magic's device
+  positions (.ext) tie each gate to its netlist line. The extracted view gets sa/sb/sd; our
+  netlist (the netlist view) gets each device's junctions (ad/as/pd/ps, each on its own net) and
+  sa/sb/sd from the layout device it corresponds to (the net mapping LVS proves). A cell without
+  a kit layout gets the kit's minimum diffusion extension (poly.7, 0.25 um) on both sides and
+  junctions of that length. A cell whose LVS fails gets neither view: no default.
+- Model set: `models = "combined"` (default) or `"ngspice"`, the kit's two ngspice model sets, or
+  a file. Combined is the bench's choice for speed (about 7 s per deck to load against 22 s) and
+  its one continuous model per device (no size bins), not for how it compares with the kit: the
+  kit comparison runs with both sets (`[kit_compare] model_sets`) and the same gates apply to each.
+  `report/layout_factors.txt` gives, for inv_1 and nand2_1, the medians vs the kit one factor at a
+  time (W/L only; + junctions; + sa/sb; + wire C; the extracted view without sa/sb; each model
+  set) and each factor's effect: the evidence behind the comparison.
 
 - Devices (`[devices]` in the config; "Subthreshold MOS for Ultra-Low Power", sections 1.2.1, 1.4.1
   and 1.4.3, equations cited in the code): every distinct
@@ -182,14 +205,15 @@ Figures not met yet: `GAPS.md`. Committed samples of one default run (Liberty an
 The tests run the main job once and share it between the two pytest workers
 (`tests/conftest.py`), on its CI sample `tests/cases/config_ci.toml`: the embedded default but
 with the extracted library cut to the two cells the kit gate judges there (inv_1, nand2_1; LVS
-still runs on all five laid-out cells), and the option sensitivity run on gbw_inv_1 for reltol and gmin only. The
+still runs on all five laid-out cells), the other model set's kit comparison on those two cells,
+and the option sensitivity run on gbw_inv_1 for reltol and gmin only. The
 one-change runs of the provenance tests use `tests/cases/config_whatmoved.toml` (gbw_inv_1 at
 1.80 V). `GBW_TEST_CONFIG=default` runs the tests on the default.
 
 ## Packages
 
 numpy, pandas, matplotlib, jinja2, lmfit (the EKV fits) and scipy (lmfit's own dependency; CODATA
-constants for the independent slope check). Liberty files (header and tables) are read by our own strict
+constants for the independent slope check), klayout (its Python module reads the kit GDS). Liberty files (header and tables) are read by our own strict
 reader, which names file, line, cell and table of a malformed input. For the tests: pytest,
 pytest-xdist (two workers), and liberty-parser, with which the spec test reads our Liberty
 through a parser that is not ours.
