@@ -18,6 +18,7 @@ from __future__ import annotations
 
 import fcntl
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -83,3 +84,9 @@ def cli_run(*args: str, cwd: Path = REPO, path: str | None = None, timeout: int 
         env["PATH"] = path
     return subprocess.run([sys.executable, "-m", "guardbandwatch", *args], cwd=cwd, env=env,
                           capture_output=True, text=True, timeout=timeout)
+
+
+def device_line_params(netlist, name: str) -> dict:
+    """{parameter: value} of device `name`'s line in a netlist file (w, l, ad, as, sa, ...)."""
+    line = next(ln for ln in Path(netlist).read_text().splitlines() if ln.startswith(name + " "))
+    return {k: float(v) for k, v in re.findall(r"(\w+)=(\S+)", line)}

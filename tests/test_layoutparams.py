@@ -20,6 +20,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import device_line_params
 from guardbandwatch import independent, layout
 from guardbandwatch.cells import device_correspondence, read_cell
 from guardbandwatch.kit import find_kit, read_cell as read_liberty_cell
@@ -86,8 +87,7 @@ def nand2(tmp_path_factory):
 
 
 def _params(cell, name):
-    line = next(ln for ln in Path(cell.netlist).read_text().splitlines() if ln.startswith(name + " "))
-    return {k: float(v) for k, v in re.findall(r"(\w+)=(\S+)", line)}
+    return device_line_params(cell.netlist, name)
 
 
 def test_extracted_netlist_gets_sa_sb_after_lvs(nand2):
@@ -134,6 +134,20 @@ def test_a_cell_without_layout_gets_the_minimum_extension(tmp_path):
         p = _params(net, d.name)
         assert (p["sa"], p["sb"]) == (0.25, 0.25)
         assert p["ad"] == pytest.approx(d.w_um * 0.25, rel=1e-6) and p["ps"] == pytest.approx(2 * (d.w_um + 0.25), rel=1e-6)
+
+
+def test_minimum_on_a_cell_with_a_layout_keeps_its_extracted_view(tmp_path):
+    """device_params = minimum on nand2_1: the netlist view at 0.25 um on both sides, its own file;
+    the extracted view (still wanted) with the layout's 0.26 / 0.68 um."""
+    cell = read_cell(CELLS / "gbw_nand2_1.spice")
+    lay = cell_layout(cell, "sky130_fd_sc_hd__nand2_1", KIT, tmp_path, "minimum", extracted=True)
+    for d in cell.devices:
+        p = _params(lay.cells["netlist"], d.name)
+        assert (p["sa"], p["sb"]) == (0.25, 0.25), d.name
+    assert lay.sources["netlist"].startswith("device_params = minimum: minimum diffusion extension 0.25 um")
+    for d in lay.cells["extracted"].devices:
+        assert sorted(_params(lay.cells["extracted"], d.name)[k] for k in ("sa", "sb")) == [0.26, 0.68]
+    assert lay.lvs.match
 
 
 def test_lvs_mismatch_stops_before_any_parameter(tmp_path):

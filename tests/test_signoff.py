@@ -18,7 +18,7 @@ import pytest
 from guardbandwatch import COMMITTED_BASELINE, SAMPLES, baseline
 from guardbandwatch.checks import (kit_median_failures, off_grid_points, path_check, path_failures,
                                    playback, playback_failures, sense_failures)
-from conftest import job_config
+from conftest import device_line_params, job_config
 from guardbandwatch.config import library_cells
 from guardbandwatch.flow import load_config, members, midpoint_index, run_job
 from guardbandwatch.cells import read_cell as read_netlist
@@ -381,11 +381,6 @@ def test_planted_wrong_sense_on_nand2_b_caught_by_resimulation(job, tmp_path):
     assert sense_failures(lb.path, "gbw_nand2_1", cell, *args, tmp_path / "good") == []
 
 
-def _device_params(netlist, name) -> dict:
-    line = next(ln for ln in Path(netlist).read_text().splitlines() if ln.startswith(name + " "))
-    return {k: float(v) for k, v in re.findall(r"(\w+)=(\S+)", line)}
-
-
 def test_planted_long_pulldown_refused_by_lvs_against_its_layout(tmp_path):
     """The same fault with the kit layout as the source of its device parameters: LVS names the
     device and the property, and nothing is characterised."""
@@ -407,8 +402,8 @@ def test_planted_long_pulldown_caught_as_the_arcs_it_slows(job, tmp_path):
     good = _view_cell(job, "netlist", "gbw_nand2_1")
     # the fault is the only difference: every other parameter is the job's own (from the layout)
     for d in good.devices:
-        want = _device_params(good.netlist, d.name)
-        got = _device_params(planted.netlist, d.name)
+        want = device_line_params(good.netlist, d.name)
+        got = device_line_params(planted.netlist, d.name)
         assert got == (dict(want, l=0.30) if d.name == "XMNB" else want), d.name
     bad = run_job(tmp_path / "out", load_config(CASES / "config_nand2_long_pulldown.toml"))
     lib = bad.libraries[0].path.name

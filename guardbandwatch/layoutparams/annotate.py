@@ -165,9 +165,10 @@ def plain(ours: Cell, extracted_cell: Cell, devices: list[LayoutDevice], source:
                     values)
 
 
-def minimum(ours: Cell, ext_um: float, rule: str) -> str:
-    """Our netlist with every device at the minimum diffusion extension ext_um on both sides."""
-    return _rewrite(ours, {d.name: (d, f"no kit layout: {rule} minimum diffusion extension {ext_um:g} um "
+def minimum(ours: Cell, ext_um: float, why: str) -> str:
+    """Our netlist with every device at the minimum diffusion extension ext_um on both sides
+    (why: the reason and the rule, cited on each device)."""
+    return _rewrite(ours, {d.name: (d, f"{why} minimum diffusion extension {ext_um:g} um "
                                        f"on both sides") for d in ours.devices},
                     lambda d: {"ad": d.w_um * ext_um, "as": d.w_um * ext_um, "pd": 2 * (d.w_um + ext_um),
                                "ps": 2 * (d.w_um + ext_um), "sa": ext_um, "sb": ext_um, "sd": 0.0})

@@ -173,9 +173,14 @@ def _measure(b: kdb.Box, boxes: list, diff: kdb.Region, poly: kdb.Region, dbu: f
         ow_lo, ow_hi = (o.bottom, o.top) if axis == "x" else (o.left, o.right)
         if min(ow_hi, w_hi) <= max(ow_lo, w_lo):
             continue
-        gap = o_lo - hi if o_lo >= hi else lo - o_hi if o_hi <= lo else None
-        if gap is not None and all(abs(s.sa_um if o_hi <= lo else s.sb_um) >= gap * dbu for s in slices):
-            gaps.append(gap * dbu)
+        if o_lo >= hi:            # toward +axis: on the strip if the diffusion reaches it in every slice
+            gap, reach = (o_lo - hi) * dbu, [s.sb_um for s in slices]
+        elif o_hi <= lo:
+            gap, reach = (lo - o_hi) * dbu, [s.sa_um for s in slices]
+        else:
+            continue
+        if min(reach) >= gap:
+            gaps.append(gap)
     c = b.center()
     return Gate(round(c.x * dbu, 6), round(c.y * dbu, 6), round(w, 6), round(l, 6), axis,
                 round(sa_eff, 6), round(sb_eff, 6), round(min(gaps), 6) if gaps else 0.0,
