@@ -169,7 +169,9 @@ timing group per state (with `when`) and an unconditional one, the worst of them
   netlist (the netlist view) gets each device's junctions (ad/as/pd/ps, each on its own net) and
   sa/sb/sd from the layout device it corresponds to (the net mapping LVS proves). A cell without
   a kit layout gets the kit's minimum diffusion extension (poly.7, 0.25 um) on both sides and
-  junctions of that length. A cell whose LVS fails gets neither view: no default.
+  junctions of that length. A cell whose LVS fails gets neither view: no default. A cell's
+  `device_params` in the config overrides the source for the netlist view: "layout" (the default
+  with a kit_cell), "netlist" (its own values as written, e.g. a user's extraction) or "minimum".
 - Model set: `models = "combined"` (default) or `"ngspice"`, the kit's two ngspice model sets, or
   a file. Combined is the bench's choice for speed (about 7 s per deck to load against 22 s) and
   its one continuous model per device (no size bins), not for how it compares with the kit: the
