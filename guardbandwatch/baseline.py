@@ -33,6 +33,7 @@ from typing import NamedTuple
 
 from . import tolerances
 from .devices import report as device_report
+from .vmin import report as vmin_report
 from .provenance import record
 from .kit import TABLE_NAMES, _version, cell_names, gc_paused, library_name, read_cell
 
@@ -45,7 +46,8 @@ PIN_CAP_TABLE = {"": "capacitance", "rise": "rise_capacitance", "fall": "fall_ca
 # index_2 an output load (pin_capacitance).
 INDEX_KLASS = {"index_1": ("transition", "s"), "index_2": ("pin_capacitance", "F")}
 QUANTITIES = ("index_1", "index_2", "values", "value")   # 'value': a pin capacitance or a device fit
-UNITS = ("s", "F", "A", "V", "1")                         # A, V, 1: a device fit's IS, VT0, n
+UNITS = ("s", "F", "A", "V", "1")                         # A, V, 1: a device fit's IS, VT0, n; V: Vmin, SNM
+ABS_UNITS = {"s": "s", "f": "F", "v": "V"}                # tolerances.toml abs_<key> -> unit
 
 COLUMNS = ("library", "cell", "arc", "table", "quantity", "i", "j", "slew_s", "load_f", "klass", "value", "unit")
 _TABLE_ORDER = {t: n for n, t in enumerate(TABLE_NAMES + tuple(PIN_CAP_TABLE.values()))}
@@ -63,14 +65,16 @@ class Row(NamedTuple):
     library: str
     cell: str
     arc: str               # TimingKey.arc ('A->Y negative_unate') for tables; the pin ('A') for pin capacitances;
-    #                        '27 C Vds 0.05 V' for a device fit (library devices__<corner>, cell the device)
+    #                        '27 C Vds 0.05 V' for a device fit (library devices__<corner>, cell the device);
+    #                        'gate pair' for a Vmin row (library vmin__<corner>_<TTT>C)
     table: str             # cell_rise, ..., fall_transition; capacitance, rise_capacitance, fall_capacitance; IS, VT0, n
+    #                        of a device fit; vmin, snm_1v80, snm_0v40 of a Vmin row
     quantity: str          # 'values' | 'index_1' | 'index_2' of a table; 'value' of a pin capacitance
     i: int | None          # position in index_1 (values, index_1 rows)
     j: int | None          # position in index_2 (values, index_2 rows)
     slew_s: float | None   # index_1[i]: this point's input slew
     load_f: float | None   # index_2[j]: this point's output load
-    klass: str             # 'delay' | 'transition' | 'pin_capacitance' | 'device_fit': the tolerance class
+    klass: str             # 'delay' | 'transition' | 'pin_capacitance' | 'device_fit' | 'snm': the tolerance class
     value: float           # SI
     unit: str              # 's' | 'F' | 'A' | 'V' | '1'
 
@@ -273,53 +277,84 @@ def device_rows(path: str | Path) -> list[Row]:
     return rows
 
 
+def vmin_rows(path: str | Path) -> list[Row]:
+    """Vmin and the SNM at 1.80 V and 0.40 V of a Vmin report (vmin.tsv), one row each per cell,
+    corner and temperature: library vmin__<corner>_<TTT>C, cell the cell, arc 'gate pair', tables
+    vmin, snm_1v80, snm_0v40, class snm, in V."""
+    rows = []
+    for n, r in enumerate(vmin_report.read_tsv(Path(path)), start=1):
+        where = f"{path}: row {n} ({r['cell']}, corner {r['corner']}, {r['temp_c']} C)"
+        try:
+            library = vmin_report.library(r["corner"], _finite(r["temp_c"]))
+        except ValueError as e:
+            raise BaselineFormatError(f"{where} temp_c: {e}") from None
+        for column, table, si in vmin_report.BASELINE:
+            try:
+                value = _finite(r[column]) * si
+            except ValueError as e:
+                raise BaselineFormatError(f"{where} {column}: {e}") from None
+            rows.append(Row(library, r["cell"], vmin_report.ARC, table, "value", None, None, None, None,
+                            vmin_report.KLASS, value, "V"))
+    return rows
+
+
+def _report_rows(path: Path) -> list[Row]:
+    """The baseline rows of a stage report: vmin.tsv or devices.tsv."""
+    return vmin_rows(path) if vmin_report.is_vmin_tsv(path) else device_rows(path)
+
+
 def load_rows(path: str | Path) -> list[Row]:
-    """A baseline .tsv, a Liberty, a device report (devices.tsv), or a folder: a run's or the
-    samples' layout (liberty/*.lib, report/devices.tsv) or a flat folder of Liberty files,
-    whichever `path` is. A missing file is a FileNotFoundError naming it; a bad file a
-    LibertyInputError or BaselineFormatError (both ValueError); a folder without a .lib a
-    ValueError."""
+    """A baseline .tsv, a Liberty, a device report (devices.tsv), a Vmin report (vmin.tsv), or a
+    folder: a run's or the samples' layout (liberty/*.lib, report/devices.tsv, report/vmin.tsv)
+    or a flat folder of Liberty files, whichever `path` is. A missing file is a
+    FileNotFoundError naming it; a bad file a LibertyInputError or BaselineFormatError (both
+    ValueError); a folder without a .lib a ValueError."""
     path = Path(path)
     if path.is_dir():
-        libs, devices = sources(path)
-        return sorted([r for lib in libs for r in summarise(lib)] + [r for p in devices for r in device_rows(p)],
+        libs, reports = sources(path)
+        return sorted([r for lib in libs for r in summarise(lib)] + [r for p in reports for r in _report_rows(p)],
                       key=lambda r: r.sort_key)
     if not path.exists():
         raise FileNotFoundError(f"{path}: no such file")
     if is_baseline(path):
         return read_baseline(path)
+    if vmin_report.is_vmin_tsv(path):
+        return vmin_rows(path)
     return device_rows(path) if device_report.is_devices_tsv(path) else summarise(path)
 
 
 def sources(folder: Path) -> tuple[list[Path], list[Path]]:
-    """(Liberty files, device reports) of a run's or the samples' folder (liberty/*.lib,
-    report/devices.tsv) or of a flat folder; a ValueError if it holds no Liberty."""
+    """(Liberty files, stage reports) of a run's or the samples' folder (liberty/*.lib;
+    report/devices.tsv, report/vmin.tsv) or of a flat folder; a ValueError if it holds no
+    Liberty."""
     libs = sorted(folder.glob("*.lib")) + sorted(folder.glob("liberty/*.lib"))
     if not libs:
         raise ValueError(f"{folder}: a folder with no Liberty (.lib) file (in it or in its liberty/)")
-    devices = [p for p in (folder / device_report.DEVICES_TSV, folder / "report" / device_report.DEVICES_TSV)
-               if p.is_file()]
-    return libs, devices
+    reports = [folder / sub / name for name in (device_report.DEVICES_TSV, vmin_report.VMIN_TSV)
+               for sub in (".", "report")]
+    return libs, [p for p in reports if p.is_file()]
 
 
 # ---------------------------------------------------------------- comparison
 
 def load_tolerances(path: str | Path = DEFAULT_TOLERANCES) -> dict[str, Tolerance]:
-    """klass -> Tolerance, from tolerances.toml [baseline.*] (keys rel and abs_<unit>)."""
+    """klass -> Tolerance, from tolerances.toml [baseline.*] (keys rel and abs_<unit>: abs_s,
+    abs_f, abs_v)."""
     data = tolerances.load(path).get("baseline")
     if not isinstance(data, dict) or not data:
         raise ValueError(f"{path}: no [baseline.*] tolerance classes")
     out = {}
     for klass, d in data.items():
         abs_keys = [k for k in d if k.startswith("abs_")]
-        if set(d) != {"rel", *abs_keys} or len(abs_keys) > 1 or any(k[4:] not in ("s", "f") for k in abs_keys):
-            raise ValueError(f"{path}: [baseline.{klass}] must hold rel and at most one of abs_s, abs_f; "
+        if set(d) != {"rel", *abs_keys} or len(abs_keys) > 1 or any(k[4:] not in ABS_UNITS for k in abs_keys):
+            raise ValueError(f"{path}: [baseline.{klass}] must hold rel and at most one of "
+                             f"{', '.join('abs_' + k for k in ABS_UNITS)}; "
                              f"it holds {sorted(d)}")
         if not abs_keys:            # relative only, whatever the unit (device_fit: A, V and 1)
             out[klass] = Tolerance(rel=float(d["rel"]), abs=0.0, unit=None)
             continue
         out[klass] = Tolerance(rel=float(d["rel"]), abs=float(d[abs_keys[0]]),
-                               unit={"s": "s", "f": "F"}[abs_keys[0][4:]])
+                               unit=ABS_UNITS[abs_keys[0][4:]])
     return out
 
 

@@ -105,9 +105,15 @@ _KIND_NAME = {"number": "a finite number", str: "a string", dict: "a table", lis
 
 TOP = {"corner": str, "library_prefix": str, "reference_corner": str, "simulator": dict,
        "cells": list, "libraries": list, "ranged_like": str, "devices": dict, "models": str,
-       "sensitivity": dict, "kit_compare": dict}
-SIMULATOR = {"options": dict, "steps_per_run": int}
-SENSITIVITY = {"changes": list, "cells": list}
+       "sensitivity": dict, "kit_compare": dict, "vmin": dict}
+SIMULATOR = {"options": dict, "steps_per_run": int, "low_supply": dict}
+LOW_SUPPLY = {"below_v": "number", "options": dict}
+VMIN = {"corners": list, "temps_c": list, "temp_c": "number", "cells": list}
+# libraries[].vdd_v = "vmin": the library's supply is the Vmin the stage finds at its corner and
+# temperature (the worst cell's), rounded up to VMIN_STEP_V
+VMIN_SUPPLY = "vmin"
+VMIN_STEP_V = 0.01
+SENSITIVITY = {"changes": list, "cells": list, "supplies": list}
 KIT_COMPARE = {"model_sets": list, "cells": list, "factor_cells": list}
 CELL = {"netlist": str, "kit_cell": str, "area_like": str, "device_params": str}
 # Where a cell's devices get their junction and diffusion-stress parameters (layoutparams/): its kit
@@ -221,22 +227,11 @@ def validate(raw: dict, base_dir: Path) -> dict:
         if not _IDENT.fullmatch(raw[k]):
             raise ConfigError(k, f"{raw[k]!r} is not a corner name", "a letter, then letters, digits or _")
     sim = raw.get("simulator", {"options": {}})
+    if isinstance(sim, dict):
+        sim = {k: v for k, v in sim.items() if v is not None}      # config.json: null = not given
     _keys(sim, "simulator.", SIMULATOR, ())
-    options = {}
-    for name, value in sim.get("options", {}).items():
-        key = f"simulator.options.{name}"
-        if name.lower() not in NGSPICE_OPTIONS:
-            raise ConfigError(key, "not an ngspice option (ngspice would ignore it silently)"
-                              + _suggest(name.lower(), NGSPICE_OPTIONS), sorted(NGSPICE_OPTIONS))
-        if name.lower() in BENCH_OPTIONS:
-            raise ConfigError(key, f"not settable here: {BENCH_OPTIONS[name.lower()]}",
-                              sorted(NGSPICE_OPTIONS - set(BENCH_OPTIONS)))
-        if isinstance(value, bool) or not isinstance(value, (int, float, str)):
-            raise ConfigError(key, f"{value!r} is {_KIND_NAME.get(type(value), type(value).__name__)}",
-                              "a number, or one word (letters, digits, _ . + -)")
-        if isinstance(value, str) and not _OPTION_TEXT.fullmatch(value):
-            raise ConfigError(key, f"{value!r} is not one word", "a number, or one word (letters, digits, _ . + -)")
-        options[name.lower()] = value
+    options = _options(sim.get("options", {}), "simulator.options")
+    low = _low_supply(sim.get("low_supply"))
     steps = sim.get("steps_per_run", STEPS_PER_RUN)
     if isinstance(steps, bool) or not isinstance(steps, int) or steps < SEARCH_STEPS:   # no coarser than the search
         raise ConfigError("simulator.steps_per_run", f"{steps!r} is no step count",
@@ -292,6 +287,10 @@ def validate(raw: dict, base_dir: Path) -> dict:
         if not isinstance(lib, dict):
             raise ConfigError(f"libraries[{i}]", f"{lib!r} is not a table",
                               "a [[libraries]] table (vdd_v, temp_c, index)")
+        lib = dict(lib)
+        is_vmin = lib.get("vdd_v") == VMIN_SUPPLY
+        if is_vmin:
+            lib["vdd_v"] = 1.0          # validated as a number below; the stage sets it
         _keys(lib, where, LIBRARY, ("vdd_v", "temp_c", "index"))
         if not lib["vdd_v"] > 0:
             raise ConfigError(where + "vdd_v", f"{lib['vdd_v']} V is no supply", "a number of volts > 0")
@@ -304,7 +303,10 @@ def validate(raw: dict, base_dir: Path) -> dict:
         view = lib.get("view", "netlist")
         if view not in VIEWS:
             raise ConfigError(where + "view", f"unknown view {view!r}" + _suggest(view, VIEWS), VIEWS)
-        out = {"vdd_v": lib["vdd_v"], "temp_c": lib["temp_c"], "index": lib["index"], "view": view}
+        if is_vmin and view != "netlist":
+            raise ConfigError(where + "vdd_v", f'"{VMIN_SUPPLY}" with view {view}', "a library of the netlist view")
+        out = {"vdd_v": VMIN_SUPPLY if is_vmin else lib["vdd_v"], "temp_c": lib["temp_c"], "index": lib["index"],
+               "view": view}
         if "cells" in lib:
             out["cells"] = list(lib["cells"])
         valid = "[lo, hi]: the fewest and most copies of the cell it drives, integers, 1 <= lo < hi"
@@ -341,7 +343,8 @@ def validate(raw: dict, base_dir: Path) -> dict:
         if view == "extracted" and not any(c["kit_cell"] for c in cells):
             raise ConfigError(where + "view", "extracted, but no cell has a kit_cell (a kit layout)",
                               "netlist, or give the cells their kit_cell")
-        name = (corner_name(raw["corner"], lib["temp_c"], lib["vdd_v"]), view)
+        name = (corner_name(raw["corner"], lib["temp_c"], lib["vdd_v"]) if not is_vmin
+                else f"{raw['corner']} {lib['temp_c']} C {VMIN_SUPPLY}", view)
         if name in seen:
             raise ConfigError(f"libraries[{i}]", f"same corner, supply, temperature and view as "
                               f"libraries[{seen[name]}] ({name[0]}, {view}): both would write one file",
@@ -351,7 +354,7 @@ def validate(raw: dict, base_dir: Path) -> dict:
     out = {"corner": raw["corner"], "library_prefix": raw["library_prefix"],
            "reference_corner": raw["reference_corner"], "ranged_like": raw["ranged_like"],
            "models": models,
-           "simulator": {"options": options, "steps_per_run": steps},
+           "simulator": {"options": options, "steps_per_run": steps, "low_supply": low},
            "cells": cells, "libraries": libraries}
     if raw.get("devices") is not None:        # config.json: null = no devices stage
         out["devices"] = _devices(raw["devices"], cells_by_name)
@@ -359,7 +362,99 @@ def validate(raw: dict, base_dir: Path) -> dict:
         out["sensitivity"] = _sensitivity(raw, base_dir, list(cells_by_name))
     if raw.get("kit_compare") is not None:    # config.json: null = none
         out["kit_compare"] = _kit_compare(raw["kit_compare"], cells)
+    if raw.get("vmin") is not None:           # config.json: null = no Vmin stage
+        out["vmin"] = _vmin(raw["vmin"], list(cells_by_name))
+    if (out.get("vmin") or any(lib["vdd_v"] == VMIN_SUPPLY for lib in libraries)) and low is None:
+        raise ConfigError("simulator.low_supply", "missing: the Vmin stage needs the options of its low-supply "
+                          "decks (gmin where the result no longer moves)", "a table (below_v, options)")
     return out
+
+
+def _options(table: dict, where: str) -> dict:
+    """ngspice .options as the config gives them: known names (lowercased), plain values."""
+    if not isinstance(table, dict):
+        raise ConfigError(where, f"{table!r} is not a table", "a table of ngspice options")
+    options = {}
+    for name, value in table.items():
+        key = f"{where}.{name}"
+        if name.lower() not in NGSPICE_OPTIONS:
+            raise ConfigError(key, "not an ngspice option (ngspice would ignore it silently)"
+                              + _suggest(name.lower(), NGSPICE_OPTIONS), sorted(NGSPICE_OPTIONS))
+        if name.lower() in BENCH_OPTIONS:
+            raise ConfigError(key, f"not settable here: {BENCH_OPTIONS[name.lower()]}",
+                              sorted(NGSPICE_OPTIONS - set(BENCH_OPTIONS)))
+        if isinstance(value, bool) or not isinstance(value, (int, float, str)):
+            raise ConfigError(key, f"{value!r} is {_KIND_NAME.get(type(value), type(value).__name__)}",
+                              "a number, or one word (letters, digits, _ . + -)")
+        if isinstance(value, str) and not _OPTION_TEXT.fullmatch(value):
+            raise ConfigError(key, f"{value!r} is not one word", "a number, or one word (letters, digits, _ . + -)")
+        options[name.lower()] = value
+    return options
+
+
+def _low_supply(low) -> dict | None:
+    """[simulator.low_supply]: below_v and the options every deck at a supply below it adds (over
+    simulator.options); the Vmin stage runs with them at every supply. None: not given."""
+    if low is None:
+        return None
+    if not isinstance(low, dict):
+        raise ConfigError("simulator.low_supply", f"{low!r} is not a table", "a table (below_v, options)")
+    _keys(low, "simulator.low_supply.", LOW_SUPPLY, tuple(LOW_SUPPLY))
+    if not low["below_v"] > 0:
+        raise ConfigError("simulator.low_supply.below_v", f"{low['below_v']} V is no supply", "a number of volts > 0")
+    options = _options(low["options"], "simulator.low_supply.options")
+    if "gmin" not in options:
+        raise ConfigError("simulator.low_supply.options", f"{low['options']!r} sets no gmin (the option the "
+                          "low-supply decks exist for)", "a table with gmin (and abstol)")
+    return {"below_v": float(low["below_v"]), "options": options}
+
+
+def options_at(sim: dict, vdd_v: float) -> dict:
+    """The .options of a deck at supply vdd_v: simulator.options, with simulator.low_supply's
+    over them below its below_v."""
+    low = sim.get("low_supply")
+    if low and vdd_v < low["below_v"]:
+        return {**sim["options"], **low["options"]}
+    return dict(sim["options"])
+
+
+def low_supply_options(sim: dict) -> dict:
+    """The options of the Vmin stage's decks (every supply of its scan): simulator.options with
+    simulator.low_supply's over them; ConfigError without [simulator.low_supply]."""
+    if not sim.get("low_supply"):
+        raise ConfigError("simulator.low_supply", "missing: the Vmin stage needs the options of its "
+                          "low-supply decks (gmin where the result no longer moves)", "a table (below_v, options)")
+    return {**sim["options"], **sim["low_supply"]["options"]}
+
+
+def _vmin(raw: dict, cells: list[str]) -> dict:
+    """[vmin]: the gate-pair SNM and Vmin stage (vmin/) at each of `corners` at temp_c, and at the
+    run's corner at each of temps_c; cells: those it runs on (default all)."""
+    v = {k: x for k, x in raw.items() if x is not None}
+    _keys(v, "vmin.", VMIN, ("corners", "temps_c", "temp_c"))
+    if (not v["corners"] or any(not isinstance(c, str) or not _IDENT.fullmatch(c) for c in v["corners"])
+            or len(set(v["corners"])) != len(v["corners"])):
+        raise ConfigError("vmin.corners", f"{v['corners']!r}: not a list of distinct corner names",
+                          "model corners of the kit (checked against it)")
+    if not v["temp_c"] > -273.15:
+        raise ConfigError("vmin.temp_c", f"{v['temp_c']} C is below absolute zero", "a number of degrees C > -273.15")
+    chosen = v.get("cells")
+    if chosen is not None and (not chosen or any(c not in cells for c in chosen) or len(set(chosen)) != len(chosen)):
+        raise ConfigError("vmin.cells", f"{chosen!r}: not a list of distinct cells of this config", cells)
+    return {"corners": list(v["corners"]), "temp_c": float(v["temp_c"]), "temps_c": _temps(v["temps_c"], "vmin.temps_c"),
+            "cells": None if chosen is None else list(chosen)}
+
+
+def vmin_conditions(cfg: dict) -> list[tuple[str, float]]:
+    """(corner, temp_c) of the Vmin stage: [vmin]'s corners at its temp_c, the run's corner at its
+    temps_c, and each library with vdd_v = "vmin" at its own temperature (its lowest step is
+    set by the Vmin found there); in that order, each once."""
+    out = []
+    v = cfg.get("vmin")
+    if v:
+        out += [(c, v["temp_c"]) for c in v["corners"]] + [(cfg["corner"], t) for t in v["temps_c"]]
+    out += [(cfg["corner"], float(lib["temp_c"])) for lib in cfg["libraries"] if lib["vdd_v"] == VMIN_SUPPLY]
+    return list(dict.fromkeys(out))
 
 
 def _kit_compare(raw: dict, cells: list[dict]) -> dict:
@@ -410,7 +505,14 @@ def _sensitivity(raw: dict, base_dir: Path, cells: list[str]) -> dict:
     chosen = sens.get("cells")
     if chosen is not None and (not chosen or any(c not in cells for c in chosen) or len(set(chosen)) != len(chosen)):
         raise ConfigError("sensitivity.cells", f"{chosen!r}: not a list of distinct cells of this config", cells)
-    return {"changes": changes, "cells": None if chosen is None else list(chosen)}   # None: every cell
+    supplies = sens.get("supplies")
+    listed = [lib["vdd_v"] for lib in raw["libraries"] if isinstance(lib, dict)]
+    if supplies is not None and (not supplies or any(v not in listed for v in supplies)
+                                 or len(set(map(str, supplies))) != len(supplies)):
+        raise ConfigError("sensitivity.supplies", f"{supplies!r}: not a list of distinct supplies of this config's "
+                          "libraries", [str(v) for v in dict.fromkeys(listed)])
+    return {"changes": changes, "cells": None if chosen is None else list(chosen),   # None: every cell
+            "supplies": None if supplies is None else list(supplies)}                # None: every library
 
 
 def variant(cfg: dict, change: str) -> dict:
@@ -498,6 +600,10 @@ def check_kit(cfg: dict, kit: Kit) -> None:
     if cfg["corner"] not in corners:
         raise ConfigError("corner", f"{cfg['corner']!r} is not a section of {models.models_lib.name}"
                           + _suggest(cfg["corner"], corners), corners)
+    for c in (cfg.get("vmin") or {}).get("corners", []):
+        if c not in corners:
+            raise ConfigError("vmin.corners", f"{c!r} is not a section of {models.models_lib.name}"
+                              + _suggest(c, corners), corners)
     refs = reference_corners(kit)
     if cfg["reference_corner"] not in refs:
         raise ConfigError("reference_corner", f"no kit Liberty {kit.liberty(cfg['reference_corner'], 25, 1.8).name}",

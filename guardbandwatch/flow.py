@@ -12,6 +12,7 @@ from __future__ import annotations
 
 import dataclasses
 import json
+import math
 import os
 import re
 import shutil
@@ -23,6 +24,10 @@ from pathlib import Path
 import numpy as np
 
 from . import baseline, config as cfg, hysteresis, tools
+from .vmin import report as vmin_report, stage as vmin_stage
+from .vmin.fo4 import fo4_delay_s, monotonic_failures
+
+FO4_CELL = "gbw_inv_1"        # the inverter whose FO4 delay against supply the report plots
 from .cells import Cell, read_cell as read_netlist
 from .devices import report as device_report
 from .devices.stage import DeviceResult, run_devices
@@ -31,7 +36,7 @@ from .kit import Kit, LibertyHeader, find_kit, lef_area_um2, read_cell, read_hea
 from .layoutparams import factors
 from .layoutparams.stage import cell_layout
 from .liberty import LibCell, library_name, write_liberty
-from .measure import Chain, Condition, arcs_of, cell_timing, points_of, ramp_point, run_chains, run_nldm
+from .measure import LEVEL_FRAC, Chain, Condition, arcs_of, cell_timing, points_of, ramp_point, run_chains, run_nldm
 from .measure import settings as measure_settings
 from .provenance import record, sensitivity
 from .report import median_abs, relative_errors, write_kit_comparison
@@ -54,6 +59,8 @@ class Library:
     path: Path
     conditions: dict = field(default_factory=dict)   # cell name -> Condition
     provenance: dict = field(default_factory=dict)   # its record, as written into its header
+    at_vmin: bool = False     # the vdd_v = "vmin" library: its supply is the Vmin found, rounded up
+    excluded: dict = field(default_factory=dict)     # cell name -> why it is not characterised here
 
 
 @dataclass
@@ -77,6 +84,10 @@ class JobResult:
     kit_compare: dict = field(default_factory=dict)  # model set -> [Library written] (kit-index libraries)
     factors: dict = field(default_factory=dict)      # layout factor step -> [Library written]
     model_set: str = ""                              # the run's own model set (config `models`)
+    vmin: dict = field(default_factory=dict)         # (corner, temp_c) -> {cell: vmin.stage.CellSNM}
+    vmin_notes: list = field(default_factory=list)   # how each vdd_v = "vmin" library was set
+    config_corner: str = ""                          # the run's corner (config `corner`)
+    not_characterised: list = field(default_factory=list)   # (library name, cell, why): no logic level there
 
 
 @dataclass
@@ -181,7 +192,7 @@ def run_job(out_dir: Path, config: dict | None = None, pdk_root: str | None = No
     kit = cfg.kit_for(config, kit)                # the config's model library, if it names one
     hdr = read_header(kit.header_liberty)
     ctx = dict(kit=kit, hdr=hdr, corner=config["corner"], options=config["simulator"]["options"],
-               steps_per_run=config["simulator"]["steps_per_run"], ranged_like=config["ranged_like"],
+               simulator=config["simulator"], steps_per_run=config["simulator"]["steps_per_run"], ranged_like=config["ranged_like"],
                model_set=cfg.model_set_name(config))
     ref_lib = kit.liberty(config["reference_corner"], 25, 1.8)
     cells = [(read_netlist(c["netlist"]), c["kit_cell"]) for c in config["cells"]]
@@ -199,39 +210,47 @@ def run_job(out_dir: Path, config: dict | None = None, pdk_root: str | None = No
     tools.reset_interrupt()
 
     errors: list[str] = []
-    libraries = []
-    for spec in config["libraries"]:
-        view = spec["view"]
-        name = library_name(config["library_prefix"], ctx["corner"], spec["temp_c"], spec["vdd_v"],
-                            "" if view == "netlist" else f"_{view}")
-        libraries.append(Library(spec, spec["vdd_v"], spec["temp_c"], view, name,
-                                 out_dir / "liberty" / f"{name}.lib"))
     with tools.session(resume, progress) as sess:
-        views = sorted({lb.view for lb in libraries})
+        views = sorted({spec["view"] for spec in config["libraries"]})
         view_cells, lvs, layouts, sources = _views(cells, views, [c["device_params"] for c in config["cells"]],
                                                    kit, runs, errors)
+        vmin = _vmin_stage(config, cells, view_cells, ctx, runs, errors)
+        libraries, vmin_notes = _libraries(config, ctx, cells, vmin, out_dir, errors)
+        # the DC check before any transient: a cell whose static output is no logic level at a
+        # library's supply is not characterised there (said in the Liberty and the report)
+        vtc = _vtc(libraries, cells, view_cells, ctx, runs, errors)
+        libraries, not_characterised = _logic_levels(libraries, cells, vtc)
         n_runs = _plan_indexes(libraries, cells, view_cells, ref_lib, ctx, runs, errors)
         main = Pass(ctx, "", libraries, view_cells, sources)
         variants = _sensitivity(config, ctx, out_dir)
         only = set(config["sensitivity"]["cells"] or ()) or None if variants else None   # None: every cell
-        passes = [main] + [Pass(vctx, prefix, libraries, view_cells, sources, only, folder)
+        chosen = (config.get("sensitivity") or {}).get("supplies")
+        sens_libs = [lb for lb in libraries if chosen is None or (cfg.VMIN_SUPPLY if lb.at_vmin else lb.vdd_v) in chosen
+                     or lb.vdd_v in chosen]
+        passes = [main] + [Pass(vctx, prefix, sens_libs, view_cells, sources, only, folder)
                            for _, vctx, prefix, folder in variants]
         set_passes = _model_set_passes(config, main, cells, ref_lib, out_dir)
         factor_passes = _factor_passes(config, main, cells, layouts, ref_lib, out_dir)
         timings, n = _characterise(passes + list(set_passes.values()) + list(factor_passes.values()),
                                    cells, runs, errors)
-        vtc = _vtc(libraries, cells, view_cells, ctx, runs, errors)
         devices = _devices(config, cells, ctx, runs, errors)
     written = _write_libraries(main, cells, timings[0], errors)
-    res = JobResult(out_dir, written, n_runs + n + len(vtc) + (devices.ngspice_runs if devices else 0),
+    res = JobResult(out_dir, written, n_runs + n + len(vtc) + (devices.ngspice_runs if devices else 0)
+                    + sum(len(by_cell) for by_cell in vmin.values()),
                     time.monotonic() - t0, lvs, view_cells, kit, hdr)
     res.vtc = vtc
+    res.vmin = vmin
+    res.vmin_notes = vmin_notes
+    res.not_characterised = not_characterised
+    res.config_corner = config["corner"]
     res.devices = devices
     res.layouts = layouts
     res.model_set = cfg.model_set_name(config)
     res.provenance = {lb.name: lb.provenance for lb in written}
     if devices is not None:
         res.provenance[device_report.library(devices.corner)] = devices_record(devices, ctx)
+    for (corner, temp), by_cell in vmin.items():
+        res.provenance[vmin_report.library(corner, temp)] = vmin_record(corner, temp, by_cell, ctx)
     k = len(passes)
     for (change, _, _, _), p, vtimings in zip(variants, passes[1:], timings[1:k]):
         res.sensitivity.append((change, _write_libraries(p, cells, vtimings, errors)))
@@ -266,6 +285,83 @@ def _parallel(calls: list[tuple]) -> list:
         raise
     pool.shutdown(wait=True)
     return out
+
+
+def _vmin_stage(config: dict, cells, view_cells, ctx: dict, runs: Path, errors: list) -> dict:
+    """The Vmin stage (vmin/stage.py) at each (corner, temperature) of config.vmin_conditions, on
+    [vmin] cells (all by default; every cell of a vdd_v = "vmin" library), as simulated in the
+    netlist view, with the low-supply options at every supply of its scan. Returns
+    {(corner, temp_c): {cell name: CellSNM}}; a failure is named in errors."""
+    conditions = cfg.vmin_conditions(config)
+    if not conditions:
+        return {}
+    chosen = set((config.get("vmin") or {}).get("cells") or [c.name for c, _ in cells])
+    for lib in config["libraries"]:
+        if lib["vdd_v"] == cfg.VMIN_SUPPLY:
+            chosen |= {c.name for c, _ in members(lib, cells)}
+    options = cfg.low_supply_options(config["simulator"])
+    jobs = [(corner, temp, cell, vcell) for corner, temp in conditions
+            for (cell, _), vcell in zip(cells, view_cells["netlist"]) if cell.name in chosen and vcell is not None]
+    results = _parallel([(vmin_stage.run_cell, vcell, ctx["kit"], corner, temp,
+                          runs / f"vmin_{vmin_stage.condition_name(corner, temp)}_{cell.name}", options)
+                         for corner, temp, cell, vcell in jobs])
+    out: dict = {}
+    for r, (corner, temp, cell, _) in zip(results, jobs):
+        if isinstance(r, Exception):
+            errors.append(str(r))
+        else:
+            r.cell = cell.name          # the extracted view's subckt name is the kit's; ours names it
+            out.setdefault((corner, temp), {})[cell.name] = r
+    return out
+
+
+def library_vmin(vmin: dict, corner: str, temp_c: float, names) -> tuple[float, str] | None:
+    """(Vmin, the cell that sets it) of a library of cells `names` at (corner, temp_c): the worst
+    cell's; None if a cell of it has no Vmin there."""
+    got = vmin.get((corner, float(temp_c)), {})
+    if any(n not in got for n in names):
+        return None
+    worst = max(names, key=lambda n: got[n].vmin_v)
+    return got[worst].vmin_v, worst
+
+
+def _libraries(config: dict, ctx: dict, cells, vmin: dict, out_dir: Path, errors: list) -> tuple[list, list]:
+    """The libraries to write, in config order: a vdd_v = "vmin" library at the Vmin of its cells
+    at its corner and temperature, rounded up to config.VMIN_STEP_V (one that lands on a listed
+    supply is that library); a library below the Vmin found at its corner and temperature is not
+    run and is an error naming it (no library below Vmin). Returns (libraries, notes)."""
+    specs, notes = [], []
+    for spec in config["libraries"]:
+        names = [c.name for c, _ in members(spec, cells)]
+        found = library_vmin(vmin, ctx["corner"], spec["temp_c"], names)
+        if spec["vdd_v"] == cfg.VMIN_SUPPLY:
+            if found is None:
+                errors.append(f"library at Vmin, {ctx['corner']} {spec['temp_c']:g} C: not written, the Vmin stage "
+                              "failed for a cell of it (above)")
+                continue
+            v = math.ceil(round(found[0] / cfg.VMIN_STEP_V, 6)) * cfg.VMIN_STEP_V
+            v = round(v, 6)
+            same = [s for s in specs if s["vdd_v"] == v and s["temp_c"] == spec["temp_c"] and s["view"] == spec["view"]]
+            notes.append(f"{ctx['corner']} {spec['temp_c']:g} C: Vmin {found[0] * 1e3:.1f} mV ({found[1]}), "
+                         f"lowest library at {v:.2f} V" + (" (a listed supply)" if same else ""))
+            if same:
+                same[0]["at_vmin"] = True
+                continue
+            spec = {**spec, "vdd_v": v, "at_vmin": True}
+        elif found is not None and spec["vdd_v"] < found[0]:
+            errors.append(f"library {spec['vdd_v']:g} V, {ctx['corner']} {spec['temp_c']:g} C: not run, below the "
+                          f"Vmin {found[0] * 1e3:.1f} mV of {found[1]} there (the gate pair has no positive SNM)")
+            continue
+        specs.append(dict(spec))
+    libraries = []
+    for spec in specs:
+        view = spec["view"]
+        name = library_name(config["library_prefix"], ctx["corner"], spec["temp_c"], spec["vdd_v"],
+                            "" if view == "netlist" else f"_{view}")
+        at_vmin = spec.pop("at_vmin", False)
+        libraries.append(Library(spec, spec["vdd_v"], spec["temp_c"], view, name, out_dir / "liberty" / f"{name}.lib",
+                                 at_vmin=at_vmin))
+    return libraries, notes
 
 
 def _views(cells, views, device_params: list, kit: Kit, runs: Path, errors: list) -> tuple[dict, dict, dict, dict]:
@@ -343,8 +439,8 @@ def _plan_indexes(libraries, cells, view_cells, ref_lib: Path, ctx: dict, runs: 
             else:
                 ranging.append((lib, cell, vcell, like, kit_cell or ctx["ranged_like"]))
     results = _parallel([(fanout_index, vcell, ctx["kit"], ctx["hdr"], ctx["corner"], lib.vdd_v, lib.temp_c,
-                          lib.spec["fanout"], like, runs / f"ranging_{lib.name}_{cell.name}", ctx["options"],
-                          ctx["steps_per_run"])
+                          lib.spec["fanout"], like, runs / f"ranging_{lib.name}_{cell.name}",
+                          cfg.options_at(ctx["simulator"], lib.vdd_v), ctx["steps_per_run"])
                          for lib, cell, vcell, like, _ in ranging])
     for r, (lib, cell, _, _, like_cell) in zip(results, ranging):
         if isinstance(r, Exception):
@@ -359,8 +455,8 @@ def _plan_indexes(libraries, cells, view_cells, ref_lib: Path, ctx: dict, runs: 
 
 
 def _characterise(passes: list, cells, runs: Path, errors: list) -> tuple[list[dict], int]:
-    """One NLDM deck per (pass, view, cell), looping over every supply and temperature of that
-    view's libraries in the pass. Every deck of every pass runs in one pool (longest jobs do not
+    """One NLDM deck per (pass, view, cell, set of .options), looping over every supply and
+    temperature of that view's libraries in the pass with those options. Every deck of every pass runs in one pool (longest jobs do not
     wait for a stage to drain); every run folder sits directly in `runs`, beside the layout folders
     whose netlists it reads (run folders stay relocatable). Returns per pass {(library name, cell
     name): timing}."""
@@ -369,21 +465,55 @@ def _characterise(passes: list, cells, runs: Path, errors: list) -> tuple[list[d
         for view, vcells in p.view_cells.items():
             for (cell, _), vcell in zip(cells, vcells):
                 libs = [lb for lb in p.libraries if lb.view == view and cell.name in lb.conditions]
-                if vcell is not None and libs and (p.only is None or cell.name in p.only):
-                    jobs.append((n, p, view, cell, vcell, libs))
+                if vcell is None or not libs or (p.only is not None and cell.name not in p.only):
+                    continue
+                # one deck per set of .options: the libraries below simulator.low_supply.below_v
+                # run in their own (gmin where the result no longer moves)
+                groups: dict = {}
+                for lb in libs:
+                    opts = cfg.options_at(p.ctx["simulator"], lb.vdd_v)
+                    groups.setdefault(tuple(sorted(opts.items())), (opts, []))[1].append(lb)
+                for opts, group in groups.values():
+                    suffix = "" if opts == p.ctx["simulator"]["options"] else "_low_supply"
+                    jobs.append((n, p, view, cell, vcell, group, opts, suffix))
     timings: list[dict] = [{} for _ in passes]
-    results = _parallel([(run_nldm, vcell, points_of([lb.conditions[cell.name] for lb in libs], p.ctx["hdr"]),
-                          p.ctx["kit"], p.ctx["hdr"], runs / f"{p.prefix}nldm_{view}_{cell.name}", p.ctx["corner"],
-                          p.ctx["options"], p.ctx["steps_per_run"])
-                         for _, p, view, cell, vcell, libs in jobs])
-    for measured, (n, _, view, cell, vcell, libs) in zip(results, jobs):
+    # a deck whose libraries another job already runs with the same cell, models, options and step
+    # (a sensitivity change that leaves a library's options as they are) is not run: its libraries
+    # are read from that job's results
+    def base(job):
+        _, p, view, _, vcell, _, opts, _ = job
+        return (view, vcell.netlist, str(p.ctx["kit"].models_lib), p.ctx["corner"], tuple(sorted(opts.items())),
+                p.ctx["steps_per_run"])
+
+    def libs_of(job):
+        cell = job[3]
+        return [(lb.vdd_v, lb.temp_c, id(lb.conditions[cell.name])) for lb in job[5]]
+
+    source = {}           # job index -> (the job it reads, index of each of its libraries there)
+    for k, job in enumerate(jobs):
+        for m in range(k):
+            if m in source or base(jobs[m]) != base(job):
+                continue
+            have = libs_of(jobs[m])
+            if all(x in have for x in libs_of(job)):
+                source[k] = (m, [have.index(x) for x in libs_of(job)])
+                break
+    unique = [k for k in range(len(jobs)) if k not in source]
+    ran = _parallel([(run_nldm, vcell, points_of([lb.conditions[cell.name] for lb in libs], p.ctx["hdr"]),
+                      p.ctx["kit"], p.ctx["hdr"], runs / f"{p.prefix}nldm_{view}_{cell.name}{suffix}",
+                      p.ctx["corner"], opts, p.ctx["steps_per_run"])
+                     for _, p, view, cell, vcell, libs, opts, suffix in (jobs[k] for k in unique)])
+    by_job = dict(zip(unique, ran))
+    results = [(by_job[source[k][0]], source[k][1]) if k in source else (by_job[k], range(len(jobs[k][5])))
+               for k in range(len(jobs))]
+    for (measured, at), (n, _, view, cell, vcell, libs, _, _) in zip(results, jobs):
         if isinstance(measured, Exception):
             errors.append(str(measured))
             continue
-        for i, lb in enumerate(libs):
+        for i, lb in zip(at, libs):
             # the extracted view keeps our cell's name
             timings[n][(lb.name, cell.name)] = cell_timing(vcell, measured, i, cell.name)
-    return timings, len(jobs)
+    return timings, len(unique)
 
 
 def kit_points(libraries, cells, ref_lib: Path, ctx: dict, names=None) -> list:
@@ -438,6 +568,39 @@ def _factor_passes(config: dict, main: Pass, cells, layouts: dict, ref_lib: Path
     return out
 
 
+def _logic_levels(libraries, cells, vtc: dict) -> tuple[list, list]:
+    """Each netlist library without the cells whose static output, by their DC VTC at its supply
+    and temperature (input at 0 and at vdd), lies farther than measure.LEVEL_FRAC x vdd from the
+    rail its truth table says: near Vmin a gate pair keeps a positive SNM while one gate's output
+    stops short of the rails, and NLDM tables of such an output would assume an edge it never
+    makes. Returns (libraries with at least one cell left, [(library, cell, why)])."""
+    kept, dropped = [], []
+    for lb in libraries:
+        if lb.view != "netlist":
+            kept.append(lb)
+            continue
+        names = [c.name for c, _ in members(lb.spec, cells)]
+        for name in names:
+            th = vtc.get((lb.name, name))
+            if th is None:
+                continue
+            # out_up_start: input at 0 V; out_up_end: input at vdd; whichever rail each should be
+            lo, hi = sorted((th["out_up_start_v"], th["out_up_end_v"]))
+            off = max(lo, lb.vdd_v - hi) / lb.vdd_v
+            if off > LEVEL_FRAC:
+                why = (f"not characterised at {lb.vdd_v:g} V: its static output (DC VTC, input at 0 and at vdd) is "
+                       f"{1e3 * lo:.2f} mV and {1e3 * hi:.2f} mV, {100 * off:.2f} % of vdd from a rail (a logic level "
+                       f"is within {100 * LEVEL_FRAC:g} %)")
+                lb.excluded[name] = why
+                dropped.append((lb.name, name, why))
+        left = [n for n in names if n not in lb.excluded]
+        if left:
+            if lb.excluded:
+                lb.spec = {**lb.spec, "cells": left}
+            kept.append(lb)
+    return kept, dropped
+
+
 def _vtc(libraries, cells, view_cells, ctx: dict, runs: Path, errors: list) -> dict:
     """Switching thresholds of every cell at each netlist library's supply and temperature: its
     VTC swept up and down by DC sweep (hysteresis.switching_thresholds); a Schmitt trigger's
@@ -446,7 +609,8 @@ def _vtc(libraries, cells, view_cells, ctx: dict, runs: Path, errors: list) -> d
     jobs = [(lb, simulated[cell.name]) for lb in libraries if lb.view == "netlist"
             for cell, _ in members(lb.spec, cells) if simulated[cell.name] is not None]
     results = _parallel([(hysteresis.switching_thresholds, cell, ctx["kit"], ctx["corner"], lb.vdd_v, lb.temp_c,
-                          runs / f"vtc_{lb.name}_{cell.name}", ctx["options"]) for lb, cell in jobs])
+                          runs / f"vtc_{lb.name}_{cell.name}", cfg.options_at(ctx["simulator"], lb.vdd_v))
+                         for lb, cell in jobs])
     out = {}
     for r, (lb, cell) in zip(results, jobs):
         if isinstance(r, Exception):
@@ -468,7 +632,8 @@ def _devices(config: dict, cells, ctx: dict, runs: Path, errors: list) -> Device
 
 
 def _write_libraries(p: Pass, cells, timings: dict, errors: list) -> list:
-    """One Liberty per library of the pass whose every cell was measured (of p.only, if given);
+    """One Liberty per library of the pass with the cells that were measured (of p.only, if given;
+    a cell that failed is left out and named in errors, a library with none is not written);
     returns those written. An extracted library holds the cells with a kit layout. A pass with a
     folder writes there (cleared first: a resumed run writes it again from the runs)."""
     if p.folder is not None and p.folder.exists():
@@ -478,9 +643,15 @@ def _write_libraries(p: Pass, cells, timings: dict, errors: list) -> list:
         cells_of = [(c, k) for c, k in members(lb.spec, cells) if p.only is None or c.name in p.only]
         if not cells_of:
             continue
-        if any((lb.name, cell.name) not in timings for cell, _ in cells_of):
-            errors.append(f"{lb.name}: not written, a cell of it failed above")
+        failed = [cell.name for cell, _ in cells_of if (lb.name, cell.name) not in timings]
+        if len(failed) == len(cells_of):
+            errors.append(f"{lb.name}: not written, every cell of it failed above")
             continue
+        if failed:          # what was measured is kept: the library without them, and they are named
+            errors.append(f"{lb.name}: written without {', '.join(failed)}, which failed above")
+            cells_of = [(c, k) for c, k in cells_of if c.name not in failed]
+            lb = dataclasses.replace(lb, excluded={**lb.excluded, **{n: "not characterised here: its runs failed "
+                                                                     "(the run's errors name them)" for n in failed}})
         lb = dataclasses.replace(lb, path=p.folder / lb.path.name if p.folder is not None else lb.path,
                                  provenance=library_record(lb, cells_of, cells, p))
         written.append(lb)
@@ -493,7 +664,8 @@ def _write_libraries(p: Pass, cells, timings: dict, errors: list) -> list:
                       cells=[LibCell(cell, timings[(lb.name, cell.name)], *p.ctx["areas"][cell.name])
                              for cell, kit_cell in cells_of],
                       provenance=lb.provenance,
-                      notes=[f"{c.name}: {lb.conditions[c.name].label}" for c, _ in cells_of])
+                      notes=[f"{c.name}: {lb.conditions[c.name].label}" for c, _ in cells_of]
+                      + [f"{name}: {why}" for name, why in lb.excluded.items()])
     return written
 
 
@@ -505,7 +677,8 @@ def library_record(lb: Library, cells_of, cells, p: Pass) -> dict:
     ctx = p.ctx
     simulated = {cell.name: vcell for (cell, _), vcell in zip(cells, p.view_cells[lb.view])}
     return record.library(view=lb.view, corner=ctx["corner"], vdd_v=lb.vdd_v, temp_c=lb.temp_c,
-                          models_lib=ctx["kit"].models_lib, models_set=ctx["model_set"], options=ctx["options"],
+                          models_lib=ctx["kit"].models_lib, models_set=ctx["model_set"],
+                          options=cfg.options_at(ctx["simulator"], lb.vdd_v),
                           settings=measure_settings(ctx["steps_per_run"]), header=ctx["kit"].header_liberty,
                           decks=["nldm.sp.j2"], netlists={c.name: simulated[c.name].netlist for c, _ in cells_of},
                           cell_decks={c.name: ["chain.sp.j2"] for c, kit_cell in cells_of   # fanout-ranged
@@ -522,6 +695,47 @@ def devices_record(devices: DeviceResult, ctx: dict) -> dict:
                           netlists={})
 
 
+def vmin_record(corner: str, temp_c: float, by_cell: dict, ctx: dict) -> dict:
+    """The provenance record of the Vmin stage at one (corner, temperature) (library
+    vmin__<corner>_<temp>): its options (gmin), its scan and bisection limits, the deck."""
+    options = next(iter(by_cell.values())).options
+    return record.library(view="vmin", corner=corner, vdd_v=f"scan {max(vmin_stage.SCAN_V):g}..{min(vmin_stage.SCAN_V):g}",
+                          temp_c=temp_c, models_lib=ctx["kit"].models_lib, models_set=ctx["model_set"], options=options,
+                          settings={"vmin.tol_v": vmin_stage.VMIN_TOL_V, "vmin.max_bisect": vmin_stage.MAX_BISECT,
+                                    "vmin.snm_res_v": vmin_stage.SNM_RES_V, "vmin.vtc_steps": vmin_stage.VTC_STEPS,
+                                    "vmin.bench_steps": vmin_stage.BENCH_STEPS,
+                                    "vmin.vtc_step_max_v": vmin_stage.VTC_STEP_MAX_V},
+                          header=ctx["kit"].header_liberty, decks=[vmin_stage.TEMPLATE],
+                          netlists={c: r.netlist for c, r in by_cell.items()})
+
+
+def _vmin_reports(res: JobResult, report_dir: Path) -> list[str]:
+    """report/vmin.tsv (its rows join the baseline), vmin_pins.tsv, the SNM and butterfly PNGs,
+    and the FO4 delay against supply from the netlist libraries (with the QA check that it
+    rises at every step down); the summary's lines."""
+    results = [r for by_cell in res.vmin.values() for r in by_cell.values()]
+    lines = []
+    if results:
+        path = vmin_report.write_tsv(results, report_dir, {k: v for k, v in res.provenance.items()
+                                                           if k.startswith("vmin__")})
+        res.rows += vmin_report.baseline_rows(path)
+        vmin_report.plot_snm_vs_vdd(results, report_dir)
+        inv = res.vmin.get((res.config_corner, vmin_stage.BUTTERFLY_TEMP_C), {}).get("gbw_inv_1")
+        if inv is not None:
+            vmin_report.plot_butterflies(inv, report_dir)
+        lines += vmin_report.summary_lines(results)
+    lines += [f"  vmin library: {n}" for n in res.vmin_notes]
+    lines += [f"  {lib} {cell}: {why}" for lib, cell, why in res.not_characterised]
+    fo4 = {lb.vdd_v: fo4_delay_s(lb.path) for lb in res.libraries
+           if lb.view == "netlist" and FO4_CELL in lb.conditions}
+    if len(fo4) > 1:
+        vmin_report.plot_fo4(fo4, report_dir)
+        bad = monotonic_failures(fo4)
+        lines += [f"  FO4 ({FO4_CELL}): " + ", ".join(f"{v:g} V {d:.4g} s" for v, d in sorted(fo4.items(), reverse=True))]
+        lines += [f"  QA: {b}" for b in bad]
+    return lines
+
+
 def _sensitivity(config: dict, ctx: dict, out_dir: Path) -> list[tuple]:
     """[(change, variant ctx, its run folders' prefix, folder of its Liberty files)] of the config's
     [sensitivity]: each change is one variant of the simulator settings, run on its cells at the
@@ -530,7 +744,7 @@ def _sensitivity(config: dict, ctx: dict, out_dir: Path) -> list[tuple]:
     for k, change in enumerate(config.get("sensitivity", {}).get("changes", []), start=1):
         sim = cfg.variant(config, change)["simulator"]
         slug = f"{k}_" + re.sub(r"[^A-Za-z0-9.+-]+", "_", change.split("simulator.", 1)[-1])
-        out.append((change, {**ctx, "options": sim["options"], "steps_per_run": sim["steps_per_run"]},
+        out.append((change, {**ctx, "options": sim["options"], "simulator": sim, "steps_per_run": sim["steps_per_run"]},
                     f"sensitivity_{slug}_", out_dir / "sensitivity" / slug))
     return out
 
@@ -588,9 +802,12 @@ def write_reports(res: JobResult, config: dict, ref_lib: Path, cells: list) -> N
     if res.devices is not None:
         written = device_report.write_outputs(res.devices, [cell for cell, _ in cells],
                                               sorted({lb.vdd_v for lb in res.libraries}), out / "report",
-                                              res.provenance.get(device_report.library(res.devices.corner)))
+                                              res.provenance.get(device_report.library(res.devices.corner)),
+                                              {(c, corner, temp): r for (corner, temp), by_cell in res.vmin.items()
+                                               for c, r in by_cell.items()})
         res.rows += baseline.load_rows(out / "report" / device_report.DEVICES_TSV)
         device_lines = device_report.summary_lines(res.devices, written)
+    vmin_lines = _vmin_reports(res, out / "report")
     baseline.write_baseline(res.rows, out / "baseline.tsv", res.provenance)
     sensitivity_lines = []
     if res.sensitivity:
@@ -630,6 +847,7 @@ def write_reports(res: JobResult, config: dict, ref_lib: Path, cells: list) -> N
               f"{1e3 * r['hysteresis_v']:.1f} mV" for (lib, cell), r in res.vtc.items()
               if abs(r["hysteresis_v"]) > 1e-3]
     lines += [f"  {ln}" for ln in factor_lines]
+    lines += vmin_lines
     lines += device_lines if res.devices is not None else ["  devices: not run (no [devices] in the config)"]
     lines += [f"  {ln}" for ln in sensitivity_lines]
     res.summary = lines

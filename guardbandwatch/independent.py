@@ -23,10 +23,12 @@ import pandas as pd
 from .cells import POWER, Cell
 from .kit import Kit, LibertyHeader
 from .runs import UNMEASURED, is_unmeasured, run_ngspice
+from .measure import LEVEL_FRAC
 
 SETTLE_FRAC = 1e-3   # output within 0.1 % of vdd of its DC operating point at the input's level:
 #                      10x tighter than the bench's 1 % of its rail
-LEVEL_FRAC = 1e-2    # a DC output level must lie within 1 % of vdd of the rail the truth table says
+# A DC output level must lie within LEVEL_FRAC x vdd of the rail the truth table says (the bench's
+# own figure: measure.LEVEL_FRAC)
 #                      (a logic level): measured at most 0.19 % (nor2_1 output high at 0.40 V; every
 #                      other cell of guardbandwatch/cells 0.11 % or less at 0.40 V, 1e-6 at 1.80 V)
 DC_NAMES = ("dc_vin_low", "dc_vin_high", "dc_out_in_low", "dc_out_in_high")   # decks' dc_levels

@@ -20,7 +20,10 @@ QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
               "qin_rise", "qin_fall", "settle_tries")
 
 # Settling and resolution of the transient (limits by count, never by seconds).
-SETTLE_FRAC = 0.01        # output within 1 % of its rail before the input turns
+SETTLE_FRAC = 0.01        # output within 1 % of vdd of its static level (DC, input held) before the input turns
+LEVEL_FRAC = 0.05         # ... and that level within 5 % of vdd of its rail, or it is no logic level: near
+#                           Vmin a static output stays short of the rail (gbw_inv_1 pulls to 2.5 mV, 1.9 % of
+#                           0.13 V); 5 % is still far outside the 20/80 % slew thresholds
 MAX_SETTLE_TRIES = 24     # runs per point: coarse search runs (plateau x4 each: 4^15 ~ 1e9 x the
 #                           first guess) and full-resolution runs (one, or more if one is not settled)
 STEPS_PER_RUN = 4000      # maximum time step = run length / this, in the run that is measured (the
@@ -131,7 +134,8 @@ def port_nets(cell: Cell, arc: Arc, in_net: str, out_net: str, nc_prefix: str) -
 def settings(steps_per_run: int = STEPS_PER_RUN) -> dict:
     """The bench's own step and settling limits, as a provenance record names them."""
     return {"simulator.steps_per_run": steps_per_run, "measure.search_steps": SEARCH_STEPS,
-            "measure.settle_frac": SETTLE_FRAC, "measure.max_settle_tries": MAX_SETTLE_TRIES}
+            "measure.settle_frac": SETTLE_FRAC, "measure.max_settle_tries": MAX_SETTLE_TRIES,
+            "measure.level_frac": LEVEL_FRAC}
 
 
 def _transient_params(hdr: LibertyHeader, steps_per_run: int = STEPS_PER_RUN) -> dict:
@@ -139,7 +143,8 @@ def _transient_params(hdr: LibertyHeader, steps_per_run: int = STEPS_PER_RUN) ->
     return dict(
         pct={k: hdr.pct(k) for k in hdr.attrs if k.endswith("_pct_rise") or k.endswith("_pct_fall")},
         derate=hdr.slew_derate, unmeasured=UNMEASURED, settle_frac=SETTLE_FRAC,
-        max_settle_tries=MAX_SETTLE_TRIES, steps_per_run=steps_per_run, search_steps=SEARCH_STEPS)
+        max_settle_tries=MAX_SETTLE_TRIES, steps_per_run=steps_per_run, search_steps=SEARCH_STEPS,
+        level_frac=LEVEL_FRAC)
 
 
 def ramp_point(hdr: LibertyHeader, cond: int, vdd_v: float, temp_c: float, slew_s: float,
@@ -206,8 +211,10 @@ def run_nldm(cell: Cell, points: list[dict], kit: Kit, hdr: LibertyHeader,
             for q in QUANTITIES:
                 v = r[f"a{a}_{q}"]
                 if q != "settle_tries" and is_unmeasured(v):
-                    why = (f"output did not settle within {SETTLE_FRAC:.0%} of its rail in "
-                           f"{MAX_SETTLE_TRIES} runs" if tries >= MAX_SETTLE_TRIES else "meas failed")
+                    why = (f"output did not settle within {SETTLE_FRAC:.0%} of vdd of its static level in "
+                           f"{MAX_SETTLE_TRIES} runs" if tries >= MAX_SETTLE_TRIES else
+                           f"the output's static level (DC, input held) is not within {LEVEL_FRAC:.0%} of vdd of "
+                           "the rail its edge makes: no logic level" if tries < 0 else "meas failed")
                     failed.append(f"cell {cell.name}, arc {arc.name}, {q} at {where}: {why}")
                     v = np.nan
                 rec[q] = v

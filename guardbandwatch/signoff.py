@@ -33,6 +33,7 @@ from .tools import ToolError, prepare_run_dir, render, require, run_tool
 STA_CMD = ["sta", "-no_init", "-no_splash", "-exit"]
 STA_TIME_UNIT_S = 1e-15     # set_cmd_units -time fs
 STA_CAP_UNIT_F = 1e-15      # set_cmd_units -capacitance fF
+STA_SLEW_MAX_S = 1e3
 
 # OpenSTA diagnostics: "Warning 1259: file line 82, ...", "Error: ...".
 _STA_DIAG = re.compile(r"^\s*(Warning|Error)\b")
@@ -271,7 +272,8 @@ def sta_arc(lib: Path, cell: str, related_pin: str, pin: str,
         if not math.isclose(arrival, edge_delay, rel_tol=1e-5, abs_tol=1e-3):
             raise SignoffError(cell, step, log, f"point {i} {rf}: path arrival {arrival} fs "
                                                 f"!= edge delay {edge_delay} fs")
-        if not (math.isfinite(slew) and 0 <= slew < 1e12):
+        # a slew past 1000 s (near Vmin they are milliseconds) is no value a sane table gives
+        if not (math.isfinite(slew) and 0 <= slew < STA_SLEW_MAX_S / STA_TIME_UNIT_S):
             raise SignoffError(cell, step, log, f"point {i} {rf}: output slew {slew} fs")
         found[(i, rf)] = (arrival * t_s, slew * t_s)
     out = []
@@ -328,7 +330,7 @@ def sta_chain(lib: Path, cell: str, in_pin: str, out_pin: str, stages: int,
 
 PATH_DIR = Path(__file__).parent / "path"
 PATH_VERILOG = "mixed_path.v"
-PATH_SDC = {1.80: "mixed_path_1v80.sdc", 0.40: "mixed_path_0v40.sdc"}   # by supply, V
+PATH_SDC = {1.80: "mixed_path_1v80.sdc", 0.40: "mixed_path_0v40.sdc", 0.15: "mixed_path_0v15.sdc"}   # by supply, V
 
 # SDC unit prefixes (set_units -time ns, -capacitance pF): SI scale of the unit.
 _SI_PREFIX = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -575,7 +577,7 @@ def read_path(verilog: Path, sdc: Path) -> PathSpec:
         if clk != clock:
             raise PathError(f"{sdc.name}: {kind} on {port} refers to clock {clk}, not {clock}")
         if value != 0:
-            # Arrivals are reported from an input edge at 0 (issue 6, item 5).
+            # Arrivals are reported from an input edge at 0.
             raise PathError(f"{sdc.name}: {kind} on {port} is {value}, expected 0")
     extra = set(c["transition"]) - {in_port}
     if extra:
@@ -632,14 +634,14 @@ def read_path(verilog: Path, sdc: Path) -> PathSpec:
 
 
 def path_spec(vdd_v: float) -> PathSpec:
-    """The committed six-cell path with the SDC of a supply (1.80 or 0.40 V)."""
+    """The committed six-cell path with the SDC of a supply (1.80, 0.40 or 0.15 V)."""
     for v, name in PATH_SDC.items():
         if math.isclose(float(vdd_v), v, rel_tol=0, abs_tol=1e-9):
             return read_path(PATH_DIR / PATH_VERILOG, PATH_DIR / name)
     raise ValueError(f"no path SDC for a {vdd_v} V supply (have {sorted(PATH_SDC)} V)")
 
 
-SDF_ROUND_TRIP_REL = gates()["sdf"]["rel"]   # issue 6, item 5: SDF-annotated = Liberty-computed within 0.1 %
+SDF_ROUND_TRIP_REL = gates()["sdf"]["rel"]   # SDF-annotated = Liberty-computed within 0.1 %
 
 # report_annotated_delay's summary rows: "cell arcs   11   11   0" (total, annotated, not annotated)
 _ANNOTATED_ROW = re.compile(r"^(cell arcs|internal net arcs|net arcs from primary inputs|"

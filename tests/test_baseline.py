@@ -641,7 +641,8 @@ def test_point_on_one_side_only_inside_a_table_is_its_own_flag(ref3, tol, tmp_pa
 def test_tolerance_figures_are_the_specified_ones(tol):
     assert {k: (t.rel, t.abs, t.unit) for k, t in tol.items()} == {
         "delay": (0.01, 0.5e-12, "s"), "transition": (0.02, 1e-12, "s"), "pin_capacitance": (0.01, 0.01e-15, "F"),
-        "device_fit": (0.01, 0.0, None)}       # relative only (IS in A, VT0 in V, n)
+        "device_fit": (0.01, 0.0, None),       # relative only (IS in A, VT0 in V, n)
+        "snm": (5e-4, 0.9e-3, "V")}            # Vmin and SNM (report/vmin.tsv)
 
 
 # The gates are per tolerance class, not per cell: planted in gbw_inv_1 (A->Y, pin A) of the

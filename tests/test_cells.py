@@ -1,4 +1,4 @@
-"""Our cell netlists against the kit's (issue 6: the cell set).
+"""Our cell netlists against the kit's (the cell set).
 
 - Each kit-sized cell (gbw_inv_1, inv_2, nand2_1, nor2_1, and4_1, and the test inputs
   tests/cases/xor2_1.spice, mux2_1.spice) is the kit's sky130_fd_sc_hd cell as a transistor

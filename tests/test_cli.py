@@ -341,19 +341,24 @@ def test_resume_needs_a_run_folder(tmp_path):
 
 def test_default_baseline_is_inside_the_package():
     """The default reference is the committed samples folder, read as baseline rows: its sample
-    Liberty files and its device report (report/devices.tsv)."""
+    Liberty files (1.80 V, 0.40 V, the two lowest steps where written, the extracted one), its
+    device report (report/devices.tsv) and its Vmin report (report/vmin.tsv)."""
     libs = sorted(COMMITTED_BASELINE.glob("liberty/*.lib"))
-    assert COMMITTED_BASELINE.is_dir() and [p.name for p in libs] == [
-        "gbw__tt_025C_0v40.lib", "gbw__tt_025C_1v80.lib", "gbw__tt_025C_1v80_extracted.lib"]
+    names = [p.name for p in libs]
+    assert COMMITTED_BASELINE.is_dir() and {"gbw__tt_025C_0v15.lib", "gbw__tt_025C_0v40.lib", "gbw__tt_025C_1v80.lib",
+                                            "gbw__tt_025C_1v80_extracted.lib"} <= set(names) and len(names) <= 5
     assert COMMITTED_BASELINE.parent == Path(cli.__file__).resolve().parent
     assert cli._shown(COMMITTED_BASELINE) == "guardbandwatch/samples"
     rows = baseline.load_rows(COMMITTED_BASELINE)
-    assert {r.library for r in rows} == {"gbw__tt_025C_0v40", "gbw__tt_025C_1v80", "gbw__tt_025C_1v80_extracted",
-                                         "devices__tt"}
     devices = COMMITTED_BASELINE / "report" / "devices.tsv"
-    assert rows == sorted([r for p in libs for r in baseline.summarise(p)] + baseline.device_rows(devices),
-                          key=lambda r: r.sort_key)
+    vmin = COMMITTED_BASELINE / "report" / "vmin.tsv"
+    vmin_libs = {r.library for r in baseline.vmin_rows(vmin)}
+    assert {"vmin__tt_025C", "vmin__tt_027C", "vmin__fs_027C", "vmin__tt_150C"} <= vmin_libs
+    assert {r.library for r in rows} == {p.stem for p in libs} | {"devices__tt"} | vmin_libs
+    assert rows == sorted([r for p in libs for r in baseline.summarise(p)] + baseline.device_rows(devices)
+                          + baseline.vmin_rows(vmin), key=lambda r: r.sort_key)
     assert {r.klass for r in baseline.device_rows(devices)} == {"device_fit"}
+    assert {r.klass for r in baseline.vmin_rows(vmin)} == {"snm"}
 
 
 def test_baseline_folder_without_liberty_is_refused(tmp_path):
@@ -581,17 +586,26 @@ def test_extracted_library_cells_without_layout_refused():
 
 
 def test_ci_sample_is_the_default_but_its_extracted_cells():
-    """tests/cases/config_ci.toml (what the tests run) is the embedded default but for the
-    extracted library's cells, the two the kit gate judges there, the option sensitivity (the
-    inverter, under the first two of the default's changes: reltol, gmin), and the other model
-    set's kit comparison (those two cells)."""
+    """tests/cases/config_ci.toml (what the tests run) is the embedded default but for its sample:
+    of the supply steps 1.80 V, 0.40 V and the two lowest (0.15 V and Vmin, those on the inverter,
+    NAND2 and Schmitt buffer), the extracted library's two cells the kit gate judges there; the Vmin
+    stage on those three cells at tt and the corner and temperature that set the worst Vmin; the
+    option sensitivity on the inverter (the default's reltol, gmin and low-supply gmin changes);
+    the other model set's kit comparison on the two kit-gated cells."""
     ci, default = cfg.load(CASES / "config_ci.toml"), cfg.load()
     assert ci["cells"] == default["cells"]
-    assert ci["sensitivity"] == {"changes": default["sensitivity"]["changes"][:2], "cells": ["gbw_inv_1"]}
+    changes = default["sensitivity"]["changes"]
+    assert ci["sensitivity"] == {"changes": [changes[0], changes[1], changes[4]], "cells": ["gbw_inv_1"],
+                                 "supplies": default["sensitivity"]["supplies"]}
+    assert changes[4] == "simulator.low_supply.options.gmin=1e-19"
     assert default["sensitivity"]["cells"] is None
     assert ci["kit_compare"] == {**default["kit_compare"], "cells": ["gbw_inv_1", "gbw_nand2_1"]}
     assert default["kit_compare"]["cells"] is None
-    skip = ("libraries", "sensitivity", "kit_compare")
+    three = ["gbw_inv_1", "gbw_nand2_1", "gbw_stbuf_1"]
+    assert ci["vmin"] == {**default["vmin"], "corners": ["tt", "fs"], "temps_c": [27.0, 150.0], "cells": three}
+    assert default["vmin"]["cells"] is None
+    skip = ("libraries", "sensitivity", "kit_compare", "vmin")
     assert {k: v for k, v in ci.items() if k not in skip} == {k: v for k, v in default.items() if k not in skip}
-    assert [{k: v for k, v in lb.items() if k != "cells"} for lb in ci["libraries"]] == default["libraries"]
-    assert [lb.get("cells") for lb in ci["libraries"]] == [None, None, ["gbw_inv_1", "gbw_nand2_1"]]
+    sample = [lb for lb in default["libraries"] if lb["vdd_v"] in (1.80, 0.40, 0.15, "vmin")]
+    assert [{k: v for k, v in lb.items() if k != "cells"} for lb in ci["libraries"]] == sample
+    assert [lb.get("cells") for lb in ci["libraries"]] == [None, None, three, three, ["gbw_inv_1", "gbw_nand2_1"]]

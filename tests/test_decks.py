@@ -1,4 +1,4 @@
-"""The transient decks against hand calculations (issue 5, items 3 and 4).
+"""The transient decks against hand calculations.
 
 - Header-driven thresholds and derate: tests/cases/header_asym.lib (derate 0.5, slew
   thresholds 30/70 %, input thresholds 45/55 %, output thresholds 65/40 %). The rendered
@@ -169,8 +169,8 @@ def _arc_sections(deck: str) -> dict[int, str]:
 def test_nand2_side_inputs_tied_high(kit, hdr_kit):
     """ONE instance of the cell, each input on its own source (in_<pin>), the output on out_<pin>;
     per arc state the related_pin's source ramps and the side input's source holds vdd (the
-    level that sensitises a NAND2), set by `alter` before the runs of that state, and the related
-    pin is parked at 0 V after them."""
+    level that sensitises a NAND2), set by `alter` before the runs of that state; the related pin
+    is held low and high for the output's static levels (DC), and parked at 0 V after the runs."""
     cell = read_cell(CASES / "nand2_1.spice")
     assert [(a.name, a.side_inputs) for a in arcs_of(cell)] == [("A->Y", (("B", 1),)), ("B->Y", (("A", 1),))]
     deck = _deck("nldm.sp.j2", nldm_params(cell, _point(hdr_kit), kit, hdr_kit, "tt"))
@@ -184,8 +184,9 @@ def test_nand2_side_inputs_tied_high(kit, hdr_kit):
     assert sorted(sections) == [0, 1]
     for a, (rel, side) in enumerate([("A", "B"), ("B", "A")]):
         body = sections[a]
-        held = re.findall(r"^\s*alter @vin_(\w+)\[pulse\] = \[ (\S+ \S+) 1 1p 1p 1 2 \]", body, re.M)
-        assert held == [(side, "$vdd $vdd"), (rel, "0 0")], (a, held)          # side held high; rel parked
+        held = re.findall(r"^\s*alter @vin_(\w+)\[pulse\] = \[ (\S+ \S+) 1e9 1 1 1 1e10 \]", body, re.M)
+        # side held high; rel held low, then high, for the output's static levels; rel parked
+        assert held == [(side, "$vdd $vdd"), (rel, "0 0"), (rel, "$vdd $vdd"), (rel, "0 0")], (a, held)
         ramps = re.findall(r"^\s*alter @vin_(\w+)\[pulse\] = \[ 0 \$vdd \$td ", body, re.M)
         assert ramps == [rel], (a, ramps)
         assert body.index(f"alter @vin_{side}[pulse]") < body.index(f"alter @vin_{rel}[pulse] = [ 0 $vdd")

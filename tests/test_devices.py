@@ -1,4 +1,4 @@
-"""The devices stage's parts on inputs we make (issue 7): the chapter's equations, the fitter on
+"""The devices stage's parts on inputs we make: the chapter's equations, the fitter on
 curves generated from (1.1), every gate just past and just inside its bound, the device set, bad
 input, and the tolerance class device_fit of the baseline.
 
@@ -145,7 +145,7 @@ def test_n_range_gate_on_synthetic_curves(n, ok):
 
 
 def test_n_range_gate_judges_only_the_low_vds():
-    """At Vds = VDD n is reported and flagged, not asserted (issue 7)."""
+    """At Vds = VDD n is reported and flagged, not asserted."""
     assert checks.n_range_failures([dict(device="d", temp_c=27, vds_v=1.8, n=1.6)], 1.0, 1.5) == []
 
 

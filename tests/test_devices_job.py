@@ -1,4 +1,4 @@
-"""The devices stage as the main job runs it (issue 7): every distinct device of the cells at
+"""The devices stage as the main job runs it: every distinct device of the cells at
 tt, 27 C, the inv_1 NMOS also at -55 and 150 C; its outputs against the config and the gates,
 and its n, S_min and eta against a deck of their own (independent.id_vg).
 
@@ -166,18 +166,32 @@ def test_one_png_per_device_class(job):
 
 
 def test_analytic_snm(dev, job):
-    """(1.74)-(1.76) for the inverters at the subthreshold supply (0.40 V), from the n (50 mV) and
-    eta written for their NMOS and PMOS at 27 C; printed in the summary."""
+    """(1.74)-(1.76) for the inverters at every library supply up to 0.40 V, from the n (50 mV) and
+    eta written for their NMOS and PMOS at 27 C; printed in the summary beside the bench's
+    gate-pair SNM there (the Vmin stage at tt, 27 C, interpolated) and the difference (reported,
+    not a gate: the estimate assumes equal n and eta, no DIBL spread)."""
     inverters = {c.name for c in CELLS if c.function(c.outputs[0]) == f"(!{c.inputs[0]})"}
     assert {r["cell"] for r in dev["snm"]} == inverters == {"gbw_inv_1", "gbw_inv_2", "gbw_inv_1_xt"}
+    supplies = sorted({lb.vdd_v for lb in job.libraries if lb.vdd_v <= 0.40 + 1e-9})
+    assert 0.40 in supplies
+    for cell in inverters:
+        assert sorted(r["vdd_v"] for r in dev["snm"] if r["cell"] == cell) == supplies
+    bench = job.vmin.get(("tt", 27.0), {})
     for r in dev["snm"]:
-        assert r["vdd_v"] == 0.40 and r["temp_c"] == 27.0
+        vdd = r["vdd_v"]
+        assert r["temp_c"] == 27.0
         nn, pp = _rows(dev, r["nmos"], 27.0, 0.05)[0], _rows(dev, r["pmos"], 27.0, 0.05)[0]
         n, eta = (nn["n"] + pp["n"]) / 2, (nn["eta"] + pp["eta"]) / 2
-        assert r["SNM0_v"] == pytest.approx(ekv.snm0_v(0.40, n, eta, ekv.ut_v(27.0)), rel=1e-5, abs=0)
-        assert r["SNM0_crude_v"] == pytest.approx(0.20 * (1 - eta), rel=1e-5, abs=0)
-        assert 0.10 < r["SNM0_v"] < r["SNM0_crude_v"] < 0.20
-        assert any(f"SNM0 (1.74) {r['cell']} at 0.4 V: {1e3 * r['SNM0_v']:.1f} mV" in ln for ln in job.summary)
+        assert r["SNM0_v"] == pytest.approx(ekv.snm0_v(vdd, n, eta, ekv.ut_v(27.0)), rel=1e-5, abs=0)
+        assert r["SNM0_crude_v"] == pytest.approx(vdd / 2 * (1 - eta), rel=1e-5, abs=0)
+        assert 0 < r["SNM0_v"] < r["SNM0_crude_v"] < vdd / 2
+        line = next(ln for ln in job.summary if f"SNM0 (1.74) {r['cell']} at {vdd:g} V: {1e3 * r['SNM0_v']:.1f} mV" in ln)
+        if r["cell"] in bench:         # the bench's SNM beside it, and the difference
+            got = bench[r["cell"]].snm_at(vdd)
+            assert r["bench_SNM_v"] == pytest.approx(got, rel=1e-5, abs=0)
+            assert f"bench SNM: {1e3 * got:.1f} mV ({1e3 * (got - r['SNM0_v']):+.1f} mV)" in line, line
+        else:
+            assert "not run" in line, line
 
 
 # ---------------------------------------------------------------- against a deck of its own

@@ -69,7 +69,7 @@ def test_point_failure_names_cell_arc_point(kit, hdr, tmp_path):
     assert "point 0" in fall[0]
     assert "slew 50 ps" in fall[0] and "load 5 fF" in fall[0], fall[0]
     assert "vdd 1.8 V" in fall[0] and "25 C" in fall[0]
-    assert "did not settle" in fall[0]
+    assert "static level" in fall[0] and "no logic level" in fall[0], fall[0]
     assert all("arc A->Y" in ln for ln in lines), msg
     assert "A->Z" not in msg
 
@@ -87,8 +87,8 @@ def test_point_failure_names_cell_arc_point(kit, hdr, tmp_path):
         assert 1e-12 < good["cell_rise"] < 1e-9
         # settled at once: one coarse search run, then the full-resolution run that is measured
         assert good["settle_tries"] == 2
-        # never settled: every run is a coarse search run (plateau x4 each), up to the limit
-        assert bad["settle_tries"] == measure.MAX_SETTLE_TRIES
+        # no run at all: its static level (0.21 V with A high) is no logic level
+        assert bad["settle_tries"] == -1
 
 
 def test_missing_model_is_simulation_error(kit, hdr, tmp_path):
@@ -252,7 +252,7 @@ def test_failed_view_keeps_what_was_computed(tmp_path):
     config["libraries"] = [dict(vdd_v=1.8, temp_c=25, index="fanout", fanout=[1, 2]),
                            dict(vdd_v=1.8, temp_c=25, index="fanout", fanout=[1, 2], view="extracted")]
     config["devices"]["temperatures"] = []          # they name gbw_inv_1, not in this config
-    del config["sensitivity"], config["kit_compare"]     # not what this test is about
+    del config["sensitivity"], config["kit_compare"], config["vmin"]     # not what this test is about
     with pytest.raises(JobError) as exc:
         run_job(tmp_path / "out", config)
     res, msg = exc.value.result, str(exc.value)

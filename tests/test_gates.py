@@ -2,7 +2,7 @@
 
 Each gate gets figures just past its bound (1.01x) that must fail and just inside (0.99x) that
 must pass: rise and fall, delay and transition, too high and too low. Bounds are read from
-tolerances.toml [gates.*], and one test pins those figures to issue 2's.
+tolerances.toml [gates.*], and one test pins those figures to the specification's.
 All figures are built in ps / fF and compared as such: no pytest.approx on SI values.
 """
 from __future__ import annotations
@@ -32,8 +32,8 @@ def test_gate_bounds_are_the_issues():
     assert g["playback"]["abs_s"] / PS == 2.0
     assert g["playback"]["points"] == 8
     assert g["path"] == {"rel": 0.10, "stages": 4}
-    assert g["sdf"] == {"rel": 0.001}                    # issue 6, item 5
-    assert g["hysteresis"] == {"min_frac_vdd": 0.10}     # issue 6: Schmitt thresholds apart > 10 % VDD
+    assert g["sdf"] == {"rel": 0.001}                    # SDF round trip
+    assert g["hysteresis"] == {"min_frac_vdd": 0.10}     # Schmitt thresholds apart > 10 % VDD
     assert g["move"] == {"rel": 0.01}                    # a move under one change vs independent decks: 1 %
 
 

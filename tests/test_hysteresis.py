@@ -1,4 +1,4 @@
-"""The Schmitt-trigger buffer's hysteresis (issue 6), by DC sweep up and down (decks/vtc_dc.sp.j2).
+"""The Schmitt-trigger buffer's hysteresis, by DC sweep up and down (decks/vtc_dc.sp.j2).
 
 - Gate [gates.hysteresis] min_frac_vdd (tolerances.toml): gbw_stbuf_1's up threshold exceeds its
   down threshold by more than 10 % of VDD at 1.80 V; the figure is printed at 1.80 V and 0.40 V.

@@ -20,7 +20,7 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from guardbandwatch import independent
+from guardbandwatch import config as cfg, independent
 from guardbandwatch.kit import TABLE_NAMES, read_cell
 
 REPO = Path(__file__).resolve().parent.parent
@@ -109,9 +109,10 @@ def _cap_grid(t, name: str) -> list[tuple[int, int]]:
 def indep(job, tmp_path_factory):
     """Every independent run the comparisons need, RUNS simulations at a time."""
     base = tmp_path_factory.mktemp("independent")
-    corner, options = job.config["corner"], job.config["simulator"]["options"]
+    corner = job.config["corner"]
     jobs = {}
     for lb in job.libraries:
+        options = cfg.options_at(job.config["simulator"], lb.vdd_v)      # the library's own (gmin below 0.55 V)
         for name, cell in _cells(job, lb):
             ct = read_cell(lb.path, name)
             t = next(t for k, t in ct.tables.items() if k[2] == "cell_rise")

@@ -17,7 +17,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from guardbandwatch import SAMPLES, checks, independent, signoff
+from guardbandwatch import config as cfg, SAMPLES, checks, independent, signoff
 from guardbandwatch.cells import read_cell as read_netlist
 from guardbandwatch.layoutparams.stage import cell_layout
 from guardbandwatch.kit import TABLE_NAMES, find_kit, read_cell, read_header
@@ -226,7 +226,7 @@ def test_output_edges_refuses_a_level_that_is_no_logic_level(kit, hdr, tmp_path)
     """tests/cases/inv_stuck.spice: Y fights an always-on PMOS and sits at 0.21 V (12 % of vdd)
     with A high."""
     stuck = read_netlist(CASES / "inv_stuck.spice")
-    with pytest.raises(independent.IndependentError, match=r"cell inv_stuck arc A->Y .*input high is not within 1%"):
+    with pytest.raises(independent.IndependentError, match=rf"cell inv_stuck arc A->Y .*input high is not within {independent.LEVEL_FRAC:.0%}"):
         independent.output_edges(stuck, "A", "Y", {}, kit, hdr, "tt", 1.8, 25.0, tmp_path / "y")
     ok = independent.output_edges(stuck, "A", "Z", {}, kit, hdr, "tt", 1.8, 25.0, tmp_path / "z")
     assert ok["timing_sense"] == "negative_unate"
@@ -237,7 +237,7 @@ def test_arc_point_refuses_a_stuck_output_at_once(kit, hdr, tmp_path):
     any settling: a stuck output is refused in the first run, not after MAX_RUNS."""
     stuck = read_netlist(CASES / "inv_stuck.spice")
     with pytest.raises(independent.IndependentError, match=r"A->Y.*output DC level .* input high is not within "
-                                                             r"1% of vdd of the low rail"):
+                                                             rf"{independent.LEVEL_FRAC:.0%} of vdd of the low rail"):
         independent.arc_point(stuck, "A", "Y", kit, hdr, "tt", 1.8, 25.0, 100 * PS, 5 * FF, tmp_path / "arc")
     assert [p.name for p in (tmp_path / "arc").iterdir()] == ["run0"]
 
@@ -288,7 +288,8 @@ def test_playback_on_the_sample_inverter(kit, hdr, tmp_path):
     opposite edge's (summed: at the slowest slews the two transitions nearly meet; a swapped
     rise/fall or misaligned points fail this)."""
     inv, n = _inv(), gates()["playback"]["points"]
-    df = checks.playback(SAMPLE_0V40, "gbw_inv_1", inv, 0.4, 25.0, "tt", kit, hdr, tmp_path, n=n)
+    df = checks.playback(SAMPLE_0V40, "gbw_inv_1", inv, 0.4, 25.0, "tt", kit, hdr, tmp_path, n=n,
+                         options=cfg.options_at(cfg.load()["simulator"], 0.4))
     assert len(df) == n * len(TABLE_NAMES) and set(df["arc"]) == {"A->Y"} and set(df["table"]) == set(TABLE_NAMES)
     t = read_cell(SAMPLE_0V40, "gbw_inv_1").tables[("A", "Y", "cell_rise")]
     want = checks.off_grid_points(t.index_1, t.index_2, n)
@@ -349,9 +350,9 @@ def test_logic_level_limit_just_inside_and_past(vdd_v, rail):
     settle = [("out", "dc_out_in_high", rail)]
     independent._check_dc(base | {"dc_out_in_high": at + inward * 0.99 * frac * vdd_v}, settle, vdd_v, "case")
     with pytest.raises(independent.IndependentError, match=rf"case: output DC level .* with the input high is not "
-                                                           rf"within 1% of vdd of the {rail} rail"):
+                                                           rf"within {frac:.0%} of vdd of the {rail} rail"):
         independent._check_dc(base | {"dc_out_in_high": at + inward * 1.01 * frac * vdd_v}, settle, vdd_v, "case")
-    with pytest.raises(independent.IndependentError, match="not within 1% of vdd"):
+    with pytest.raises(independent.IndependentError, match=f"not within {frac:.0%} of vdd"):
         independent._check_dc(base | {"dc_out_in_high": vdd_v - at}, settle, vdd_v, "case")
     # either rail (path_delay: the edge is found, not assumed)
     independent._check_dc(base | {"dc_out_in_high": vdd_v - at}, [("out", "dc_out_in_high", None)], vdd_v, "case")

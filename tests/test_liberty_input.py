@@ -1,4 +1,4 @@
-"""Liberty input: malformed files (issue 5 item 9) and the kit's own sky130_fd_sc_hd Liberty files
+"""Liberty input: malformed files and the kit's own sky130_fd_sc_hd Liberty files
 as real-world input to `compare`.
 
 Malformed cases: tests/cases/malformed_*.lib, hand-cut from the 0.40 V sample (one cell, 2x3

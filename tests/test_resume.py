@@ -157,7 +157,7 @@ def test_interrupt_keeps_finished_runs_and_resume_is_byte_identical(job, tmp_pat
     # The resumed Liberty files are the uninterrupted run's, byte for byte.
     ours = sorted(p.name for p in (out / "liberty").glob("*.lib"))
     theirs = sorted(p.name for p in (job.out_dir / "liberty").glob("*.lib"))
-    assert ours == theirs and len(ours) == len(job.config["libraries"])
+    assert ours == theirs and ours == sorted(lb.path.name for lb in job.libraries)
     for name in ours:
         assert (out / "liberty" / name).read_bytes() == (job.out_dir / "liberty" / name).read_bytes(), name
 

@@ -16,9 +16,11 @@ import numpy as np
 import pytest
 
 from guardbandwatch import COMMITTED_BASELINE, SAMPLES, baseline
-from guardbandwatch.checks import (kit_median_failures, off_grid_points, path_check, path_failures,
-                                   playback, playback_failures, sense_failures)
+from guardbandwatch.checks import (kit_median_failures, label_check, labelled_condition, off_grid_points, path_check,
+                                   path_failures, playback, playback_failures, sense_failures)
+from guardbandwatch.vmin.fo4 import fo4_delay_s, monotonic_failures
 from conftest import device_line_params, job_config
+from guardbandwatch import config as cfg
 from guardbandwatch.config import library_cells
 from guardbandwatch.flow import load_config, members, midpoint_index, run_job
 from guardbandwatch.cells import read_cell as read_netlist
@@ -29,7 +31,7 @@ from guardbandwatch.signoff import path_spec, sdf_round_trip_failures, sta_read_
 from guardbandwatch.tolerances import gates
 
 CASES = Path(__file__).resolve().parent / "cases"
-LIB_SPECS = [("netlist", 1.8), ("netlist", 0.4), ("extracted", 1.8)]
+LIB_SPECS: list = []        # (view, vdd_v) of every library of the job's config but the one at Vmin: below
 GATES = gates()   # kit_median, playback, path bounds (tolerances.toml [gates.*])
 PS, FF = 1e-12, 1e-15
 LAYOUT_CELLS = ("gbw_inv_1", "gbw_inv_2", "gbw_nand2_1", "gbw_nor2_1", "gbw_and4_1")   # the cells with a kit layout
@@ -58,15 +60,18 @@ def _view_cell(job, view, name):
     return job.view_cells[view][names.index(name)]
 
 
-def _members(job, view):
-    """(our cell, kit cell) of the job's library of this view (flow.members: the cells the config
-    puts in it; an extracted one holds cells with a layout)."""
-    lb = next(lb for lb in job.libraries if lb.view == view)
+def _members(job, view, vdd_v=None):
+    """(our cell, kit cell) of the job's library of this view (and supply; default its first)
+    (flow.members: the cells the config puts in it; an extracted one holds cells with a layout)."""
+    lb = _lib(job, view, vdd_v) if vdd_v is not None else next(lb for lb in job.libraries if lb.view == view)
     cells = [(c, k) for c, (_, k) in zip(job.view_cells["netlist"], _cells(job.config))]
     return [(c.name, k) for c, k in members(lb.spec, cells)]
 
 
 JOB_CONFIG = job_config()
+# The library at Vmin is written only where a cell makes a logic level there: tests/test_spec.py
+# (every config library written with its cells; a GAPS.md row where it is not)
+LIB_SPECS += [(s["view"], s["vdd_v"]) for s in JOB_CONFIG["libraries"] if s["vdd_v"] != cfg.VMIN_SUPPLY]
 
 
 def _config_members(view: str, vdd_v: float) -> list[str]:
@@ -113,8 +118,8 @@ def test_cells_without_layout_listed_not_skipped(job):
 @lib_params
 def test_every_cell_and_arc_written_with_function_and_sense_from_netlist(job, view, vdd_v):
     lb = _lib(job, view, vdd_v)
-    assert sorted(cell_names(lb.path)) == sorted(n for n, _ in _members(job, view))
-    for name, _ in _members(job, view):
+    assert sorted(cell_names(lb.path)) == sorted(n for n, _ in _members(job, view, vdd_v))
+    for name, _ in _members(job, view, vdd_v):
         cell = _view_cell(job, "netlist", name)
         ct = read_cell(lb.path, name)
         assert ct.functions == {o: cell.function(o) for o in cell.outputs}
@@ -202,9 +207,9 @@ def test_abc_maps_with_liberty_proven_equivalent(job, view, vdd_v, tmp_path):
     print(f"{view} {vdd_v:.2f} V: ABC mapped {res['cells']}")
     assert res["warnings"] == [] and res["abc_notes"] == []
     assert res["equivalent"] is True
-    ours = {n for n, _ in _members(job, view)}
+    ours = {n for n, _ in _members(job, view, vdd_v)}
     assert set(res["cells"]) <= ours
-    assert len(res["cells"]) >= 4, res["cells"]
+    assert len(res["cells"]) >= min(4, len(ours)), res["cells"]       # every class it has, four at least
 
 
 # ---- 3. against the kit's tables
@@ -304,7 +309,7 @@ def test_playback_off_grid(job, view, vdd_v, cell, tmp_path):
     lb, g = _lib(job, view, vdd_v), GATES["playback"]
     vcell = _view_cell(job, view, cell)
     df = playback(lb.path, cell, vcell, lb.vdd_v, lb.temp_c, job.config["corner"], job.kit, job.hdr,
-                  tmp_path, n=g["points"])
+                  tmp_path, n=g["points"], options=cfg.options_at(job.config["simulator"], lb.vdd_v))
     arcs = arcs_of(vcell)
     assert len(df) == g["points"] * len(TABLE_NAMES) * len(arcs)
     assert set(df["arc"]) == {a.name for a in arcs}
@@ -322,12 +327,21 @@ def test_playback_off_grid(job, view, vdd_v, cell, tmp_path):
 
 # ---- 5. a path of six different cells: OpenSTA (committed SDC) vs ngspice; SDF round trip
 
-@pytest.mark.parametrize("vdd_v", [1.8, 0.4], ids=["1.80V", "0.40V"])
+def _path_supplies() -> list[float]:
+    """1.80 V, 0.40 V, and the lowest supply step of the config whose library holds the path's six
+    cells (the main job's 0.15 V; the CI sample's lowest steps hold three)."""
+    path_cells = {st.cell for st in path_spec(1.8).stages}
+    steps = [v for view, v in LIB_SPECS if view == "netlist" and path_cells <= set(_config_members(view, v))]
+    return [1.8, 0.4] + ([min(steps)] if steps and min(steps) < 0.4 else [])
+
+
+@pytest.mark.parametrize("vdd_v", _path_supplies(), ids=lambda v: f"{v:.2f}V")
 def test_mixed_path_opensta_vs_ngspice(job, vdd_v, tmp_path):
     lb, spec = _lib(job, "netlist", vdd_v), path_spec(vdd_v)
     cells = {c.name: c for c in job.view_cells["netlist"]}
     assert len({st.cell for st in spec.stages}) >= 6
-    res = path_check(lb.path, cells, spec, lb.vdd_v, lb.temp_c, job.config["corner"], job.kit, job.hdr, tmp_path)
+    res = path_check(lb.path, cells, spec, lb.vdd_v, lb.temp_c, job.config["corner"], job.kit, job.hdr, tmp_path,
+                     options=cfg.options_at(job.config["simulator"], lb.vdd_v))
     for edge, r in res.items():
         print(f"{lb.name} mixed path input {edge}: OpenSTA {r['sta_s'] / PS:.2f} ps, ngspice "
               f"{r['spice_s'] / PS:.2f} ps, {100 * r['rel_err']:+.2f} %")
@@ -443,7 +457,8 @@ def test_vtc_report_schmitt_hysteresis_and_static_cells(job):
     g = GATES["hysteresis"]
     fails = []
     for lb in (lb for lb in job.libraries if lb.view == "netlist"):
-        for name, _ in _cells(job.config):
+        for name in (c.name for c, _ in members(lb.spec, [(c, k) for c, (_, k) in
+                                                          zip(job.view_cells["netlist"], _cells(job.config))])):
             th = job.vtc[(lb.name, name)]
             if name == "gbw_stbuf_1":
                 print(f"{lb.name} gbw_stbuf_1: up {th['up_v'] * 1e3:.1f} mV, down {th['down_v'] * 1e3:.1f} mV, "
@@ -455,7 +470,82 @@ def test_vtc_report_schmitt_hysteresis_and_static_cells(job):
                 fails += hysteresis_failures(th, lb.vdd_v, max_frac=0.01, what=f"{lb.name} {name}")
     assert fails == [], "\n".join(fails)
     txt = (job.out_dir / "report" / "vtc.txt").read_text()
-    assert len([ln for ln in txt.splitlines() if ln.startswith("gbw__")]) == 2 * len(_cells(job.config))
+    cells = [(c, k) for c, (_, k) in zip(job.view_cells["netlist"], _cells(job.config))]
+    assert len([ln for ln in txt.splitlines() if ln.startswith("gbw__")]) == sum(
+        len(members(lb.spec, cells)) for lb in job.libraries if lb.view == "netlist")
+
+
+# ---- the library set from nominal down to Vmin: FO4 against supply; a label the tables do not have
+
+def _fo4(job) -> dict:
+    return {lb.vdd_v: fo4_delay_s(lb.path) for lb in job.libraries if lb.view == "netlist" and "gbw_inv_1" in lb.conditions}
+
+
+def test_fo4_rises_at_every_step_down_and_a_planted_table_is_caught(job, tmp_path):
+    """The inverter's FO4 delay from each netlist Liberty (vmin/fo4.py) rises as the supply falls;
+    the same check on the set with one library's inverter tables scaled to just below the step
+    above's (a table that does not slow at a lower supply) fails, naming that supply."""
+    fo4 = _fo4(job)
+    assert len(fo4) >= 3 and (job.out_dir / "report" / "fo4_vs_vdd.png").is_file()
+    print("FO4 gbw_inv_1: " + ", ".join(f"{v:g} V {d:.4g} s" for v, d in sorted(fo4.items(), reverse=True)))
+    assert monotonic_failures(fo4) == []
+    vdds = sorted(fo4, reverse=True)
+    hi, lo = vdds[1], vdds[2]
+    lb = next(lb for lb in job.libraries if lb.view == "netlist" and lb.vdd_v == lo)
+    factor = 0.99 * fo4[hi] / fo4[lo]           # every inverter delay of that library x factor
+    planted = tmp_path / lb.path.name
+    planted.write_text(_scale_cell_delays(lb.path.read_text(), "gbw_inv_1", factor))
+    assert fo4_delay_s(planted) == pytest.approx(0.99 * fo4[hi], rel=1e-5)
+    fails = monotonic_failures({**fo4, lo: fo4_delay_s(planted)})
+    assert len(fails) == 1 and f"at {lo:g} V" in fails[0], fails
+
+
+def _scale_cell_delays(text: str, cell: str, factor: float) -> str:
+    """The Liberty text with one cell's table values and input-slew indexes (index_1) multiplied
+    by factor: its delays and transitions scale, and the slews they are read at with them, so its
+    FO4 delay (the chain's fixed point) scales by factor exactly."""
+    i = text.index(f'cell ("{cell}")')
+    j = text.index("\n    cell (", i) if "\n    cell (" in text[i:] else len(text)
+
+    def scale(m):
+        nums = re.sub(r"[-+0-9.eE]+", lambda x: f"{float(x.group()) * factor:.9g}", m.group(2))
+        return m.group(1) + nums + m.group(3)
+    body = re.sub(r"((?:values|index_1) \()(.*?)(\);)", scale, text[i:j], flags=re.S)
+    return text[:i] + body + text[j:]
+
+
+def _lowest_step(job):
+    return min((lb for lb in job.libraries if lb.view == "netlist"), key=lambda lb: lb.vdd_v)
+
+
+def test_planted_125c_label_on_tables_simulated_at_25c_caught_by_value(job, tmp_path):
+    """The lowest supply step's Liberty relabelled 125 C (header and operating conditions), its
+    tables as simulated at its own temperature: checks.label_check re-simulates sampled points at
+    the labelled condition with the independent arc deck and the playback gate fails on the
+    arc; the library as labelled passes."""
+    lb, g = _lowest_step(job), GATES["playback"]
+    vcell = _view_cell(job, "netlist", "gbw_inv_1")
+    options = cfg.options_at(job.config["simulator"], lb.vdd_v)
+    assert labelled_condition(lb.path) == (pytest.approx(lb.vdd_v), pytest.approx(lb.temp_c))
+    good = label_check(lb.path, "gbw_inv_1", vcell, job.config["corner"], job.kit, job.hdr, tmp_path / "good",
+                       LABEL_POINTS, options)
+    assert playback_failures(good, g["rel"], g["abs_s"]) == []
+    text = lb.path.read_text()
+    t = f"{lb.temp_c:g}"
+    bad_text = (text.replace(f"nom_temperature : {t};", "nom_temperature : 125;")
+                .replace(f"temperature : {t};", "temperature : 125;"))
+    bad = tmp_path / lb.path.name.replace("_025C_", "_125C_")
+    bad.write_text(bad_text)
+    assert labelled_condition(bad) == (pytest.approx(lb.vdd_v), 125.0)
+    df = label_check(bad, "gbw_inv_1", vcell, job.config["corner"], job.kit, job.hdr, tmp_path / "bad",
+                     LABEL_POINTS, options)
+    fails = playback_failures(df, g["rel"], g["abs_s"])
+    print(f"{bad.name}: {len(fails)} of {len(df)} values out of tolerance; worst rel err "
+          f"{100 * df['rel_err'].abs().max():.1f} %")
+    assert len(fails) >= len(df) // 2 and all("A->Y" in f for f in fails)
+
+
+LABEL_POINTS = 3          # sampled points per arc (each an independent deck run)
 
 
 # ---- 7. baseline against the committed one

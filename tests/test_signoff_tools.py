@@ -3,7 +3,7 @@
 The sample is our writer's output for gbw_inv_1 (guardbandwatch/samples/liberty/gbw__tt_025C_1v80.lib).
 Cell and pin names are read from the Liberty, not written here.
 
-The six-cell path, SDF and ABC tests (issue 6, items 2 and 5) run on tests/cases/signoff_cells.lib:
+The six-cell path, SDF and ABC tests run on tests/cases/signoff_cells.lib:
 a hand-made eight-cell Liberty whose delay tables are linear in input transition and load and
 whose transition tables are constants, so that a path arrival is a hand sum (COEF below, checked
 against the file's tables first).
@@ -203,7 +203,7 @@ def test_yosys_abc_refuses_inv_only_library(tmp_path, sample):
         yosys_abc_map(sample, tmp_path / "abc")
 
 
-# ---------------------------------------------------------------- issue 6: the eight-cell test Liberty
+# ---------------------------------------------------------------- the eight-cell test Liberty
 
 CELLS_LIB = Path(__file__).resolve().parent / "cases" / "signoff_cells.lib"
 NS, US, MS, FF = 1e-9, 1e-6, 1e-3, 1e-15
@@ -218,7 +218,7 @@ COEF = {
     "gbw_stbuf_1": dict(out="X", cap=0.002,  rise=(0.120, 0.02, 3.5), fall=(0.110, 0.03, 3.0), tr=0.032, tf=0.026),
     "gbw_inv_2":   dict(out="Y", cap=0.004,  rise=(0.018, 0.08, 2.0), fall=(0.012, 0.04, 1.0), tr=0.025, tf=0.015),
 }
-# The committed path: (instance, cell, inverting?) in order, and the side inputs of issue 6, item 5.
+# The committed path: (instance, cell, inverting?) in order, and its side inputs.
 PATH_CELLS = [("u1_inv", "gbw_inv_1", True), ("u2_nand2", "gbw_nand2_1", True), ("u3_nor2", "gbw_nor2_1", True),
               ("u4_and4", "gbw_and4_1", False), ("u5_stbuf", "gbw_stbuf_1", False), ("u6_inv", "gbw_inv_2", True)]
 SIDE_INPUTS = {"u2_nand2": (("B", 1),), "u3_nor2": (("B", 0),), "u4_and4": (("B", 1), ("C", 1), ("D", 1))}
@@ -265,9 +265,9 @@ def test_sta_reads_cells_lib_clean(tmp_path):
     assert sta_read_liberty(CELLS_LIB, tmp_path) == []
 
 
-# ---------------------------------------------------------------- issue 6, item 5: the committed path
+# ---------------------------------------------------------------- the committed path
 
-@pytest.mark.parametrize("vdd_v", [1.8, 0.4])
+@pytest.mark.parametrize("vdd_v", [1.8, 0.4, 0.15])
 def test_read_path_committed(vdd_v):
     spec = path_spec(vdd_v)
     assert isinstance(spec, PathSpec)
@@ -282,15 +282,18 @@ def test_read_path_committed(vdd_v):
 
 
 def test_path_sdc_values_are_ours():
-    """The SDC values (issue 6 is silent; these are ours): 1.80 V: 10 ns, 0.10 ns, 5 fF;
-    0.40 V: 1 ms, 10 us, 5 fF, read back in SI through the SDC's set_units."""
-    hi, lo = path_spec(1.80), path_spec(0.40)
+    """The SDC values (ours: the specification names none): 1.80 V: 10 ns, 0.10 ns, 5 fF;
+    0.40 V: 1 ms, 10 us, 5 fF; 0.15 V: 1 s, 3 ms, 5 fF, read back in SI through the SDC's set_units."""
+    hi, lo, lowest = path_spec(1.80), path_spec(0.40), path_spec(0.15)
     assert hi.clock_period_s == pytest.approx(10 * NS, rel=1e-12, abs=0)
     assert hi.input_transition_s == pytest.approx(0.10 * NS, rel=1e-12, abs=0)
     assert hi.load_f == pytest.approx(5 * FF, rel=1e-12, abs=0)
     assert lo.clock_period_s == pytest.approx(1 * MS, rel=1e-12, abs=0)
     assert lo.input_transition_s == pytest.approx(10 * US, rel=1e-12, abs=0)
     assert lo.load_f == pytest.approx(5 * FF, rel=1e-12, abs=0)
+    assert lowest.clock_period_s == pytest.approx(1.0, rel=1e-12, abs=0)
+    assert lowest.input_transition_s == pytest.approx(3 * MS, rel=1e-12, abs=0)
+    assert lowest.load_f == pytest.approx(5 * FF, rel=1e-12, abs=0)
     with pytest.raises(ValueError, match="1.2 V"):
         path_spec(1.2)
 
@@ -375,7 +378,7 @@ def test_sta_path_is_the_hand_sum(tmp_path, vdd_v):
 
 def test_sta_path_sdf_round_trip(tmp_path):
     """The SDF written (6 digits in ns) read into a fresh session gives the same arrivals
-    within issue 6's 0.1 %; every arc is annotated. A planted change (u3_nor2's A->Y delays
+    within the specification's 0.1 %; every arc is annotated. A planted change (u3_nor2's A->Y delays
     doubled in the SDF) moves the arrival by exactly that stage's delay and fails the bound."""
     spec = path_spec(1.8)
     res = sta_path(CELLS_LIB, spec, tmp_path / "sta")
@@ -446,7 +449,7 @@ def test_sta_path_sdc_units_checked_against_liberty(tmp_path):
         sta_path(lib, path_spec(1.8), tmp_path / "sta")
 
 
-# ---------------------------------------------------------------- issue 6, item 2: ABC and equivalence
+# ---------------------------------------------------------------- ABC and equivalence
 
 def _function_class(lib: Path, cell: str) -> str:
     """'NOT', 'BUF', 'NAND2', 'NOR2', 'AND4' by the cell's truth table (Liberty function)."""

@@ -139,7 +139,9 @@ def test_set_changes_one_key_and_validates_like_the_file(tmp_path):
     assert got["simulator"]["options"] == {"reltol": 1e-4}
     assert {k: v for k, v in got.items() if k != "simulator"} == {k: v for k, v in base.items() if k != "simulator"}
     got = cfg.validate(cfg.apply_set(_raw(), "libraries[1].vdd_v=0.45", tmp_path), cfg.PACKAGE)
-    assert [lb["vdd_v"] for lb in got["libraries"]] == [1.80, 0.45, 1.80]
+    want = [lb["vdd_v"] for lb in base["libraries"]]
+    want[1] = 0.45
+    assert [lb["vdd_v"] for lb in got["libraries"]] == want
     # a file on the command line is taken from the current folder
     (tmp_path / "m.lib.spice").write_text(".lib tt\n.endl tt\n")
     got = cfg.validate(cfg.apply_set(_raw(), "models=m.lib.spice", tmp_path), cfg.PACKAGE)
@@ -149,7 +151,7 @@ def test_set_changes_one_key_and_validates_like_the_file(tmp_path):
 @pytest.mark.parametrize("assignment,key,says", [
     ("simulator.options.reltoll=1e-4", "simulator.options.reltoll", "did you mean reltol?"),
     ("coner=ss", "coner", "unknown key"),
-    ("libraries[7].vdd_v=1", "--set libraries[7]", "no element 7 (the config has 3)"),
+    ("libraries[17].vdd_v=1", "--set libraries[17]", "no element 17 (the config has 12)"),
     ("libraries[0].vdd_v=-1", "libraries[0].vdd_v", "V is no supply"),
     ("simulator.steps_per_run=100", "simulator.steps_per_run", "no step count"),
     ("models=nosuch.spice", "models", "no such file"),
@@ -174,15 +176,22 @@ def test_sensitivity_changes_are_simulator_settings_validated_like_the_file(chan
     assert e.value.key == "sensitivity.changes[0]" and says in str(e.value), str(e.value)
 
 
-def test_sensitivity_of_the_default_is_the_specified_four_changes():
-    """reltol 1e-3 -> 1e-4, gmin 1e-12 -> 1e-15, trap -> gear, the measured run's maximum step halved."""
+def test_sensitivity_of_the_default_is_the_specified_changes():
+    """reltol 1e-3 -> 1e-4, gmin 1e-12 -> 1e-15, trap -> gear, the measured run's maximum step halved,
+    and the low-supply gmin a decade lower (1e-18 -> 1e-19: where the result no longer moves);
+    on the libraries at 1.80 V, 0.40 V and the two lowest steps."""
     c = cfg.load()
     assert c["sensitivity"]["changes"] == ["simulator.options.reltol=1e-4", "simulator.options.gmin=1e-15",
-                                           "simulator.options.method=gear", "simulator.steps_per_run=8000"]
+                                           "simulator.options.method=gear", "simulator.steps_per_run=8000",
+                                           "simulator.low_supply.options.gmin=1e-19"]
+    assert c["sensitivity"]["supplies"] == [1.80, 0.40, 0.15, cfg.VMIN_SUPPLY]
     assert c["simulator"]["steps_per_run"] == 8000 // 2
+    low = {"below_v": 0.55, "options": {"gmin": 1e-18, "abstol": 1e-18}}
+    assert c["simulator"]["low_supply"] == low
     v = [cfg.variant(c, ch)["simulator"] for ch in c["sensitivity"]["changes"]]
     assert [s["options"] for s in v[:3]] == [{"reltol": 1e-4}, {"gmin": 1e-15}, {"method": "gear"}]
-    assert v[3] == {"options": {}, "steps_per_run": 8000}
+    assert v[3] == {"options": {}, "steps_per_run": 8000, "low_supply": low}
+    assert v[4]["low_supply"] == {"below_v": 0.55, "options": {"gmin": 1e-19, "abstol": 1e-18}}
 
 
 # ---------------------------------------------------------------- causes, planted

@@ -1,4 +1,4 @@
-"""Arcs with more than one sensitising state (issue 6): derived from the netlist, each state
+"""Arcs with more than one sensitising state: derived from the netlist, each state
 characterised and written with `when`, plus the unconditional group as the worst of them.
 
 None of our cells needs it; the test cells are tests/cases/xor2_1.spice (A->X positive when !B,

@@ -11,7 +11,7 @@
 * 1.391 fF on the 0.40 V ranging chain (1.67 ns edge, max step tstop/4000).
 
 {{ ctl.models_and_supplies(kit, corner, cell, options, points[0].vdd_v) }}
-Vin in vgnd PULSE(0 0 1 1p 1p 1 2)
+Vin in vgnd PULSE(0 0 1e9 1 1 1 1e10)
 {% for ch in chains %}
 {% set c = loop.index0 %}
 * chain {{ c }} "{{ ch.name }}": arc {{ arcs[c].name }}, {{ arcs[c].timing_sense }}; {{ ch.stages }} stages, fanout {{ ch.fanout }}, load {{ ch.load_f }} F
@@ -65,7 +65,7 @@ while k < {{ points | length }}
 {{ ctl.thresholds(pct) }}
   alter vvpwr $vdd
   option temp = $tc
-{{ ctl.settled_tran('vin', settle_nodes, settle_frac, max_settle_tries, steps_per_run, search_steps, unmeasured) }}
+{{ ctl.settled_tran('vin', settle_nodes, settle_frac, max_settle_tries, steps_per_run, search_steps, unmeasured, level_frac) }}
   if settled = 1
     setplot $tranplot
 {% for ch in chains %}

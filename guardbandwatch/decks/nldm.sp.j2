@@ -18,13 +18,15 @@
 * by the simulator at its own steps). `meas INTEG` trapezoid-sums the saved samples instead:
 * 2.178 fF for 2.058 fF (inv_1, 1.80 V, 1 us ramp, 50 ns max step); 0.59 % high in this deck
 * at 10 ps / 181 fF.
-* A point whose output has not settled within {{ settle_frac * 100 }} % of its rail after
+* A point whose output has not settled within {{ settle_frac * 100 }} % of vdd of its static level after
 * {{ max_settle_tries }} runs (plateau x4 each time) stays unmeasured.
+* A source held at a level is a PULSE whose corners lie at 1e9 s, beyond any run: near Vmin a run
+* lasts seconds, and a 1 ps edge inside one stopped ngspice (timestep too small).
 
 {{ ctl.models_and_supplies(kit, corner, cell, options, points[0].vdd_v) }}
 {% for p in cell.inputs %}
 * input {{ p }}: its source, and v(qin_{{ p }}) = charge it delivers (Rqin: DC path only, tau 1e15 s)
-Vin_{{ p }} in_{{ p }} vgnd PULSE(0 0 1 1p 1p 1 2)
+Vin_{{ p }} in_{{ p }} vgnd PULSE(0 0 1e9 1 1 1 1e10)
 Fqin_{{ p }} 0 qin_{{ p }} Vin_{{ p }} 1
 Cqin_{{ p }} qin_{{ p }} 0 1
 Rqin_{{ p }} qin_{{ p }} 0 1e15
@@ -85,9 +87,9 @@ while k < {{ points | length }}
   option temp = $tc
   * side inputs of this state, at this point's supply
 {% for p, v in arc.side_inputs %}
-  alter @vin_{{ p }}[pulse] = [ {{ '$vdd $vdd' if v else '0 0' }} 1 1p 1p 1 2 ]
+  alter @vin_{{ p }}[pulse] = [ {{ '$vdd $vdd' if v else '0 0' }} 1e9 1 1 1 1e10 ]
 {% endfor %}
-{{ ctl.settled_tran('vin_' ~ rel, [('out_' ~ arc.pin, 'low' if out_after_rise == 'fall' else 'high')], settle_frac, max_settle_tries, steps_per_run, search_steps, unmeasured) }}
+{{ ctl.settled_tran('vin_' ~ rel, [('out_' ~ arc.pin, 'low' if out_after_rise == 'fall' else 'high')], settle_frac, max_settle_tries, steps_per_run, search_steps, unmeasured, level_frac) }}
   let a{{ a }}_settle_tries[k] = tries
   * only a settled point carries its plateau to the next
   if settled = 0
@@ -118,7 +120,7 @@ while k < {{ points | length }}
   let k = k + 1
 end
 * park this state's related_pin so it does not switch while the next state runs
-alter @vin_{{ rel }}[pulse] = [ 0 0 1 1p 1p 1 2 ]
+alter @vin_{{ rel }}[pulse] = [ 0 0 1e9 1 1 1 1e10 ]
 {% endfor %}
 wrdata {{ results_file }} point cond vdd_v temp_c slew_s load_f {% for arc in arcs %}{% set a = loop.index0 %}{% for q in quantities %}a{{ a }}_{{ q }} {% endfor %}{% endfor %}
 

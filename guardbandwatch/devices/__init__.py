@@ -1,4 +1,4 @@
-"""The devices stage: EKV fits of every distinct device of the cells (issue 7).
+"""The devices stage: EKV fits of every distinct device of the cells.
 
     sweeps.py    the device set from the cell netlists; one sweep deck per (corner, device class)
                  (decks/device_sweeps.sp.j2): Id-Vg at each Vds, Id-Vd at several Vg

@@ -4,7 +4,7 @@ Per (device, temperature, Vds) one fit of IS, VT0 and n, with VP = (VG - VT0)/n 
 fit domain: from where the channel current dominates (the bulk current, i.e. junction/GIDL
 leakage, at most LEAK_FRAC of Id) up to IF <= IF_MAX by the fit's own parameters. The domain
 and the fit are iterated until the domain no longer changes (at most MAX_DOMAIN_ITERATIONS).
-Measured on this machine (issue 7): one parameter set across Vds misses by 50-600 % (DIBL), and
+Measured on this machine: one parameter set across Vds misses by 50-600 % (DIBL), and
 IF up to 3 already misses 5 % for some devices, so each Vds gets its own fit, and strong
 inversion stays out. The fit minimises ln(I_model / I_measured): relative errors, every decade
 alike.

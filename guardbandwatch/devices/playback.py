@@ -1,7 +1,7 @@
 """Playback: the fitted EKV model against a fresh ngspice run at points the fits never saw.
 
 "A model that neither tool reads is played back in ngspice against the transistor netlist"
-(issue 7): per device and temperature, a second run of the sweep deck measures Id-Vg on the
+per device and temperature, a second run of the sweep deck measures Id-Vg on the
 points halfway between the fitted ones (2.5 mV offsets) at every fitted Vds, and one Id-Vd curve
 at a gate voltage no sweep used. Each point inside a fit's domain (bulk current <= 1 % of Id,
 Vg inside the fitted range, IF <= 1) is compared: relative error model/measured - 1, the worst

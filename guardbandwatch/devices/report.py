@@ -24,7 +24,7 @@ COLUMNS = ("device", "model", "w_um", "l_um", "corner", "temp_c", "model_temp", 
 IDVD_COLUMNS = ("device", "corner", "temp_c", "vg_v", "domain_vds_v", "points", "worst_err_unseen",
                 "worst_err_unseen_weak", "worst_err_unseen_moderate", "points_weak", "points_moderate")
 SNM_COLUMNS = ("cell", "corner", "temp_c", "vdd_v", "nmos", "pmos", "n_nmos", "n_pmos", "eta_nmos", "eta_pmos",
-               "n", "eta", "D", "SNM0_v", "SNM0_crude_v", "bench_SNM_v")
+               "n", "eta", "D", "SNM0_v", "SNM0_crude_v", "bench_SNM_v", "bench_minus_SNM0_mv")
 SNM_MAX_VDD_V = 0.40            # the analytic SNM at the supplies the bench characterises in subthreshold
 # baseline rows: (column, table name, unit)
 FITTED = (("IS_a", "IS", "A"), ("VT0_v", "VT0", "V"), ("n", "n", "1"))
@@ -89,11 +89,13 @@ def inverters(cells) -> list:
     return out
 
 
-def snm_rows(res: DeviceResult, cells, supplies_v: list[float]) -> list[dict]:
+def snm_rows(res: DeviceResult, cells, supplies_v: list[float], bench: dict | None = None) -> list[dict]:
     """Analytic SNM0 (1.74)-(1.75) and its crude form (1.76) of each inverter at each supply up
     to SNM_MAX_VDD_V,
     from the fitted n (Vds 50 mV) and eta of its NMOS and PMOS at BASE_TEMP_C. The chapter takes
-    n and eta equal for both devices ((1.65) ff.); we take their means and list both."""
+    n and eta equal for both devices ((1.65) ff.); we take their means and list both. Beside it
+    the bench's gate-pair SNM there (the Vmin stage, bench = {(cell, corner, temp_c): CellSNM}), and
+    the difference: reported, not a gate (the estimate assumes equal n and eta, no DIBL spread)."""
     by_key = {(k.model, k.w_um, k.l_um): k for k in res.kinds}
     rows = []
     for cell, nk, pk in inverters(cells):
@@ -105,12 +107,16 @@ def snm_rows(res: DeviceResult, cells, supplies_v: list[float]) -> list[dict]:
         n_n, n_p = res.fits[keys[0]].n, res.fits[keys[1]].n
         e_n, e_p = res.eta[(kn, BASE_TEMP_C)][0], res.eta[(kp, BASE_TEMP_C)][0]
         n, eta, ut = (n_n + n_p) / 2, (e_n + e_p) / 2, ekv.ut_v(BASE_TEMP_C)
+        measured = (bench or {}).get((cell.name, res.corner, float(BASE_TEMP_C)))
         for vdd in (v for v in supplies_v if v <= SNM_MAX_VDD_V + 1e-9):
+            snm0 = ekv.snm0_v(vdd, n, eta, ut)
+            got = measured.snm_at(vdd) if measured is not None and vdd >= measured.vmin_v else None
             rows.append(dict(cell=cell.name, corner=res.corner, temp_c=BASE_TEMP_C, vdd_v=vdd, nmos=kn.name,
                              pmos=kp.name, n_nmos=n_n, n_pmos=n_p, eta_nmos=e_n, eta_pmos=e_p, n=n, eta=eta,
-                             D=ekv.snm_d(n, eta), SNM0_v=ekv.snm0_v(vdd, n, eta, ut),
-                             SNM0_crude_v=ekv.snm0_crude_v(vdd, eta),
-                             bench_SNM_v="none yet (no Vmin stage)"))
+                             D=ekv.snm_d(n, eta), SNM0_v=snm0, SNM0_crude_v=ekv.snm0_crude_v(vdd, eta),
+                             bench_SNM_v=got if got is not None else (
+                                 "below Vmin" if measured is not None else "not run (no Vmin stage there)"),
+                             bench_minus_SNM0_mv=1e3 * (got - snm0) if got is not None else "-"))
     return rows
 
 
@@ -164,10 +170,10 @@ def baseline_key(row: dict) -> tuple:
 
 
 def write_outputs(res: DeviceResult, cells, supplies_v: list[float], report_dir: Path,
-                  provenance: dict | None = None) -> dict:
+                  provenance: dict | None = None, bench_snm: dict | None = None) -> dict:
     """devices.tsv (with the stage's provenance record), devices_idvd.tsv, devices_snm.tsv and the
     PNGs; returns the row lists."""
-    rows, idvd, snm = device_rows(res), idvd_rows(res), snm_rows(res, cells, supplies_v)
+    rows, idvd, snm = device_rows(res), idvd_rows(res), snm_rows(res, cells, supplies_v, bench_snm)
     write_tsv(rows, COLUMNS, report_dir / DEVICES_TSV,
               "EKV (1.1) fits per device, temperature and Vds (guardbandwatch.devices); errors: model/"
               "measured - 1; unseen: a fresh run on the 2.5 mV offset points inside the domain",
@@ -200,7 +206,9 @@ def summary_lines(res: DeviceResult, out: dict) -> list[str]:
                      f"{100 * r['worst_err_unseen']:+.2f} % over {r['points']} points")
     for r in out["snm"]:
         lines.append(f"    SNM0 (1.74) {r['cell']} at {r['vdd_v']:g} V: {1e3 * r['SNM0_v']:.1f} mV (n {r['n']:.3f}, "
-                     f"eta {r['eta']:.4f}; crude (1.76) {1e3 * r['SNM0_crude_v']:.1f} mV); bench SNM: none yet")
+                     f"eta {r['eta']:.4f}; crude (1.76) {1e3 * r['SNM0_crude_v']:.1f} mV); bench SNM: "
+                     + (f"{1e3 * r['bench_SNM_v']:.1f} mV ({r['bench_minus_SNM0_mv']:+.1f} mV)"
+                        if isinstance(r["bench_SNM_v"], float) else r["bench_SNM_v"]))
     return lines
 
 

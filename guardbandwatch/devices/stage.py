@@ -20,7 +20,7 @@ from ..kit import Kit
 from . import ekv, playback, sweeps as sw
 from .fit import FitError, dibl_eta, fit_curve
 
-BASE_TEMP_C = 27.0                 # the chapter's and the temperature (every device)
+BASE_TEMP_C = 27.0                 # the chapter's temperature, and the specification's (every device)
 MODEL_TEMP_RANGE_C = (-40.0, 125.0)   # sky130 models are characterised here; outside is extrapolation
 
 

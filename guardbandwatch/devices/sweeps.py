@@ -23,9 +23,9 @@ from ..provenance.record import deck_inputs
 from ..runs import run_ngspice
 
 VG_START_V = -0.2          # Id-Vg starts with the gate 0.2 V beyond off: the floor is leakage only
-VG_STEP_V = 5e-3           # 5 mV (issue 7)
-VDS_LOW_V = 0.05           # the chapter's low-Vds definition of n (issue 7)
-VDS_DIBL_V = 0.40          # eta from the shift between VDS_LOW_V and this (issue 7)
+VG_STEP_V = 5e-3           # 5 mV
+VDS_LOW_V = 0.05           # the chapter's low-Vds definition of n
+VDS_DIBL_V = 0.40          # eta from the shift between VDS_LOW_V and this
 # Further Vds of Id-Vg fits, so that the model over Vds (each fit's parameters, interpolated in
 # Vds: devices/playback.py) follows DIBL, which is not linear in Vds above 0.4 V: with fits at
 # 0.05, 0.4 and 1.8 V only, the Id-Vd playback of nfet_01v8 w0.65 l0.15 missed by -14 % at 1.0 V.

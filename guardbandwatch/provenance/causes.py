@@ -24,6 +24,7 @@ from pathlib import Path
 from .. import baseline
 from ..baseline import Flag, Row, Tolerance
 from ..devices import report as device_report
+from ..vmin import report as vmin_report
 from ..kit import library_name
 from . import record
 
@@ -41,12 +42,14 @@ class Side:
 
 
 def load_side(path: str | Path) -> Side:
-    """Rows (baseline.load_rows: a baseline, Liberty, devices.tsv or folder) and the records of a
-    path: a Liberty's header comment, a baseline's or devices.tsv's #provenance lines."""
+    """Rows (baseline.load_rows: a baseline, Liberty, devices.tsv, vmin.tsv or folder) and the
+    records of a path: a Liberty's header comment, a baseline's, devices.tsv's or vmin.tsv's
+    #provenance lines."""
     p = Path(path)
     rows = baseline.load_rows(p)
     libs, tsvs = baseline.sources(p) if p.is_dir() else \
-        ([], [p]) if baseline.is_baseline(p) or device_report.is_devices_tsv(p) else ([p], [])
+        ([], [p]) if baseline.is_baseline(p) or device_report.is_devices_tsv(p) or vmin_report.is_vmin_tsv(p) \
+        else ([p], [])
     prov = {library_name(lib): rec for lib in libs if (rec := record.from_liberty(lib)) is not None}
     for tsv in tsvs:
         prov.update(record.from_tsv(tsv))

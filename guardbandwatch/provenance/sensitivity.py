@@ -47,8 +47,11 @@ def drifts(change: str, main_rows: list[Row], variant_rows: list[Row],
     the main job lacks, or the other way round, is a ValueError: the variant ran elsewhere."""
     main = {r.key: r for r in main_rows if r.quantity in ("values", "value")}
     var = {r.key: r for r in variant_rows if r.quantity in ("values", "value")}
-    pairs = {(r.library, r.cell) for r in var.values()}
+    # the (library, cell) pairs both sides wrote: a cell whose runs failed on one side is named in
+    # that run's errors, not compared here
+    pairs = {(r.library, r.cell) for r in var.values()} & {(r.library, r.cell) for r in main.values()}
     main = {k: r for k, r in main.items() if (r.library, r.cell) in pairs}
+    var = {k: r for k, r in var.items() if (r.library, r.cell) in pairs}
     libs = {lib for lib, _ in pairs}
     if main.keys() != var.keys():
         odd = sorted(main.keys() ^ var.keys(), key=str)[:3]
@@ -72,6 +75,15 @@ def drifts(change: str, main_rows: list[Row], variant_rows: list[Row],
                              float(d[j]), w.unit, flagged.get((lib, klass), 0),
                              f"{w.cell} {w.arc} {w.table} {flag.point}"))
     return out
+
+
+def decade_failures(worst_rel: dict[str, float], bound: float, library: str) -> list[str]:
+    """The gate on a gmin one decade lower (tolerances.toml [gates.snm] delay_gmin_decade_rel):
+    {class: worst relative move} of one library; a delay or transition that moves by bound or more
+    fails (gmin is not where the result no longer moves)."""
+    return [f"{library}: gmin a decade lower moves a {klass} point by {100 * x:+.4f} %, not below "
+            f"{100 * bound:g} %" for klass, x in sorted(worst_rel.items())
+            if klass in ("delay", "transition") and not abs(x) < bound]
 
 
 def write(all_drifts: list[Drift], cells: list[str], report_dir: Path) -> list[str]:

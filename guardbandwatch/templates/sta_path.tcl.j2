@@ -16,7 +16,7 @@ if {[catch {
     puts "GBW_UNITS [sta::unit_scale time] [sta::unit_scale capacitance]"
 {% include "sta_path_body.tcl.j2" %}
     # The path's SDF: every value to 6 digits after the point, in the Liberty's time unit
-    # (ns: 1 fs resolution, far below the 0.1 % round-trip bound of issue 6, item 5).
+    # (ns: 1 fs resolution, far below the 0.1 % round-trip bound, tolerances.toml [gates.sdf]).
     write_sdf -digits 6 -no_timestamp -no_version {{ sdf | tcl }}
 } err]} {
     puts "GBW_STA_ERROR: $err"

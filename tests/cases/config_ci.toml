@@ -15,6 +15,10 @@ ranged_like = "sky130_fd_sc_hd__inv_1"   # the kit cell whose index density (poi
 # silently ignore a misspelt one.
 options = {}
 
+[simulator.low_supply]        # as the default's: below 0.55 V, gmin where the result no longer moves
+below_v = 0.55
+options = {gmin = 1e-18, abstol = 1e-18}
+
 # Our cells (guardbandwatch/cells/). kit_cell: the kit cell it is sized as - its sizes, area and
 # layout, and the tables we compare against. A cell without one (no kit counterpart) has no layout
 # and gets a fanout-ranged index at every supply; its area is estimated from area_like's (the kit
@@ -63,6 +67,21 @@ temp_c = 25
 index = "fanout"              # cover output slews and loads of the cell driving 1..16 copies
 fanout = [1, 16]
 
+# The default's two lowest steps, on the inverter, the NAND2 and the Schmitt buffer
+[[libraries]]
+vdd_v = 0.15
+temp_c = 25
+index = "fanout"
+fanout = [1, 16]
+cells = ["gbw_inv_1", "gbw_nand2_1", "gbw_stbuf_1"]
+
+[[libraries]]
+vdd_v = "vmin"
+temp_c = 25
+index = "fanout"
+fanout = [1, 16]
+cells = ["gbw_inv_1", "gbw_nand2_1", "gbw_stbuf_1"]
+
 [[libraries]]
 vdd_v = 1.80
 temp_c = 25
@@ -86,8 +105,19 @@ model_sets = ["combined", "ngspice"]
 cells = ["gbw_inv_1", "gbw_nand2_1"]
 factor_cells = ["gbw_inv_1", "gbw_nand2_1"]
 
-# Option sensitivity on the inverter, reltol and gmin only (the main job: every cell, the four
-# changes; gear and the halved step are the costliest and move the inverter within tolerance)
+# The Vmin stage on the same three cells: tt, and the corner and the temperature that set the
+# worst Vmin in the main job
+[vmin]
+temp_c = 27
+corners = ["tt", "fs"]
+temps_c = [27, 150]
+cells = ["gbw_inv_1", "gbw_nand2_1", "gbw_stbuf_1"]
+
+# Option sensitivity on the inverter: reltol, gmin and the low-supply gmin a decade lower (the
+# main job: every cell, every change; gear and the halved step are the costliest and move the
+# inverter within tolerance)
 [sensitivity]
-changes = ["simulator.options.reltol=1e-4", "simulator.options.gmin=1e-15"]
+changes = ["simulator.options.reltol=1e-4", "simulator.options.gmin=1e-15",
+           "simulator.low_supply.options.gmin=1e-19"]
 cells = ["gbw_inv_1"]
+supplies = [1.80, 0.40, 0.15, "vmin"]

@@ -26,7 +26,9 @@ The main job writes a new folder `results/run-DATE-TIME/` (or `--out DIR`): `lib
 `report/kit_compare.{txt,png}` (with each model set; `kit_compare/<set>/` the other set's Liberty
 files), `report/layout_factors.txt` (the layout factors one at a time, below; `layout_factors/*/`),
 `report/vtc.txt` (switching thresholds of every cell, DC sweep up and
-down), `report/devices.tsv`, `devices_idvd.tsv`, `devices_snm.tsv` and `devices_<class>.png` (the
+down), `report/vmin.tsv` and `vmin_pins.tsv` (Vmin and SNM per cell, corner and temperature),
+`report/snm_vs_vdd.png`, `snm_vs_vdd_temps.png`, `butterfly_gbw_inv_1.png` and `fo4_vs_vdd.png`
+(the Vmin stage, below), `report/devices.tsv`, `devices_idvd.tsv`, `devices_snm.tsv` and `devices_<class>.png` (the
 devices stage, below), `report/baseline_flags.tsv`, and `runs/`, one folder per ngspice,
 Magic or Netgen run with its rendered deck or script, `params.json`, log, `run.json` (status, wall
 time, points, hashes of the deck and of every file it reads) and a one-line `summary.txt`. It
@@ -128,6 +130,7 @@ timing group per state (with `when`) and an unconditional one, the worst of them
 | checks against fresh ngspice runs: playback of every arc, the mixed path, timing_sense by re-simulation, and their gates | `guardbandwatch/checks.py` |
 | independent simulations for cross-checks (their own decks: pin charge from DC states, one arc point, fanout chain, a path of mixed cells, output edges) | `guardbandwatch/independent.py`, `decks/pin_charge.sp.j2`, `arc_point.sp.j2`, `fanout_chain.sp.j2`, `path_chain.sp.j2`, `output_edges.sp.j2` |
 | Schmitt hysteresis: VTC by DC sweep up and down | `guardbandwatch/hysteresis.py`, `decks/vtc_dc.sp.j2` |
+| Vmin: gate-pair butterfly SNM against supply two ways (numpy squares on the VTC; the dissertation's bench in ngspice), Vmin by bisection, gmin shown converged; its gates; FO4 against supply; reports; an independent noise-source deck | `guardbandwatch/vmin/` (`stage`, `snm`, `checks`, `fo4`, `report`, `independent`), `decks/snm_vmin.sp.j2`, `decks/snm_flip.sp.j2` |
 | devices: the distinct devices of the cells, Id-Vg/Id-Vd sweeps, EKV fits, S_min, eta, playback, analytic SNM, gates | `guardbandwatch/devices/` (`sweeps`, `ekv`, `fit`, `playback`, `stage`, `report`, `checks`), `decks/device_sweeps.sp.j2`; independent: `independent.id_vg`, `decks/device_slope.sp.j2` |
 
 ## Method, in short
@@ -138,10 +141,43 @@ timing group per state (with `when`) and an unconditional one, the worst of them
   `slew_*_threshold_pct_*` crossings, divided by the derate. All read from the kit header at run time.
 - One NLDM deck per (view, cell): one instance of the cell, each input with its own source; per
   arc state the related pin ramps and the side inputs hold their levels.
-- Each point holds the input until the output is within 1 % of its rail: coarse search runs
-  (500 steps) grow the hold x4 until it settles, then the full-resolution run (4000 steps) at
-  that hold is the one measured; at most 24 runs (limits by count). A point still unsettled or
-  unmeasured is an error.
+- Each point holds the input until the output is within 1 % of vdd of its static level (the DC
+  operating point with the input held low, and held high): coarse search runs (500 steps) grow
+  the hold x4 until it settles, then the full-resolution run (4000 steps) at that hold is the one
+  measured; at most 24 runs (limits by count). A point still unsettled or unmeasured is an error.
+  A static level farther than 5 % of vdd from its rail is no logic level: no run, an error naming
+  the point (near Vmin one gate's output stops short of the rails: gbw_inv_1 pulls to 2.5 mV at
+  0.13 V, 1.9 %).
+- Low supplies: ngspice's default gmin (1e-12 S across every junction) carries more current than
+  the devices in deep subthreshold, so every deck below `[simulator.low_supply] below_v` (0.55 V)
+  runs with its options (gmin = abstol = 1e-18) in a deck of its own; the Vmin stage runs with
+  them throughout. Shown converged per run: the Vmin stage's SNM at Vmin + 10 mV with gmin a
+  decade lower (report/vmin.tsv, gmin_delta_mv), and the sensitivity change
+  `simulator.low_supply.options.gmin=1e-19` on the low-supply libraries (delays < 0.1 %).
+- Vmin (`guardbandwatch/vmin/`, "Ultra-low Voltage Digital Circuits and Extreme Temperature
+  Electronics Design", sections 2.1.2 and 2.3): per cell and input pin (side inputs at their
+  sensitising values) the gate pair's butterfly SNM, one ngspice session per (corner,
+  temperature, cell) looping over pins and supplies inside .control. (a) the VTC swept up and down
+  (vdd/4000), the largest square per lobe in the 45-degree frame u = x - y, v = x + y (numpy,
+  snm.py), each gate on the branch that leaves its input's state (a Schmitt gate's hysteresis);
+  (b) the dissertation's bench: two gates through VCVS noise sources in that frame, u swept from
+  -vdd (the u < 0 lobe) and from +vdd (the u > 0 lobe) in vdd/2000 steps, side = (v1 - v2)/2; a
+  positive-unate gate with gate 1's input and gate 2's output inverted. SNM = the smaller lobe,
+  positive only above 0.1 mV (a pair that is not bistable reads up to 28 uV). A descending scan
+  (1.80 V to 50 mV), then bisection by count on the first bracket where the SNM stops being
+  positive, to 1 mV. A VTC point that steps back in u by no more than the DC accuracy (reltol x
+  vdd + vntol) is dropped as the solver's noise (reltol 1e-5 instead sent cold sweeps to ngspice's
+  transient fallback, 250x slower). The cell's Vmin is its
+  worst pin's; a library's the worst cell's. `[vmin]`: every corner at 27 C, tt at 27, 125 and
+  150 C (outside -40..125 C the models extrapolate and the reports say so). Not below 0 C yet:
+  there ngspice's DC solution at gmin 1e-18 falls back to its transient operating point at
+  hundreds of sweep points and returns curves that step back by up to 73 mV (GAPS.md).
+- Supplies from nominal down to Vmin: fanout-ranged libraries at 1.20 ... 0.15 V and one at
+  `vdd_v = "vmin"`, the worst cell's Vmin at the library's corner and temperature rounded up to
+  10 mV. A library below the Vmin found there is refused. Before any transient, each cell's DC
+  VTC at each library's supply: a cell whose static output is no logic level there (farther than
+  5 % of vdd from a rail) is not characterised in that library, said in its Liberty and the
+  summary (a GAPS.md row); a library left without cells is not written.
 - Pin capacitance: input source charge over an edge and its hold, / vdd; median over the grid.
   The charge is integrated by the simulator itself (the source current copied by an F-source
   into a 1 F capacitor): `meas INTEG` over the saved samples lost up to 33 % at sharp edges.
@@ -208,7 +244,9 @@ The tests run the main job once and share it between the two pytest workers
 (`tests/conftest.py`), on its CI sample `tests/cases/config_ci.toml`: the embedded default but
 with the extracted library cut to the two cells the kit gate judges there (inv_1, nand2_1; LVS
 still runs on all five laid-out cells), the other model set's kit comparison on those two cells,
-and the option sensitivity run on gbw_inv_1 for reltol and gmin only. The
+the option sensitivity run on gbw_inv_1 for reltol, gmin and the low-supply gmin, the two lowest
+supply steps (0.15 V and Vmin) on gbw_inv_1, gbw_nand2_1 and gbw_stbuf_1, and the Vmin stage on
+those three cells at tt and at the corner and the temperature that set the worst Vmin. The
 one-change runs of the provenance tests use `tests/cases/config_whatmoved.toml` (gbw_inv_1 at
 1.80 V). `GBW_TEST_CONFIG=default` runs the tests on the default.
 
