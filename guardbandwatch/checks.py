@@ -5,9 +5,8 @@ playback: off-grid (slew, load) points of every arc state, NLDM interpolation vs
 path:     a timing path of mixed cells timed by OpenSTA (signoff.sta_path) vs the same path in
           ngspice (independent.path_delay: a deck of its own).
 label:    a Liberty against fresh runs at the condition it is labelled with (its own nom_voltage
-          and nom_temperature): sampled off-grid points of each arc, by the independent arc deck
-          (independent.arc_point), so a table simulated at another temperature or supply than its
-          label says is caught by value.
+          and nom_temperature): playback's off-grid points of each arc at that condition, so a
+          table simulated at another temperature or supply than its label says is caught by value.
 sense:    each Liberty timing group's timing_sense vs the edge the netlist's output makes after
           its related_pin rises and falls (independent.output_edges: DC levels, by simulation).
 move:     a move the bench reports under one change (model library, gmin) vs the same change
@@ -28,7 +27,7 @@ import pandas as pd
 from . import independent, signoff
 from .cells import Cell
 from .kit import TABLE_NAMES, Kit, LibertyHeader, read_cell, read_header
-from .measure import Arc, arcs_of, ramp_point, run_nldm
+from .measure import Arc, MeasurementError, arcs_of, ramp_point, run_nldm
 
 PLAYBACK_SEED = 20261216
 
@@ -189,29 +188,20 @@ def labelled_condition(lib: Path) -> tuple[float, float]:
     return float(attrs["nom_voltage"]), float(attrs["nom_temperature"])
 
 
-def label_check(lib: Path, lib_cell: str, netlist_cell: Cell, corner: str, kit: Kit, hdr: LibertyHeader,
-                run_dir: Path, n: int, options: dict | None = None) -> pd.DataFrame:
-    """Per arc state, n fixed-seed off-grid points of the arc's own index re-simulated at the
-    Liberty's labelled condition by the independent arc deck, against OpenSTA's lookup there; the
-    frame playback() gives (its gate: playback_failures)."""
+def label_failures(lib: Path, lib_cell: str, netlist_cell: Cell, corner: str, kit: Kit, hdr: LibertyHeader,
+                   run_dir: Path, n: int, rel: float, abs_s: float, options: dict | None = None) -> list[str]:
+    """The Liberty against fresh runs at the condition it is labelled with (labelled_condition):
+    playback's n off-grid points per arc, run by a deck of their own at that supply and
+    temperature, through playback's gate (rel, abs_s). A cell that cannot be measured there (no
+    logic level, no settled output) fails as a whole: the label is not what its tables were
+    simulated at."""
     vdd_v, temp_c = labelled_condition(lib)
-    ours = read_cell(lib, lib_cell)
-    run_dir = Path(run_dir)
-    rows = []
-    for a, arc in enumerate(arcs_of(netlist_cell)):
-        t = _arc_tables(lib, ours, arc)["cell_rise"]
-        pts = off_grid_points(t.index_1, t.index_2, n)
-        sta = signoff.sta_arc(lib, lib_cell, arc.related_pin, arc.pin, pts, run_dir / f"sta_{a}",
-                              side_inputs=dict(arc.side_inputs))
-        for k, ((s, c), st) in enumerate(zip(pts, sta)):
-            sp = independent.arc_point(netlist_cell, arc.related_pin, arc.pin, kit, hdr, corner, vdd_v, temp_c, s, c,
-                                       run_dir / f"arc_{a}_{k}", options, side=dict(arc.side_inputs))
-            for name in TABLE_NAMES:
-                rows.append(dict(arc=arc.name, related_pin=arc.related_pin, pin=arc.pin, when=arc.when,
-                                 table=name, slew_s=s, load_f=c, sta_s=st[name], spice_s=sp[name],
-                                 err_s=st[name] - sp[name], rel_err=(st[name] - sp[name]) / sp[name],
-                                 vdd_v=vdd_v, temp_c=temp_c))
-    return pd.DataFrame(rows)
+    try:
+        df = playback(lib, lib_cell, netlist_cell, vdd_v, temp_c, corner, kit, hdr, run_dir, n=n, options=options)
+    except MeasurementError as e:
+        return [f"{lib_cell}: not measurable at its labelled {vdd_v:g} V, {temp_c:g} C: "
+                f"{str(e).splitlines()[1].strip() if len(str(e).splitlines()) > 1 else e}"]
+    return playback_failures(df, rel, abs_s)
 
 
 def path_check(lib: Path, cells: dict, spec, vdd_v: float, temp_c: float, corner: str, kit: Kit,
