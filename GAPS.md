@@ -18,8 +18,9 @@ row per part of the mission not built yet. No release is cut while this list hol
 | slow-input edges converged in the integration method and step: trap -> gear and the maximum step halved move no point beyond tolerance (main job only) | the same test, `[simulator.options.method=gear-gbw__tt_025C_1v80]`, `[simulator.steps_per_run=8000-gbw__tt_025C_1v80]` | gear: 6 transition points at 1.80 V (stbuf_1 rise_transition +5.0 %, 2.0 ps, slowest slew), none at 0.40 V or extracted; step halved: 4 transition points at 1.80 V (stbuf_1 rise_transition -4.1 %, 1.6 ps), none at 0.40 V; gbw_inv_1 none |
 | the library at Vmin, every cell characterised there (each static output a logic level, within 5 % of vdd of its rail) | `tests/test_spec.py::test_library_at_vmin_written_with_every_cell[vmin-25C]` | CI sample: Vmin at tt 25 C is 70.7 mV (gbw_stbuf_1; gbw_inv_1 56.3, gbw_nand2_1 64.4 mV), so the step is 0.08 V, where no cell's static output is a logic level (DC VTC, input at 0 and at vdd: gbw_inv_1 8.72 mV / 78.48 mV, 10.90 % of vdd from a rail; gbw_nand2_1 11.04 %; gbw_stbuf_1 15.48 %): not written. A gate pair keeps a positive SNM well below the supply where one gate's output reaches within 5 % of the rails. Main job: Vmin at tt 25 C is 100.7 mV (gbw_and4_1), step 0.11 V: written without gbw_nor2_1 (1.17 / 100.25 mV, 8.87 %) and gbw_and4_1 (5.48 %); six cells characterised there. |
 | every library at a listed supply written with every cell it names (main job only: `GBW_TEST_CONFIG=default`) | `tests/test_spec.py::test_job_wrote_the_configs_libraries` | The 0.15 V library is written without gbw_nand2_1_xt: its fanout ranging chain stops at the first edge, 1.27 ps into the run (ngspice: timestep too small, 7.9e-23 s, at the FO16 load's current mirror, gmin 1e-18); the same deck runs with method = gear. The other seven cells are in it. |
-| 0.15 V converged in reltol: reltol 1e-3 -> 1e-4 moves no point beyond tolerance | `tests/test_sensitivity.py::test_simulator_change_moves_nothing_beyond_tolerance[simulator.options.reltol=1e-4-gbw__tt_025C_0v15]` | CI sample (gbw_inv_1): 2 of 338 delay points beyond (worst cell_rise -1.26 % at the slowest slew 19.2 ms, load 0.70 fF); transitions and pin capacitances within. |
+| 0.15 V converged in reltol: reltol 1e-3 -> 1e-4 moves no point beyond tolerance | `tests/test_sensitivity.py::test_simulator_change_moves_nothing_beyond_tolerance[simulator.options.reltol=1e-4-gbw__tt_025C_0v15]` | CI sample (gbw_inv_1): 2 of 338 delay points beyond (worst cell_rise -1.26 % at the slowest slew 19.2 ms, load 0.70 fF); transitions and pin capacitances within. Main job: 4 of 4056 delay points (a gbw_nor2_1 B->Y delay near zero at the slowest slew reads -84.9 %, -16.6 us); at 0.11 V 7 of 2704 (-4.7 %, gbw_inv_1_xt). |
 | playback at 0.15 V within 5 % or 2 ps, gbw_inv_1 | `tests/test_signoff.py::test_playback_off_grid[netlist-0.15V-gbw_inv_1]` | cell_rise at slew 18.2 ms, load 0.79 fF: OpenSTA 58.4 us vs ngspice 68.0 us (-14.1 %): at slews 300x the delay, the delay is the small difference between where the input crosses the switching threshold and where the output does, and bilinear NLDM misses its curvature; gbw_nand2_1 and gbw_stbuf_1 at 0.15 V meet the bound. |
+| the low-supply gmin converged for delays: gmin 1e-18 -> 1e-19 moves every delay and transition by < 0.1 % (main job only) | `tests/test_sensitivity.py::test_low_supply_gmin_a_decade_lower_moves_delays_less_than_its_bound[gbw__tt_025C_0v15]` | Main job: one delay point of 4056 at 0.15 V moves +1.45 % (gbw_nor2_1 B->Y at the slowest slew, -510 ns on a delay near zero); the rest of 0.15 V and all of 0.40 V within 0.003 %; 0.11 V (the library at Vmin) +0.134 %. CI sample (gbw_inv_1): 0.15 V +0.003 %. |
 
 ## Parts of the mission not built yet
 
