@@ -18,7 +18,7 @@ from pathlib import Path
 import pytest
 
 from guardbandwatch import COMMITTED_BASELINE, SAMPLES
-from guardbandwatch.baseline import (COLUMNS, BaselineFormatError, arc_summary, by_arc, compare, device_rows,
+from guardbandwatch.baseline import (vmin_rows, COLUMNS, BaselineFormatError, arc_summary, by_arc, compare, device_rows,
                                      load_rows, load_tolerances, main, read_baseline, summarise,
                                      write_baseline)
 from guardbandwatch.cells import read_cell as read_netlist
@@ -353,29 +353,29 @@ def test_rows_cover_every_point_index_and_pin_cap(v):
 
 def test_rows_carry_the_points_slew_and_load_in_si():
     """Read by hand from the 0.40 V sample: gbw_inv_1 cell_rise values row 9, column 7 is
-    9784.064 ns at index_1[8] = 12479.29 ns and index_2[6] = 0.005566697 pF; cell_fall index_2[12]
-    = 0.04453357 pF; capacitance 0.001391613 pF. gbw_nand2_1 B->Y cell_fall values row 7, column 7
-    is 17027.4 ns at index_1[6] = 10581.69 ns, index_2[6] = 0.00539521 pF; B capacitance
-    0.001308898 pF."""
+    9793.718 ns at index_1[8] = 12482.09 ns and index_2[6] = 0.00556711 pF; cell_fall index_2[12]
+    = 0.04453688 pF; capacitance 0.0013919 pF. gbw_nand2_1 B->Y cell_fall values row 7, column 7
+    is 17373.59 ns at index_1[6] = 10526.38 ns, index_2[6] = 0.005452241 pF; B capacitance
+    0.001336418 pF."""
     rows = summarise(LIBS["0v40"])
 
     def one(cell, arc, tab, q, i, j):
         (r,) = [r for r in rows if (r.cell, r.arc, r.table, r.quantity, r.i, r.j) == (cell, arc, tab, q, i, j)]
         return r
     r = one(CELL, ARC, "cell_rise", "values", 8, 6)
-    assert r.value / NS == pytest.approx(9784.064, rel=1e-12, abs=0)
-    assert r.slew_s / NS == pytest.approx(12479.29, rel=1e-12, abs=0)
-    assert r.load_f / 1e-15 == pytest.approx(5.566697, rel=1e-12, abs=0)
+    assert r.value / NS == pytest.approx(9793.718, rel=1e-12, abs=0)
+    assert r.slew_s / NS == pytest.approx(12482.09, rel=1e-12, abs=0)
+    assert r.load_f / 1e-15 == pytest.approx(5.56711, rel=1e-12, abs=0)
     x = one(CELL, ARC, "cell_fall", "index_2", None, 12)
-    assert x.value / 1e-15 == pytest.approx(44.53357, rel=1e-12, abs=0) and x.load_f == x.value
+    assert x.value / 1e-15 == pytest.approx(44.53688, rel=1e-12, abs=0) and x.load_f == x.value
     c = one(CELL, PIN, "capacitance", "value", None, None)
-    assert c.value / 1e-15 == pytest.approx(1.391613, rel=1e-12, abs=0) and c.unit == "F"
+    assert c.value / 1e-15 == pytest.approx(1.3919, rel=1e-12, abs=0) and c.unit == "F"
     r = one("gbw_nand2_1", "B->Y negative_unate", "cell_fall", "values", 6, 6)
-    assert r.value / NS == pytest.approx(17027.4, rel=1e-12, abs=0)
-    assert r.slew_s / NS == pytest.approx(10581.69, rel=1e-12, abs=0)
-    assert r.load_f / 1e-15 == pytest.approx(5.39521, rel=1e-12, abs=0)
+    assert r.value / NS == pytest.approx(17373.59, rel=1e-12, abs=0)
+    assert r.slew_s / NS == pytest.approx(10526.38, rel=1e-12, abs=0)
+    assert r.load_f / 1e-15 == pytest.approx(5.452241, rel=1e-12, abs=0)
     c = one("gbw_nand2_1", "B", "capacitance", "value", None, None)
-    assert c.value / 1e-15 == pytest.approx(1.308898, rel=1e-12, abs=0)
+    assert c.value / 1e-15 == pytest.approx(1.336418, rel=1e-12, abs=0)
 
 
 def test_baseline_file_is_si_with_10_significant_digits_and_deterministic(ref3, tmp_path):
@@ -385,8 +385,8 @@ def test_baseline_file_is_si_with_10_significant_digits_and_deterministic(ref3, 
     assert text == b.read_text()
     lines = text.splitlines()
     assert lines[0].split("\t") == list(COLUMNS) and len(lines) == 1 + sum(len(row_keys(v)) for v in LIBS)
-    assert ("gbw__tt_025C_0v40\tgbw_inv_1\tA->Y negative_unate\tcell_rise\tvalues\t8\t6\t1.247929e-05\t5.566697e-15\tdelay\t"
-            "9.784064e-06\ts") in lines
+    assert ("gbw__tt_025C_0v40\tgbw_inv_1\tA->Y negative_unate\tcell_rise\tvalues\t8\t6\t1.248209e-05\t5.56711e-15\tdelay\t"
+            "9.793718e-06\ts") in lines
     assert "gbw__tt_025C_1v80\tgbw_inv_1\tA\tcapacitance\tvalue\t-\t-\t-\t-\tpin_capacitance\t2.084611e-15\tF" in lines
     # library-major order: all rows of a library together, libraries sorted by name
     libs = [ln.split("\t")[0] for ln in lines[1:]]
@@ -398,16 +398,22 @@ def test_baseline_file_is_si_with_10_significant_digits_and_deterministic(ref3, 
     # a value keeps every digit the Liberty wrote
     (r,) = [r for r in back if r.library == NAME["0v40"] and (r.cell, r.table, r.quantity, r.i, r.j) ==
             (CELL, "cell_fall", "values", 0, 0)]
-    assert f"{r.value:.10g}" == "1.943857e-06"
+    assert f"{r.value:.10g}" == "1.945671e-06"
 
 
 def test_committed_baseline_is_the_samples_rows(ref3, tmp_path):
     """The committed reference is the samples folder: its rows, written as a baseline, are the
-    three sample libraries' rows and the sample device report's fitted parameters, byte for byte."""
+    sample libraries' rows (the three here, and the two lowest steps), the sample device report's
+    fitted parameters and the Vmin report's rows, byte for byte."""
     devices = device_rows(SAMPLES / "report" / "devices.tsv")
     assert devices and {r.library for r in devices} == {"devices__tt"}
+    vmin = vmin_rows(SAMPLES / "report" / "vmin.tsv")
+    assert vmin and all(r.library.startswith("vmin__") for r in vmin)
+    low = [r for p in sorted((SAMPLES / "liberty").glob("*.lib")) if p.stem.split("_")[-1] in ("0v15", "0v11")
+           for r in summarise(p)]
+    assert {r.library for r in low} == {"gbw__tt_025C_0v15", "gbw__tt_025C_0v11"}
     assert write_baseline(load_rows(COMMITTED_BASELINE), tmp_path / "a.tsv").read_text() == \
-        write_baseline(ref3 + devices, tmp_path / "b.tsv").read_text()
+        write_baseline(ref3 + low + devices + vmin, tmp_path / "b.tsv").read_text()
 
 
 def test_write_cli_writes_every_library_given(ref3, tmp_path):
@@ -509,8 +515,8 @@ def test_one_interior_point_x1p3_in_every_table_is_flagged_exactly(ref3, tol, tm
 
 
 def test_arc_summary_names_worst_point_in_ps_and_percent(ref3, tol, tmp_path):
-    """0.40 V gbw_inv_1 cell_rise values[8,6] = 9784.064 ns at slew 12479.29 ns, load 0.005566697 pF;
-    x1.3 -> +2935.219 ns = +2.935 us; values[2,2] = 1500.796 ns x0.9 -> -150.1 ns (-10 %)."""
+    """0.40 V gbw_inv_1 cell_rise values[8,6] = 9793.718 ns at slew 12482.09 ns, load 0.00556711 pF;
+    x1.3 -> +2938.115 ns = +2.938 us; values[2,2] = 1501.464 ns x0.9 -> -150.1 ns (-10 %)."""
     def fn(tab, i1, i2, vals):
         vals[8][6] *= 1.3
         vals[2][2] *= 0.9
@@ -519,7 +525,7 @@ def test_arc_summary_names_worst_point_in_ps_and_percent(ref3, tol, tmp_path):
                     tol)
     assert arc_summary(flags) == [
         "gbw__tt_025C_0v40 gbw_inv_1 A->Y negative_unate cell_rise: 2/169 points moved, worst at slew 12.48 us, "
-        "load 5.567 fF: +2.935 us (+30.00 %), mixed (1 up, 1 down)"]
+        "load 5.567 fF: +2.938 us (+30.00 %), mixed (1 up, 1 down)"]
     caps = compare(ref3, rows_with(tmp_path, **{"1v80": set_pin_cap(text_of("1v80"), CELL, PIN, "fall_capacitance",
                                                                           lambda x: x * 0.95)}), tol)
     # 0.002084507 pF x 0.95: -0.1042 fF
