@@ -261,8 +261,8 @@ def run_job(out_dir: Path, config: dict | None = None, pdk_root: str | None = No
         res.factors[name] = _write_libraries(p, cells, ptimings, errors)
     res.counts = dict(sess.counts)
     write_reports(res, config, ref_lib, cells)
-    if errors:
-        raise JobError(res, errors)
+    if errors:      # a cell failed in one deck is named once, not once per pass that reads it
+        raise JobError(res, list(dict.fromkeys(errors)))
     return res
 
 
@@ -310,7 +310,6 @@ def _vmin_stage(config: dict, cells, view_cells, ctx: dict, runs: Path, errors: 
         if isinstance(r, Exception):
             errors.append(str(r))
         else:
-            r.cell = cell.name          # the extracted view's subckt name is the kit's; ours names it
             out.setdefault((corner, temp), {})[cell.name] = r
     return out
 

@@ -27,6 +27,7 @@ import pandas as pd
 from ..cells import POWER, Cell
 from ..kit import Kit, corner_name
 from ..measure import arcs_of
+from ..provenance.record import NGSPICE_DEFAULTS
 from ..runs import UNMEASURED, run_ngspice
 from . import snm
 
@@ -57,7 +58,6 @@ GMIN_CHECK_DV_V = 0.010    # the gmin check's supply: Vmin + 10 mV
 # back in u. Method (a) drops such a point when it steps back by no more than that bound (it is
 # the solver's noise, not the cell's). A tighter reltol is no cure: 1e-5 at -55 C sent 220 points
 # of one VTC sweep to ngspice's transient fallback (26 s a sweep against 0.1 s at 1e-3).
-DEFAULT_RELTOL, DEFAULT_VNTOL_V = 1e-3, 1e-6
 BUTTERFLY_TEMP_C = 27.0    # the butterflies plotted: the inverter pair at the run's corner, this temperature
 KIND = {0: "scan", 1: "bisection", 2: "gmin", 3: "gmin/10"}
 
@@ -160,8 +160,8 @@ def stage_options(options: dict) -> dict:
 
 def dc_tol_v(options: dict, vdd_v: float) -> float:
     """The DC solution's accuracy at a supply: reltol x vdd + vntol."""
-    return (float(options.get("reltol", DEFAULT_RELTOL)) * vdd_v
-            + float(options.get("vntol", DEFAULT_VNTOL_V)))
+    return (float(options.get("reltol", NGSPICE_DEFAULTS["reltol"])) * vdd_v
+            + float(options.get("vntol", NGSPICE_DEFAULTS["vntol"])))
 
 
 def deck_params(cell: Cell, kit: Kit, corner: str, temp_c: float, options: dict, scan_v=SCAN_V,
